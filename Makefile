@@ -1,0 +1,33 @@
+SIGNOFF_CONFIG := signoff/heightshaper.toml
+PYTHON ?= python3
+
+.PHONY: all rtl channel corners test signoff clean
+
+all: rtl
+
+rtl: build/cal_sar.vvp
+
+build/cal_sar.vvp: rtl/cal_sar.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+build/cal_sar_tb.vvp: rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# the main job: the whole channel at the typical corner
+channel: rtl
+	signoff sim $(SIGNOFF_CONFIG) channel --corner tt
+
+# every bench at every corner, as the sign-off does it
+signoff: rtl
+	signoff run $(SIGNOFF_CONFIG)
+
+test: rtl build/cal_sar_tb.vvp
+	vvp -n build/cal_sar_tb.vvp | tee build/cal_sar_tb.log
+	grep -q '^failures = 0$$' build/cal_sar_tb.log
+	$(PYTHON) -m pytest -q tests
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+"""Calibration, then one run for each charge from 0.5 to 8 fC at the code found."""
+
+import sys
+
+from channel_run import Setting, calibrate, hit, simulate, static_channel
+from measure import MeasureError, figures, inl_percent, require
+
+CHARGES_FC = [0.5, 1, 2, 4, 6, 8]
+
+
+def main():
+    setting = Setting()
+    code = calibrate(setting)["code"]
+    peaks = []
+    for charge in CHARGES_FC:
+        body = static_channel(setting, code, hit(charge * 1e-15, 1e-6)) + """
+.control
+tran 2n 3u
+meas tran baseline avg v(out) from=0.8u to=1u
+meas tran top max v(out) from=1u to=3u
+.endc
+"""
+        baseline, top = require(figures(simulate(setting, f"inl_{charge:g}fc", body)), "baseline", "top")
+        peaks.append(top - baseline)
+    print(f"code = {code}")
+    print(f"peak_8fc_mv = {peaks[-1] * 1e3:.2f}")
+    print(f"inl_pct = {inl_percent(CHARGES_FC, peaks):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"inl: {error}")

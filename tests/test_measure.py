@@ -1,0 +1,163 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import channel_run  # noqa: E402
+from measure import (ELECTRON, MeasureError, code_from_levels, cutoff_hz, enc_electrons,  # noqa: E402
+                     figures, inl_percent, read_table, require)
+
+
+def butterworth(frequencies, corner):
+    return [1 / math.sqrt(1 + (f / corner) ** 4) for f in frequencies]
+
+
+def decades(start, stop, per_decade=40):
+    count = int(per_decade * math.log10(stop / start))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+def test_figures_reads_meas_and_print_lines():
+    log = "t_done              =  1.595000e-05\nnoise_out = 1.3400000000e-04\ntpd = 3.2e-10 targ= 1.8e-09\nNo. of Data Rows : 432\n"
+    found = figures(log)
+    assert found == {"t_done": 1.595e-05, "noise_out": 1.34e-04, "tpd": 3.2e-10}
+
+
+def test_require_fails_on_missing_or_nan():
+    with pytest.raises(MeasureError):
+        require({"a": 1.0}, "a", "b")
+    with pytest.raises(MeasureError):
+        require({"a": float("nan")}, "a")
+
+
+def test_code_from_levels_msb_first():
+    assert code_from_levels([1.2, 0, 0, 0, 0], 1.2) == 16
+    assert code_from_levels([0, 0, 0, 0, 1.2], 1.2) == 1
+    assert code_from_levels([1.08, 0.02, 1.07, 0.0, 1.08], 1.08) == 21
+
+
+def test_code_from_levels_rejects_undecided_and_short():
+    with pytest.raises(MeasureError):
+        code_from_levels([1.2, 0.6, 0, 0, 0], 1.2)
+    with pytest.raises(MeasureError):
+        code_from_levels([1.2, 0, 0, 0], 1.2)
+
+
+@pytest.mark.parametrize("corner", [0.94e6, 1.0e6, 2.0e6])
+def test_cutoff_of_butterworth(corner):
+    frequencies = decades(1e4, 2e7)
+    assert cutoff_hz(frequencies, butterworth(frequencies, corner)) == pytest.approx(corner, rel=2e-3)
+
+
+def test_cutoff_uses_low_frequency_gain_as_reference():
+    frequencies = decades(1e4, 2e7)
+    scaled = [0.25 * value for value in butterworth(frequencies, 1e6)]
+    assert cutoff_hz(frequencies, scaled) == pytest.approx(1e6, rel=2e-3)
+
+
+def test_cutoff_fails_without_a_corner_or_with_bad_input():
+    frequencies = decades(1e4, 1e5)
+    with pytest.raises(MeasureError):
+        cutoff_hz(frequencies, butterworth(frequencies, 1e6))
+    with pytest.raises(MeasureError):
+        cutoff_hz([3e4, 2e4, 1e4], [1, 1, 0.1])
+    with pytest.raises(MeasureError):
+        cutoff_hz([1e4, 2e4], [1, 0.1])
+
+
+def test_inl_zero_for_a_straight_line_with_offset():
+    charges = [0.5, 1, 2, 4, 6, 8]
+    assert inl_percent(charges, [0.002 + 0.0084 * q for q in charges]) == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_known_bow():
+    charges = [0.5, 1, 2, 4, 6, 8]
+    peaks = [8.4 * q for q in charges]
+    peaks[-1] *= 0.97
+    # the least-squares line through the six points, worked out by hand
+    mean_q, mean_p = sum(charges) / 6, sum(peaks) / 6
+    slope = sum((q - mean_q) * (p - mean_p) for q, p in zip(charges, peaks)) / sum((q - mean_q) ** 2 for q in charges)
+    line = [mean_p + slope * (q - mean_q) for q in charges]
+    expected = 100 * max(abs(p - l) for p, l in zip(peaks, line)) / line[-1]
+    assert inl_percent(charges, peaks) == pytest.approx(expected, rel=1e-9)
+    assert 1.0 < expected < 2.0
+
+
+def test_inl_worst_point_found_in_either_order():
+    charges = [0.5, 1, 2, 4, 6, 8]
+    for big, small in [(0, 5), (5, 0)]:
+        peaks = [8.4 * q for q in charges]
+        peaks[big] += 0.8
+        peaks[small] -= 0.2
+        only_small = [8.4 * q for q in charges]
+        only_small[small] -= 0.2
+        assert inl_percent(charges, peaks) > 2 * inl_percent(charges, only_small)
+        assert inl_percent(list(reversed(charges)), list(reversed(peaks))) == pytest.approx(inl_percent(charges, peaks))
+
+
+def test_inl_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        inl_percent([1, 2, 3], [1, 2])
+    with pytest.raises(MeasureError):
+        inl_percent([2, 2, 2], [1, 2, 3])
+    with pytest.raises(MeasureError):
+        inl_percent([1, 2, 3], [-1, -2, -3])
+
+
+def test_enc_known_value():
+    charge = 1e-15
+    peak = 8.4e-3
+    assert enc_electrons(134e-6, peak, charge) == pytest.approx(134e-6 / (peak / (charge / ELECTRON)), rel=1e-12)
+    assert enc_electrons(134e-6, peak, charge) == pytest.approx(99.56, rel=1e-3)
+
+
+def test_enc_rejects_zero_or_negative():
+    with pytest.raises(MeasureError):
+        enc_electrons(134e-6, -8.4e-3, 1e-15)
+    with pytest.raises(MeasureError):
+        enc_electrons(0, 8.4e-3, 1e-15)
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 1.0e4  0.99\n 2.0e4  0.98\n")
+    assert read_table(good, 2) == [[1e4, 0.99], [2e4, 0.98]]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 1.0e4  0.99\n oops\n")
+    with pytest.raises(MeasureError):
+        read_table(garbled, 2)
+    with pytest.raises(MeasureError):
+        read_table(good, 3)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n")
+    with pytest.raises(MeasureError):
+        read_table(empty, 2)
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "missing.txt", 2)
+
+
+def test_hit_carries_its_charge():
+    words = channel_run.hit(4e-15, 1e-6).split("pwl(")[1].rstrip(")").split()
+    points = [(float(t), float(i)) for t, i in zip(words[::2], words[1::2])]
+    area = sum((t2 - t1) * (i1 + i2) / 2 for (t1, i1), (t2, i2) in zip(points, points[1:]))
+    assert area == pytest.approx(4e-15, rel=1e-9)
+    assert points[1][0] == pytest.approx(1e-6)
+
+
+def test_static_channel_sets_the_code_msb_first(monkeypatch):
+    class Fixed:
+        vdd = 1.2
+    body = channel_run.static_channel(Fixed(), 18, "")
+    assert "vcode4 c4_l 0 1.2" in body
+    assert "vcode1 c1_l 0 1.2" in body
+    assert "vcode3 c3_l 0 0" in body and "vcode0 c0_l 0 0" in body
+
+
+def test_setting_fails_outside_signoff(monkeypatch):
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(MeasureError):
+        channel_run.Setting()
