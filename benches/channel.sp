@@ -30,11 +30,11 @@ meas tran c3 find v(code3) at=17u
 meas tran c2 find v(code2) at=17u
 meas tran c1 find v(code1) at=17u
 meas tran c0 find v(code0) at=17u
-let code = 16*(c4 > half) + 8*(c3 > half) + 4*(c2 > half) + 2*(c1 > half) + (c0 > half)
+let code = 16*(c4 gt half) + 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
 
 meas tran baseline avg v(out) from=17.6u to=18u
 meas tran top max v(out) from=18u to=20u
-meas tran t_top when v(out)=top from=18u to=20u
+meas tran t_top max_at v(out) from=18u to=20u
 let peak_mv = (top - baseline) * 1000
 let peaking_ns = (t_top - 18.001u) * 1e9
 

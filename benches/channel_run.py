@@ -13,9 +13,12 @@ CHANNEL = ("xchannel in out vmid iref clk rst_n done code4 code3 code2 code1 cod
            "hold_l strobe_l rep_reset_l chop_l c4_l c3_l c2_l c1_l c0_l vdd 0 channel")
 HP = "xchannel.xcore.xshaper.hp"
 PLATE_A = "xchannel.xcore.xreplica.plate_a"
-PLATE_B = "xchannel.xcore.xreplica.plate_b"
+PLATE_B = "xchannel.plate_b"
 RELEASE = 6e-6
 PERIOD = 100e-9
+# done rises 99.5 periods after the release at every corner, since the logic counts clocks
+CALIBRATED = RELEASE + 10.4e-6
+HIT = RELEASE + 11.5e-6
 FAILED = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*singular matrix|.*simulation interrupted|.*no such vector)")
 
 
@@ -47,37 +50,53 @@ def simulate(setting, name, body):
     return log
 
 
-def calibrate(setting):
-    """Power-up and a whole calibration with the logic under d_cosim; returns the code and its facts."""
+def calibrate(setting, charge=None):
+    """Power-up and a whole calibration with the logic under d_cosim; returns the code and its facts.
+
+    With a charge, the run goes on past done and the charge arrives after the hold release, as in use.
+    """
     logic = (ROOT / "benches/logic.inc").read_text().replace("$ROOT", str(ROOT))
     strobes = "\n".join(
         f"meas tran rise{k} when v(xchannel.rep_reset)={setting.vdd / 2} fall={k}\n"
-        f"meas tran crep{k} find v({PLATE_A},{PLATE_B}) at=rise{k}" for k in range(1, 6))
+        f"meas tran crep{k} find crep at=$&rise{k}" for k in range(1, 6))
+    stop = CALIBRATED
+    released = ""
+    if charge is not None:
+        stop = HIT + 2e-6
+        released = (f"meas tran release_baseline avg v(out) from={HIT - 0.3e-6} to={HIT}\n"
+                    f"meas tran release_top max v(out) from={HIT} to={stop}")
     body = f"""
 .param powered=0 clocked=1 t_release={RELEASE}
 {logic}
 {CHANNEL}
 cdetector in 0 2p
 cload out 0 100f
+{hit(charge, HIT) if charge is not None else ""}
 .control
 save v(done) v(rst_n) v(code4) v(code3) v(code2) v(code1) v(code0) v(xchannel.rep_reset) v({PLATE_A}) v({PLATE_B})
-tran 2n 16.4u
+tran 2n {stop}
+let crep = v({PLATE_A}) - v({PLATE_B})
 meas tran t_done when v(done)={setting.vdd / 2} rise=1
-meas tran level4 find v(code4) at=16.3u
-meas tran level3 find v(code3) at=16.3u
-meas tran level2 find v(code2) at=16.3u
-meas tran level1 find v(code1) at=16.3u
-meas tran level0 find v(code0) at=16.3u
+meas tran level4 find v(code4) at={CALIBRATED - 0.1e-6}
+meas tran level3 find v(code3) at={CALIBRATED - 0.1e-6}
+meas tran level2 find v(code2) at={CALIBRATED - 0.1e-6}
+meas tran level1 find v(code1) at={CALIBRATED - 0.1e-6}
+meas tran level0 find v(code0) at={CALIBRATED - 0.1e-6}
 {strobes}
+{released}
 .endc
 """
     found = figures(simulate(setting, "calibration", body))
     t_done, *levels = require(found, "t_done", "level4", "level3", "level2", "level1", "level0")
-    return {
+    result = {
         "code": code_from_levels(levels, setting.vdd),
         "cycles": (t_done - RELEASE) / PERIOD,
         "crep_start_mv": 1000 * max(abs(value) for value in require(found, *(f"crep{k}" for k in range(1, 6)))),
     }
+    if charge is not None:
+        baseline, top = require(found, "release_baseline", "release_top")
+        result["released_peak"] = top - baseline
+    return result
 
 
 def static_channel(setting, code, stimulus):
@@ -85,10 +104,10 @@ def static_channel(setting, code, stimulus):
     bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     levels = "\n".join(f"vcode{bit} c{bit}_l 0 {value * setting.vdd}" for bit, value in zip((4, 3, 2, 1, 0), bits))
     return f"""
-.param powered=1 clocked=0 t_release=0
+.param powered=1 clocked=0 t_release=1n
 vhold hold_l 0 0
 vstrobe strobe_l 0 0
-vreset rep_reset_l 0 {setting.vdd}
+vrep_reset rep_reset_l 0 {setting.vdd}
 vchop chop_l 0 0
 vdone done_l 0 {setting.vdd}
 {levels}

@@ -10,7 +10,9 @@ CHARGES_FC = [0.5, 1, 2, 4, 6, 8]
 
 def main():
     setting = Setting()
-    code = calibrate(setting)["code"]
+    # the calibration run takes the largest charge after its own hold release
+    found = calibrate(setting, charge=CHARGES_FC[-1] * 1e-15)
+    code = found["code"]
     peaks = []
     for charge in CHARGES_FC:
         body = static_channel(setting, code, hit(charge * 1e-15, 1e-6)) + """
@@ -24,6 +26,8 @@ meas tran top max v(out) from=1u to=3u
         peaks.append(top - baseline)
     print(f"code = {code}")
     print(f"peak_8fc_mv = {peaks[-1] * 1e3:.2f}")
+    print(f"released_8fc_mv = {found['released_peak'] * 1e3:.2f}")
+    print(f"release_error_pct = {100 * abs(found['released_peak'] - peaks[-1]) / peaks[-1]:.3f}")
     print(f"inl_pct = {inl_percent(CHARGES_FC, peaks):.3f}")
 
 

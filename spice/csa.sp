@@ -1,0 +1,76 @@
+.subckt csa_amplifier in csa_out ibias vdd vss
+
+* bias mirrors from the ibias diode
+xpdiode ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2     ; 10 uA reference, 8u fingers near weak inversion
+xpfold fold ibias vdd vdd sg13_lv_pmos w=200u l=0.5u ng=25     ; 25 fingers give 117 uA, low vdsat for the ceiling
+xpnbias nbias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1      ; half finger, 2.5 uA
+xpncas vnc ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1         ; half finger, 2.5 uA
+
+* nmos bias
+xnbias nbias nbias vss vss sg13_lv_nmos w=6u l=2u ng=3         ; 2.5 uA, same finger as the sinks
+xnncas vnc vnc vss vss sg13_lv_nmos w=1u l=4u ng=1             ; weak diode puts the sink cascode gate above nbias
+xncascode vcp nbias vss vss sg13_lv_nmos w=6u l=2u ng=3        ; 2.5 uA into the cascode gate diode
+xpcascode vcp vcp vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1        ; weak diode sets vsd of the folding source
+
+* input stage and folded cascode
+xninput fold in vss vss sg13_lv_nmos w=160u l=1u ng=32         ; 100 uA, gm above 2 mS in weak inversion, low vgs
+xpcas amp vcp fold vdd sg13_lv_pmos w=40u l=1u ng=8            ; 17 uA cascode in weak inversion, low vdsat
+xnsinkcas amp vnc sinkmid vss sg13_lv_nmos w=32u l=1u ng=8     ; sink cascode in weak inversion, saturates at the low amp level of ff hot
+xnsink sinkmid nbias vss vss sg13_lv_nmos w=40u l=2u ng=20     ; 17 uA sink, wide for low vdsat
+xccomp amp vss cap_cmim w=10u l=10u                            ; 150 fF dominant pole
+
+* follower inside the loop
+xnfollow vdd amp csa_out csa_out sg13_lv_nmos w=30u l=1u ng=6  ; 20 uA, isolated p-well on its source for gain, vgs lifts amp above the sink at ff hot
+xnfsink csa_out nbias vss vss sg13_lv_nmos w=48u l=2u ng=24    ; 20 uA follower sink
+ciso csa_out vdd 100f                                          ; isolated p-well junction, estimate
+
+* wire estimates
+cwire_in in vss 5f
+cwire_fold fold vss 10f
+cwire_amp amp vss 5f
+cwire_out csa_out vss 10f
+
+.ends csa_amplifier
+
+.subckt csa_feedback in csa_out hold ibias vdd vss
+
+* feedback
+xcf in csa_out cap_cmim w=5.16u l=5.16u                        ; 40 fF
+xnreset csa_out rgate in vss sg13_lv_nmos w=1u l=3u ng=1       ; wide enough to avoid narrow-width spread, subthreshold resistor
+
+* reset gate replica
+xpreplica replica ibias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; 0.6 uA for the input replica
+xpshift nbias_feedback ibias vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 ; 1 uA for the level shift sink
+xnshift nbias_feedback nbias_feedback vss vss sg13_lv_nmos w=2u l=2u ng=1 ; level shift sink diode
+xpreset vrgdrain ibias vdd vdd sg13_lv_pmos w=1.1u l=20u ng=1       ; about 27 nA for the reset replica
+xnreplica replica replica vss vss sg13_lv_nmos w=5u l=1u ng=1  ; input device length at a fifth of its density, sits below the input
+xnrgate vrgdrain vrg replica vss sg13_lv_nmos w=60u l=1u ng=12 ; about 400 times the reset device conductance
+xnrshift vdd vrgdrain vrg vss sg13_lv_nmos w=2u l=1u ng=1       ; level shift keeps the replica saturated where its vgs is near zero (ff hot)
+xnrsink vrg nbias_feedback vss vss sg13_lv_nmos w=2u l=2u ng=1  ; 1 uA level shift sink
+xcrdrain vrgdrain vss cap_cmim w=18.3u l=18.3u                  ; 0.5 pF, compensates the replica loop
+
+* hold and slow release of the reset gate
+* hold raises the replica current tenfold instead of pulling the gate to vdd. a fully on reset
+* (tens of kohm) makes the feedback factor one up to several MHz and the loop oscillates. the
+* gate stays in weak inversion, so the release injects almost no channel charge.
+xrslow vrg rgate vss rppd w=0.5u l=481u b=0                    ; 250 kohm ramp resistor
+xcslow rgate vss cap_cmim w=36.5u l=36.5u                      ; 2 pF ramp capacitor, 0.5 us with the resistor
+xpholdsource holdsource ibias vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 ; 0.5 uA, ten times the replica current
+xphold vrgdrain hold_b holdsource vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; hold switch into the replica diode
+xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
+xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
+
+* start-up clamp
+* after a supply ramp the input starts below its operating point and the output saturates high,
+* where the weak-inversion reset passes only nanoamps. while hold is high this follower pulls the
+* input up until the output comes down within a threshold of it, and is off once settled.
+xpclamp clampdrain hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; hold switch, off outside hold
+xnclamp clampdrain csa_out in vss sg13_lv_nmos w=1u l=0.5u ng=1 ; microamps at saturation, off near balance
+
+.ends csa_feedback
+
+* amplifier and feedback are separate cells so that the loop can be opened at the follower output
+.subckt csa in csa_out hold ibias vdd vss
+xamplifier in csa_out ibias vdd vss csa_amplifier
+xfeedback in csa_out hold ibias vdd vss csa_feedback
+.ends csa

@@ -1,0 +1,85 @@
+.subckt dac ibias itail d4 d3 d2 d1 d0 vdd vss
+
+* I(itail) = ibias * 4/7 * (1 + 1.3204 d4) / (1 + 0.5232 !d3) * 5/9 * 2 * (1 + (2 d1 + d0)/18) / (1 + 0.2341 !d2)
+* so each coarse bit is an exact power of 1.054 and d1 d0 add units of 1/18 (within 0.4 % of 1.054^k)
+* 1.054 per code: the OTA's Gm goes as I^0.49, so 5.1:1 in current spans 2.2:1 in Gm against an
+* uncalibrated f_c spread of 1.98:1 between ss_hot and ff_cold (doc/notes/ota_gm_exponent.md)
+* every mirror is a self-biased cascode made of columns (a unit finger under its own cascode finger),
+* and a segment switches the common gate of its columns, so no switch carries mirror current
+* and every unit keeps the same drain voltage whatever the code
+
+* bit inverters
+xinv4_n d4_b d4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv4_p d4_b d4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf4_n d4_t d4_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf4_p d4_t d4_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv3_n d3_b d3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv3_p d3_b d3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf3_n d3_t d3_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf3_p d3_t d3_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv2_n d2_b d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv2_p d2_b d2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf2_n d2_t d2_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf2_p d2_t d2_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv1_n d1_b d1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv1_p d1_b d1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf1_n d1_t d1_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf1_p d1_t d1_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv0_n d0_b d0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv0_p d0_b d0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf0_n d0_t d0_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf0_p d0_t d0_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* input diode, 7 pmos columns: unit 2u x 2u, cascode 8u x 0.5u
+* 1 to 1.4 uA a column, weak inversion, unit drain about 0.14 V
+xin_casc ibias ibias in_mid vdd sg13_lv_pmos w=56u l=0.5u ng=7
+xin_unit in_mid ibias vdd vdd sg13_lv_pmos w=14u l=2u ng=7
+* 3 columns of 0.5232 x 14u in all, joined when d3 is low
+xin_seg_casc ibias gate3 in_mid vdd sg13_lv_pmos w=29.30u l=0.5u ng=3
+xin_seg_unit in_mid gate3 vdd vdd sg13_lv_pmos w=7.325u l=2u ng=3
+xon3_n ibias d3_b gate3 vss sg13_lv_nmos w=0.5u l=0.13u
+xon3_p ibias d3_t gate3 vdd sg13_lv_pmos w=0.5u l=0.13u
+xoff3 gate3 d3_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* first mirror out, 4 columns, 3.6 to 12.3 uA
+xfirst_casc first ibias first_mid vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xfirst_unit first_mid ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+* 4 columns of 1.3204 x 8u in all, joined when d4 is high
+xfirst_seg_casc first gate4 first_mid vdd sg13_lv_pmos w=42.25u l=0.5u ng=4
+xfirst_seg_unit first_mid gate4 vdd vdd sg13_lv_pmos w=10.56u l=2u ng=4
+xon4_n ibias d4_t gate4 vss sg13_lv_nmos w=0.5u l=0.13u
+xon4_p ibias d4_b gate4 vdd sg13_lv_pmos w=0.5u l=0.13u
+xoff4 gate4 d4_t vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* nmos mirror, 9 to 5 columns: unit 1u x 6u, cascode 8u x 2u
+* the long narrow unit keeps its drain near 0.17 V, where the kit's nmos has tolerable output conductance
+xmid_casc first first mid_mid vss sg13_lv_nmos w=72u l=2u ng=9
+xmid_unit mid_mid first vss vss sg13_lv_nmos w=9u l=6u ng=9
+xmid_out_casc second first mid_out vss sg13_lv_nmos w=40u l=2u ng=5
+xmid_out_unit mid_out first vss vss sg13_lv_nmos w=5u l=6u ng=5
+
+* second diode, 9 pmos columns as at the input, so 18 output columns put code 16 near 8 uA
+xsecond_casc second second second_mid vdd sg13_lv_pmos w=72u l=0.5u ng=9
+xsecond_unit second_mid second vdd vdd sg13_lv_pmos w=18u l=2u ng=9
+* 2 columns of 0.2341 x 18u in all, joined when d2 is low
+xsecond_seg_casc second gate2 second_mid vdd sg13_lv_pmos w=16.86u l=0.5u ng=2
+xsecond_seg_unit second_mid gate2 vdd vdd sg13_lv_pmos w=4.214u l=2u ng=2
+xon2_n second d2_b gate2 vss sg13_lv_nmos w=0.5u l=0.13u
+xon2_p second d2_t gate2 vdd sg13_lv_pmos w=0.5u l=0.13u
+xoff2 gate2 d2_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* output, 18 columns always on
+xout_casc itail second out_mid vdd sg13_lv_pmos w=144u l=0.5u ng=18
+xout_unit out_mid second vdd vdd sg13_lv_pmos w=36u l=2u ng=18
+* fine units, one column for d0 and two for d1
+xfine0_casc itail gate0 out_mid vdd sg13_lv_pmos w=8u l=0.5u ng=1
+xfine0_unit out_mid gate0 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xon0_n second d0_t gate0 vss sg13_lv_nmos w=0.5u l=0.13u
+xon0_p second d0_b gate0 vdd sg13_lv_pmos w=0.5u l=0.13u
+xoff0 gate0 d0_t vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xfine1_casc itail gate1 out_mid vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xfine1_unit out_mid gate1 vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+xon1_n second d1_t gate1 vss sg13_lv_nmos w=0.5u l=0.13u
+xon1_p second d1_b gate1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xoff1 gate1 d1_t vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+.ends

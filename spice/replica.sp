@@ -1,0 +1,102 @@
+.subckt replica_inverter a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum length for speed
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS width for a centred threshold
+.ends
+
+.subckt replica_nor a b y vdd vss
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum length for speed
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum length for speed
+xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series stack, wider to balance the pull-down
+xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series stack, wider to balance the pull-down
+.ends
+
+.subckt replica_nor3 a b c y vdd vss
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum length for speed
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum length for speed
+xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum length for speed
+xpa upper a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ series stack, wider to balance the pull-down
+xpb lower b upper vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ series stack, wider to balance the pull-down
+xpc y c lower vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ series stack, wider to balance the pull-down
+.ends
+
+.subckt replica_switch a b on off vdd vss
+xn a on b vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small to limit charge injection
+xp a off b vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ conducts near mid-rail where the NMOS is weak
+.ends
+
+.subckt replica_switch_wide a b on off vdd vss
+xn a on b vss sg13_lv_nmos w=4u l=0.13u ng=2 $ about 2 kohm, discharges C_rep within 200 ns
+xp a off b vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ pairs with the wide NMOS
+.ends
+
+.subckt replica v_hi v_lo v_int ibuf vtn rep_reset chop strobe plate_b vdd vss
+.param os=0
+
+* switch phases
+xinv_reset rep_reset reset_b vdd vss replica_inverter
+xinv_strobe strobe strobe_b vdd vss replica_inverter
+xinv_chop chop chop_b vdd vss replica_inverter
+* strobe and chop change on the same clock edge, so out_a takes strobe directly to avoid a glitch
+xnor_out_a rep_reset strobe chop out_a vdd vss replica_nor3
+xinv_out_a out_a out_a_b vdd vss replica_inverter
+xnor_out_b rep_reset strobe chop_b out_b vdd vss replica_nor3
+xinv_out_b out_b out_b_b vdd vss replica_inverter
+xnor_return_a rep_reset out_b return_a_b vdd vss replica_nor
+xinv_return_a return_a_b return_a vdd vss replica_inverter
+xnor_return_b rep_reset out_a return_b_b vdd vss replica_nor
+xinv_return_b return_b_b return_b vdd vss replica_inverter
+
+* input chopper
+xchop_pp v_hi chopped_p chop_b chop vdd vss replica_switch
+xchop_pn v_lo chopped_p chop chop_b vdd vss replica_switch
+xchop_np v_lo chopped_n chop_b chop vdd vss replica_switch
+xchop_nn v_hi chopped_n chop chop_b vdd vss replica_switch
+
+* offset under test, zero in the design
+vos chopped_p ota_p {os}
+
+xota3 ota_p chopped_n ota_out vtn vdd vss ota
+
+* output switches and integration capacitor
+* the output is parked in reset only. parked at the strobe as well, it dumped its charge onto v_ret
+* and moved plate b by about 25 mV while the comparator was deciding.
+xpark ota_out v_ret rep_reset reset_b vdd vss replica_switch
+xout_a ota_out plate_a out_a out_a_b vdd vss replica_switch
+xout_b ota_out plate_b out_b out_b_b vdd vss replica_switch
+xreturn_a plate_a v_ret return_a return_a_b vdd vss replica_switch
+xreturn_b plate_b v_ret return_b return_b_b vdd vss replica_switch
+xshort plate_a plate_b rep_reset reset_b vdd vss replica_switch_wide
+xread plate_a v_int strobe strobe_b vdd vss replica_switch
+xc_rep1 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
+xc_rep2 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
+xc_rep3 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
+xc_rep4 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
+xc_rep5 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
+xc_rep6 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
+xc_rep7 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
+xc_rep8 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
+xc_rep9 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
+xc_rep10 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
+
+* return buffer bias
+xbuf_diode ibuf ibuf vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ takes the 5 uA from the bias block
+xbuf_ref bias_n ibuf vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ half of ibuf into the NMOS reference
+xbuf_ref_diode bias_n bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 $ NMOS reference for tail and sink
+xbuf_tail buf_tail bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 $ 2.5 uA, 1:1 of the reference
+
+* return buffer, two stages, v_ret fed back to the gate on the diode side
+xbuf_in_int buf_out1 v_int buf_tail vss sg13_lv_nmos w=8u l=2u ng=1 $ weak inversion pair for gain, inputs near 0.72 V
+xbuf_in_ret buf_diode v_ret buf_tail vss sg13_lv_nmos w=8u l=2u ng=1 $ matched to xbuf_in_int
+xbuf_load_diode buf_diode buf_diode vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ mirror load, same Vsg as the output device for zero offset
+xbuf_load buf_out1 buf_diode vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ matched to xbuf_load_diode
+xbuf_drive v_ret buf_out1 vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ 5 times the load, 6.25 uA of class-A drive
+xbuf_sink v_ret bias_n vss vss sg13_lv_nmos w=5u l=2u ng=1 $ 2.5 times the reference, balances xbuf_drive
+xc_miller buf_out1 miller cap_cmim w=28u l=28u $ 1.2 pF keeps the loop near 4 MHz
+xr_zero miller v_ret vss rppd w=1u l=30u b=0 $ about 8 kohm, near 1/gm of xbuf_drive to cancel the right-half-plane zero
+xc_ret v_ret vss cap_cmim w=28u l=28u $ 1.2 pF holds v_ret through the chop step
+
+* wire estimates
+cwire_ota_out ota_out vss 10f
+cwire_plate_b plate_b vss 10f
+cwire_ret v_ret vss 10f
+.ends
