@@ -10,7 +10,7 @@ heightshaper channel: power-up, calibration, then a 4 fC hit
 .options method=gear reltol=1e-4
 
 xchannel in out vmid iref clk rst_n done code4 code3 code2 code1 code0
-+ clk_l rst_l cmp_l done_l hold_l strobe_l rep_reset_l chop_l c4_l c3_l c2_l c1_l c0_l vdd 0 channel
++ clk_l rst_l cmp_l done_l hold_l compare_l strobe_l rep_reset_l chop_l c4_l c3_l c2_l c1_l c0_l vdd 0 channel
 
 * detector: 2 pF, electrons collected as a 2 ns current pulse
 cdetector in 0 2p

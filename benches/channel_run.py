@@ -10,7 +10,7 @@ from measure import MeasureError, code_from_levels, figures, require
 ROOT = Path.cwd()
 LEVELS = ["spice/shaper.sp", "spice/replica.sp", "spice/core.sp", "spice/channel.sp", "benches/sources.inc"]
 CHANNEL = ("xchannel in out vmid iref clk rst_n done code4 code3 code2 code1 code0 clk_l rst_l cmp_l done_l "
-           "hold_l strobe_l rep_reset_l chop_l c4_l c3_l c2_l c1_l c0_l vdd 0 channel")
+           "hold_l compare_l strobe_l rep_reset_l chop_l c4_l c3_l c2_l c1_l c0_l vdd 0 channel")
 HP = "xchannel.xcore.xshaper.hp"
 PLATE_A = "xchannel.xcore.xreplica.plate_a"
 PLATE_B = "xchannel.plate_b"
@@ -73,8 +73,9 @@ cdetector in 0 2p
 cload out 0 100f
 {hit(charge, HIT) if charge is not None else ""}
 .control
-save v(done) v(rst_n) v(code4) v(code3) v(code2) v(code1) v(code0) v(xchannel.rep_reset) v({PLATE_A}) v({PLATE_B})
-tran 2n {stop}
+save v(out) v(done) v(rst_n) v(code4) v(code3) v(code2) v(code1) v(code0) v(xchannel.rep_reset) v({PLATE_A}) v({PLATE_B})
+* the clock edges bound the time step; against 1 ns, a 10 ns print step moved no plate voltage at a strobe by 0.02 mV (tt)
+tran 10n {stop}
 let crep = v({PLATE_A}) - v({PLATE_B})
 meas tran t_done when v(done)={setting.vdd / 2} rise=1
 meas tran level4 find v(code4) at={CALIBRATED - 0.1e-6}
@@ -106,6 +107,7 @@ def static_channel(setting, code, stimulus):
     return f"""
 .param powered=1 clocked=0 t_release=1n
 vhold hold_l 0 0
+vcompare compare_l 0 0
 vstrobe strobe_l 0 0
 vrep_reset rep_reset_l 0 {setting.vdd}
 vchop chop_l 0 0

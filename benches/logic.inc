@@ -4,6 +4,6 @@
 .model cal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar.vvp"] delay=0
 
 abridge_in [clk_l rst_l cmp_l] [clk_d rst_d cmp_d] logic_in
-alogic [clk_d rst_d cmp_d] [done_d hold_d strobe_d reset_d chop_d c4_d c3_d c2_d c1_d c0_d] cal_sar
-abridge_out [done_d hold_d strobe_d reset_d chop_d c4_d c3_d c2_d c1_d c0_d]
-+ [done_l hold_l strobe_l rep_reset_l chop_l c4_l c3_l c2_l c1_l c0_l] logic_out
+alogic [clk_d rst_d cmp_d] [done_d hold_d compare_d strobe_d reset_d chop_d c4_d c3_d c2_d c1_d c0_d] cal_sar
+abridge_out [done_d hold_d compare_d strobe_d reset_d chop_d c4_d c3_d c2_d c1_d c0_d]
++ [done_l hold_l compare_l strobe_l rep_reset_l chop_l c4_l c3_l c2_l c1_l c0_l] logic_out

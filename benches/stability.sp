@@ -8,7 +8,7 @@ vmid_source vmid 0 {vdd/2}
 ibias_csa ibias_csa 0 10u
 rbias_csa ibias_csa 0 10meg
 xbuffer_hold hold 0 vdd 0 sg13g2_buf_1
-xcsa_amplifier csa_in csa_follower ibias_csa vdd 0 csa_amplifier
+xcsa_amplifier csa_in csa_follower hold ibias_csa vdd 0 csa_amplifier
 xcsa_feedback csa_in csa_return hold ibias_csa vdd 0 csa_feedback
 cdetector csa_in 0 2p
 xchp csa_follower csa_hp cap_cmim w=52.9u l=52.9u

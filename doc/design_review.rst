@@ -44,14 +44,15 @@ covers it. Figures quoted by a covering bench are in the datasheet with the run 
        budget had counted at 1 sigma.
      - major
      - Input pair sized for sigma(V_os) of 0.7 mV or less. The cutoff budget is stated at 3 sigma.
-     - ``comparator_offset`` bench (``cmp_offset_sigma_mv`` over eight fixed seeds), row
-       ``cutoff_mismatch``
+     - ``comparator`` bench (``cmp_offset_mv``), own row ``comparator_offset`` (sigma over eight
+       fixed-seed mismatch samples, at most 0.7 mV), row ``cutoff_mismatch``
    * - DR5
      - The OTA core runs at gm/Id of about 13, so Gm grows only as I^0.6. A linear 5-bit DAC
        spans too little Gm for the spread over corners, and the code saturates at ss_hot and
        ff_cold.
      - blocking
-     - A constant-ratio code map, about 4.6 % in current per code and 4:1 over the range.
+     - A constant-ratio code map, about 5.4 % in current per code and about 5:1 over the range,
+       sized after the OTA's Gm exponent and the uncalibrated f_c had been measured.
      - ``dac`` bench (current at every code, ratio and largest step), row ``cutoff`` at ss_hot
        and ff_cold
    * - DR6
@@ -60,7 +61,7 @@ covers it. Figures quoted by a covering bench are in the datasheet with the run 
      - blocking
      - Ceiling at vdd - 0.15 V and a lower folded-output level. The headroom plan holds the 8 fC
        point.
-     - ``csa`` bench (``fold_margin_mv`` at 8 fC), row ``inl`` at ss_cold
+     - ``csa`` bench (``margin_mv`` at 8 fC), row ``inl`` at ss_cold
    * - DR7
      - Six charges after one calibration need 100 to 450 us of clocked transient, past the run
        time that the sign-off allows.
@@ -88,14 +89,16 @@ covers it. Figures quoted by a covering bench are in the datasheet with the run 
      - blocking
      - The return plate is driven from a low-impedance buffer of v_int inside the replica. At the
        strobe the plate goes back to the raw tap, so the buffer's offset cancels.
-     - ``replica`` bench, row ``cutoff``
+     - ``replica`` bench (``vret_error_mv``), row ``cutoff``
    * - DR11
      - Calibration can start before the divider taps, vmid and the bias have settled after
        power-up, and the first trial then keeps a wrong MSB until the next power-up.
      - major
-     - A minimum delay from valid vdd to the release of rst_n is given in the datasheet, and the
-       channel bench releases rst_n after exactly that delay from a supply ramp.
-     - ``channel`` bench (supply ramp, then release), row ``function``
+     - The datasheet gives a minimum of 5 us from valid vdd to the release of rst_n, against a
+       tap settling time of 0.57 us at tt. The channel and calibration benches ramp vdd in 1 us
+       and release rst_n exactly 5 us later.
+     - ``divider`` bench (``settle_us``), ``channel`` bench (supply ramp, then release), row
+       ``function``
    * - DR12
      - Releasing csa_hold turns the long reset device from fully on to weak inversion with a fast
        edge, and its channel charge lands on the input as a false hit and a slow pedestal that the
@@ -103,4 +106,6 @@ covers it. Figures quoted by a covering bench are in the datasheet with the run 
      - major
      - The reset gate is released by a slow ramp inside the charge amplifier, during the last
        calibration trial, two microseconds before done.
-     - ``csa`` bench (``hold_release_mv``), ``channel`` bench (hit after a real release)
+     - ``csa`` bench (``step_change_mv`` and ``pedestal_mv``), ``inl`` bench (``release_error_pct``,
+       an 8 fC hit just after the real release against the same hit at the static code), own row
+       ``inl_release``

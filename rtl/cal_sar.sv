@@ -5,7 +5,7 @@ module cal_sar #(
     parameter int INTEGRATE_CYCLES = 16
 ) (
     input  logic [2:0] in_vector,   // {clk, rst_n, cmp}
-    output logic [9:0] out_vector   // {done, csa_hold, strobe, rep_reset, chop, code[4:0]}
+    output logic [10:0] out_vector  // {done, csa_hold, compare, strobe, rep_reset, chop, code[4:0]}
 );
 
     typedef enum logic [2:0] {SETTLE, INTEGRATE, STROBE, FINISH, IDLE} state_t;
@@ -13,9 +13,9 @@ module cal_sar #(
     logic clk, rst_n, cmp;
     assign {clk, rst_n, cmp} = in_vector;
 
-    logic       done, csa_hold, strobe, rep_reset, chop;
+    logic       done, csa_hold, compare, strobe, rep_reset, chop;
     logic [4:0] code;
-    assign out_vector = {done, csa_hold, strobe, rep_reset, chop, code};
+    assign out_vector = {done, csa_hold, compare, strobe, rep_reset, chop, code};
 
     // reset release synchronizer
     logic [1:0] release_sync;
@@ -63,7 +63,7 @@ module cal_sar #(
                     end
                 end
 
-                // the comparator was clocked by strobe one period ago: its latch holds the decision
+                // the comparator was clocked half a period ago: its latch holds the decision
                 STROBE: begin
                     strobe    <= 1'b0;
                     rep_reset <= 1'b1;
@@ -77,8 +77,8 @@ module cal_sar #(
                         trial     <= trial >> 1;
                         code      <= (cmp ? code : code & ~trial) | (trial >> 1);
                     end
-                    // the charge amplifier leaves its hold during the last trial
-                    if (bit_index == 3'd1)
+                    // the charge amplifier leaves its hold two trials before done, so its reset has settled by then
+                    if (bit_index == 3'd2)
                         csa_hold <= 1'b0;
                 end
 
@@ -91,5 +91,11 @@ module cal_sar #(
             endcase
         end
     end
+
+    // the comparator is clocked half a period into the strobe, once plate a has settled on v_int,
+    // so the read switch's charge is gone before the decision
+    always_ff @(negedge clk or negedge running)
+        if (!running) compare <= 1'b0;
+        else          compare <= strobe;
 
 endmodule

@@ -1,10 +1,21 @@
-.subckt csa_amplifier in csa_out ibias vdd vss
+.subckt csa_amplifier in csa_out hold ibias vdd vss
 
 * bias mirrors from the ibias diode
 xpdiode ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2     ; 10 uA reference, 8u fingers near weak inversion
-xpfold fold ibias vdd vdd sg13_lv_pmos w=200u l=0.5u ng=25     ; 25 fingers give 117 uA, low vdsat for the ceiling
-xpnbias nbias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1      ; half finger, 2.5 uA
-xpncas vnc ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1         ; half finger, 2.5 uA
+xpfold fold pgate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=25     ; 25 fingers give 117 uA, low vdsat for the ceiling
+xpnbias nbias pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1      ; half finger, 2.5 uA
+xpncas vnc pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1         ; half finger, 2.5 uA
+
+* mirror gate filter
+* the fold source mirrors the reference 12:1, so the noise of the reference and its diode would
+* reach the input node amplified. the gate line is filtered at about 8 kHz, and the filter is
+* bypassed while hold is high so that the bias settles within the power-up delay. a mos capacitor
+* here adds more gate current noise than it removes.
+xrfilter ibias pgate vss rhigh w=0.5u l=736u b=0                ; 2 Mohm, carries only the gates' leakage
+xcfilter pgate vdd cap_cmim w=81.6u l=81.6u                     ; 10 pF, referred to vdd like the mirror
+xpbypass ibias hold_b pgate vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; shorts the filter resistor during hold
+xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
+xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
 
 * nmos bias
 xnbias nbias nbias vss vss sg13_lv_nmos w=6u l=2u ng=3         ; 2.5 uA, same finger as the sinks
@@ -71,6 +82,6 @@ xnclamp clampdrain csa_out in vss sg13_lv_nmos w=1u l=0.5u ng=1 ; microamps at s
 
 * amplifier and feedback are separate cells so that the loop can be opened at the follower output
 .subckt csa in csa_out hold ibias vdd vss
-xamplifier in csa_out ibias vdd vss csa_amplifier
+xamplifier in csa_out hold ibias vdd vss csa_amplifier
 xfeedback in csa_out hold ibias vdd vss csa_feedback
 .ends csa

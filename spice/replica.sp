@@ -66,7 +66,9 @@ xout_b ota_out plate_b out_b out_b_b vdd vss replica_switch
 xreturn_a plate_a v_ret return_a return_a_b vdd vss replica_switch
 xreturn_b plate_b v_ret return_b return_b_b vdd vss replica_switch
 xshort plate_a plate_b rep_reset reset_b vdd vss replica_switch_wide
-xread plate_a v_int strobe strobe_b vdd vss replica_switch
+* the read switch is wide so that plate a holds v_int while the comparator's input pair
+* draws its channel charge from plate b
+xread plate_a v_int strobe strobe_b vdd vss replica_switch_wide
 xc_rep1 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
 xc_rep2 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
 xc_rep3 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2

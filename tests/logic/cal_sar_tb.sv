@@ -3,13 +3,14 @@
 module cal_sar_tb;
 
     logic       clk = 1'b0, rst_n = 1'b0, cmp = 1'b0;
-    logic [9:0] out_vector;
+    logic [10:0] out_vector;
     int         failures = 0;
 
     cal_sar dut (.in_vector({clk, rst_n, cmp}), .out_vector(out_vector));
 
-    wire       done      = out_vector[9];
-    wire       csa_hold  = out_vector[8];
+    wire       done      = out_vector[10];
+    wire       csa_hold  = out_vector[9];
+    wire       compare   = out_vector[8];
     wire       strobe    = out_vector[7];
     wire       rep_reset = out_vector[6];
     wire       chop      = out_vector[5];
@@ -19,7 +20,17 @@ module cal_sar_tb;
 
     // a replica whose integrated voltage reaches the threshold at code + fraction = target
     real target;
-    always @(posedge strobe) #5 cmp = (real'(code) + 0.5 < target);
+    always @(posedge compare) #5 cmp = (real'(code) + 0.5 < target);
+
+    // compare rises half a period into each strobe, never outside one
+    int compares;
+    always @(posedge compare) begin
+        compares++;
+        if (!strobe || clk) begin
+            $display("compare rose outside the strobe's second half");
+            failures++;
+        end
+    end
 
     task automatic run_search(input real goal, output int found, output int cycles);
         target = goal;
@@ -56,6 +67,7 @@ module cal_sar_tb;
     initial begin
         for (int goal = 0; goal <= 32; goal++) begin
             integrations = 0;
+            compares = 0;
             run_search(real'(goal), found, cycles);
             if (found != (goal > 31 ? 31 : (goal > 0 ? goal - 1 : 0))) begin
                 $display("target %0d: code %0d", goal, found);
@@ -67,6 +79,10 @@ module cal_sar_tb;
             end
             if (integrations != 80) begin
                 $display("target %0d: %0d integration cycles", goal, integrations);
+                failures++;
+            end
+            if (compares != 5) begin
+                $display("target %0d: %0d comparator clocks", goal, compares);
                 failures++;
             end
             if (csa_hold) begin

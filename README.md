@@ -20,7 +20,27 @@ tunes the whole shaper at once.
 
 ## Results
 
-RESULTS_TABLE
+Figures at the typical corner (tt, 1.2 V, 27 C), all from schematic simulations, each from
+`signoff sim signoff/heightshaper.toml BENCH --corner tt` with the bench named. No block is drawn
+yet. The whole sign-off run prints every corner, `signoff/pending` lists what is not met, and
+`doc/datasheet.md` gives the other corners.
+
+| figure | value | limit | bench | met |
+|---|---|---|---|---|
+| peak for 4 fC after calibration | 30.8 mV | 25 to 45 mV | channel | yes |
+| calibration time | 97.5 cycles | at most 120 | channel | yes |
+| power | 0.362 mW | at most 0.6 mW | channel | yes |
+| peaking time | 370 ns | | channel | |
+| low-pass cutoff after calibration | 0.976 MHz (code 14) | 0.94 to 1.06 MHz | cutoff | yes |
+| low-pass cutoff, 8 mismatch samples | 0.943 to 1.017 MHz | 0.94 to 1.06 MHz | cutoff | yes |
+| ENC, 2 pF | 302.1 e | at most 250 e | enc | no |
+| INL, 0.5 to 8 fC | 1.70 % FS | at most 1 % FS | inl | no |
+| 8 fC just after the hold release, against the static code | 6.0 % | at most 1 % | inl | no |
+| PSRR at 1 MHz | 46.4 dB | at least 35 dB | psrr | yes |
+| CSA phase margin | 76.7 deg | at least 60 deg | stability | yes |
+| worst OTA phase margin | 86.3 deg | at least 60 deg | stability | yes |
+| bias after supply ramps | 100 % | 97 to 103 % | startup | yes |
+| comparator offset, sigma of 8 samples | 0.66 mV | at most 0.7 mV | comparator | yes |
 
 ## Use
 
