@@ -8,8 +8,9 @@ At every power-up a successive-approximation search sets the DAC code so that a 
 the shaper's OTA matches a time constant derived from the 10 MHz clock.
 
 All figures below come from schematic simulations (no block is drawn yet). Each names the run
-that made it; `signoff sim BENCH --corner C` is the sign-off command's single-bench run on
-`signoff/heightshaper.toml`.
+that made it. `signoff sim BENCH --corner C` is the sign-off command's single-bench run on
+`signoff/heightshaper.toml`, and `signoff run` is the whole sign-off run of `.ci/run` on a clean
+clone (2026-12-25), which ended SIGNOFF OPEN.
 
 ## Pins
 
@@ -28,7 +29,7 @@ that made it; `signoff sim BENCH --corner C` is the sign-off command's single-be
 ## Operation
 
 After vdd, vmid and iref are valid, rst_n must stay low for at least 5 us. The divider taps
-that set the calibration ratio settle to 0.1 % within 0.56 us of a 1 us supply ramp at tt
+that set the calibration ratio settle to 0.1 % within 0.57 us of a 1 us supply ramp at tt
 (`signoff sim divider --corner tt`), and the rest of the 5 us covers the bias and vmid.
 Calibration starts two clock cycles after rst_n is released. Each of the five bits takes
 2 reset cycles, 16 integration cycles with the replica chopped after 8, and one strobe cycle in
@@ -63,13 +64,18 @@ Typical values are at tt, 1.2 V, 27 C. The specification's corners are tt, ss at
 | low-pass cutoff | after calibration, tt | 0.976 MHz (code 14) | 0.94 to 1.06 MHz | `signoff sim cutoff --corner tt` |
 | low-pass cutoff | after calibration, other corners | 0.974 to 1.025 MHz | 0.94 to 1.06 MHz | `signoff sim cutoff --corner C`, C = ss_cold, ss_hot, ff_cold, ff_hot |
 | low-pass cutoff | uncalibrated, code 16 | 0.72 (ss_hot) to 1.44 MHz (ff_cold) | | `signoff sim cutoff --corner C` |
-| ENC | 2 pF, tt | 302.1 e | at most 250 e | `signoff sim enc --corner tt` |
-| INL | 0.5 to 8 fC, tt | 1.70 % FS | at most 1 % FS | `signoff sim inl --corner tt` |
+| ENC | 2 pF, tt | 298.6 e | at most 250 e | `signoff run` |
+| ENC | 2 pF, other corners | 242.6 (ff_cold) to 461.8 e (ff_hot) | at most 250 e | `signoff run` |
+| INL | 0.5 to 8 fC, tt | 1.70 % FS | at most 1 % FS | `signoff run` |
+| INL | 0.5 to 8 fC, other corners | 0.62 (ss_hot) to 4.42 % FS (ff_cold) | at most 1 % FS | `signoff run` |
+| 8 fC after the hold release | against the static code, tt | 6.04 % | at most 1 % | `signoff run` |
+| 8 fC after the hold release | other corners | 0.09 (ff_hot) to 18.8 % (ss_cold) | at most 1 % | `signoff run` |
 | low-pass cutoff | 8 mismatch samples, tt | 0.943 to 1.017 MHz | 0.94 to 1.06 MHz | `signoff sim cutoff --corner tt` |
 | PSRR | 1 MHz, tt | 46.4 dB | at least 35 dB | `signoff sim psrr --corner tt` |
 | PSRR | 1 MHz, other corners | 35.8 (ff_hot) to 50.2 dB (ff_cold) | at least 35 dB | `signoff sim psrr --corner C` |
 | power | other corners | 0.32 to 0.43 mW | | `signoff sim channel --corner C` |
 | CSA phase margin | 2 pF detector, tt | 76.7 deg | at least 60 deg | `signoff sim stability --corner tt` |
+| CSA phase margin | other corners | 76.6 to 108.4 deg | at least 60 deg | `signoff run` |
 | OTA phase margin | unity gain, tt | 86.3 deg | at least 60 deg | `signoff sim stability --corner tt` |
 | comparator offset | sigma of 8 samples, tt | 0.66 mV | at most 0.7 mV | `signoff sim comparator --corner tt` |
 | comparator delay | 3 mV overdrive, tt | 30 to 35 ns | | `signoff sim comparator --corner tt` |
@@ -78,8 +84,27 @@ Typical values are at tt, 1.2 V, 27 C. The specification's corners are tt, ss at
 | replica offset sensitivity | +5 mV at OTA3, tt | 0.24 % in f_c | | `signoff sim replica --corner tt` |
 | divider current | tt | 4.93 uA | | `signoff sim divider --corner tt` |
 
-Figures at the other corners, ENC and INL are printed by the whole sign-off run and listed in
-`signoff/pending` where a limit is missed.
+Rows whose limit is missed at any corner are listed in `signoff/pending` with their best figure.
+The design notes in `doc/notes/` give the cause of each.
+
+## Design review figures
+
+These are the figures of the benches that cover the design review (`doc/design_review.rst`), from
+`signoff sim BENCH --corner tt` unless a corner is given. Their rows at every corner are not
+written yet, so `signoff run` does not run these benches.
+
+| figure | value | bench |
+|---|---|---|
+| f_c shift for +5 mV at OTA3's input (DR1) | 0.24 % | replica |
+| attenuator tail voltage of OTA3 (DR2) | 208 mV, 134 mV at ss_hot | replica |
+| voltage across C_rep at the start of a trial (DR3) | 0.1 uV in the block bench, 0.14 mV in the calibration | replica, cutoff |
+| integrated ratio at an 8 uA tail | 6.65 V_step | replica |
+| v_ret against v_int at the end of a trial (DR10) | -2.17 mV | replica |
+| comparator offset, sigma of 8 samples (DR4) | 0.66 mV | comparator |
+| DAC range and step (DR5) | 4.96:1, 4.99 to 5.67 % a code | dac |
+| folded output margin to its ceiling at 8 fC (DR6) | 354 mV | csa |
+| step change from the hold release, and pedestal (DR12) | -17.9 mV, 8.6 mV | csa |
+| divider tap settling after a 1 us ramp (DR11) | 0.57 us | divider |
 
 ## Calibration accuracy
 

@@ -23,4 +23,5 @@ that operating point, so the ballistic deficit shrinks only as csa_out settles.
 Moving the release earlier within calibration gains little, since the settling is far longer
 than the 10 us search. A fix must make the held operating point match the free one, for example
 by a hold that raises the reset conductance less or by a reset replica that carries the input's
-leakage. The row stays open in signoff/pending with 6.0 % as its best figure.
+leakage. The sign-off run of `.ci/run` gave 6.04 % at tt and 0.09 % (ff_hot) to 18.8 % (ss_cold)
+over the corners. The row stays open in signoff/pending.

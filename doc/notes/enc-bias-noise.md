@@ -23,5 +23,7 @@ output (233 e on their own), against the 134 uV of the plan, because every curre
 load in the attenuated OTA adds noise of the same order. The fold source (146 uV), the folding
 cascode bias (103 uV and 90 uV) and the input device (95 uV) give most of the rest. With the
 output amplitude fixed by the 4 fC row, the shaper's share falls only with larger capacitors and
-proportionally more Gm, so halving its noise power costs about twice the shaper current. The row
-stays open in signoff/pending with 302.1 e as its best figure.
+proportionally more Gm, so halving its noise power costs about twice the shaper current.
+
+With the final divider (code 14 at tt) the sign-off run of `.ci/run` gave 298.6 e at tt and
+242.6 e (ff_cold) to 461.8 e (ff_hot) over the corners. The row stays open in signoff/pending.

@@ -19,5 +19,6 @@ The 4 fC row fixes the output amplitude, so the swing at hp cannot be reduced wi
 after it. A wider linear range needs stronger attenuation, which raises the OTA's input-referred
 noise in the same proportion, and the ENC row is already open. Both rows point to the same
 change, larger shaper capacitors with more attenuation and proportionally more core current,
-whose power fits under the 0.6 mW row (0.38 mW at tt). The row stays open in signoff/pending with
-1.72 % FS as its best figure.
+whose power fits under the 0.6 mW row (0.36 mW at tt). The sign-off run of `.ci/run` gave
+1.70 % FS at tt and 0.62 % FS (ss_hot) to 4.42 % FS (ff_cold) over the corners. The row stays
+open in signoff/pending.
