@@ -16,7 +16,8 @@ PLATE_A = "xchannel.xcore.xreplica.plate_a"
 PLATE_B = "xchannel.plate_b"
 RELEASE = 6e-6
 PERIOD = 100e-9
-# done rises 99.5 periods after the release at every corner, since the logic counts clocks
+# done rises 97.5 periods after the release at every corner, since the logic counts clocks;
+# the code is read 5.5 periods later and the hit comes 17.5 periods after done
 CALIBRATED = RELEASE + 10.4e-6
 HIT = RELEASE + 11.5e-6
 FAILED = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*singular matrix|.*simulation interrupted|.*no such vector)")
@@ -74,7 +75,7 @@ cload out 0 100f
 {hit(charge, HIT) if charge is not None else ""}
 .control
 save v(out) v(done) v(rst_n) v(code4) v(code3) v(code2) v(code1) v(code0) v(xchannel.rep_reset) v({PLATE_A}) v({PLATE_B})
-* the clock edges bound the time step; against 1 ns, a 10 ns print step moved no plate voltage at a strobe by 0.02 mV (tt)
+* the clock edges bound the time step; against 1 ns, a 10 ns print step moved no plate voltage at a strobe by more than 0.01 mV (tt)
 tran 10n {stop}
 let crep = v({PLATE_A}) - v({PLATE_B})
 meas tran t_done when v(done)={setting.vdd / 2} rise=1

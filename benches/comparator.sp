@@ -15,6 +15,8 @@ vdiff diff 0 pwl(0 -3m 1.67u -3m 1.671u 3m 1.97u 3m 1.971u -3m 2.27u -3m 2.271u 
 + 2.571u -4m 3u -4m 19u 4m)
 einp inp_s cm_s diff 0 0.5
 einn inn_s cm_s diff 0 -0.5
+* the taps' 58 kohm without their decoupling, so each level settles within a clock. the kickback is
+* then larger than at the taps but equal on both inputs
 rinp inp_s inp 58k
 rinn inn_s inn 58k
 
@@ -50,6 +52,8 @@ meas tran t_edge when v(clk)=$&half rise=last to=$&t_flip
 let t_before = t_edge - 1n
 meas tran inp_at_edge find v(inp) at=$&t_before
 meas tran inn_at_edge find v(inn) at=$&t_before
+* the first high decision comes up to one clock (0.05 mV of ramp) after the offset is crossed,
+* so half of that is taken off
 let cmp_offset_mv = 1000 * (inp_at_edge - inn_at_edge) - 0.025
 print resolves_3mv cmp_delay_ns cmp_offset_mv
 .endc

@@ -14,25 +14,29 @@ rbias_held ibias_held 0 10meg
 ibias_free ibias_free 0 10u
 rbias_free ibias_free 0 10meg
 
+* tail bias of the shaper otas that load each output, at mid-code
+itail vdd vtn 8u
+xdiode vtn vtn 0 0 sg13_lv_nmos w=16u l=4u ng=2
+
 * hold through kit buffers
 vhold hold_s 0 pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0)
 rhold hold_s hold_a 50
 xbuffer_held hold_held hold_a vdd 0 sg13g2_buf_1
 xbuffer_free hold_free 0 vdd 0 sg13g2_buf_1
 
-* held channel
+* held channel, loaded by the shaper's c_hp and ota0
 xcsa_held in_held out_held hold_held ibias_held vdd_held 0 csa
 cdetector_held in_held 0 2p
 idetector_held in_held 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {charge/1.5n} {t_hit+1.5n} {charge/1.5n} {t_hit+2n} 0)
 xchp_held out_held hp_held cap_cmim w=52.9u l=52.9u
-rhp_held hp_held vmid 6k
+xota_held vmid hp_held hp_held vtn vdd 0 ota
 
 * free channel
 xcsa_free in_free out_free hold_free ibias_free vdd_free 0 csa
 cdetector_free in_free 0 2p
 idetector_free in_free 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {charge/1.5n} {t_hit+1.5n} {charge/1.5n} {t_hit+2n} 0)
 xchp_free out_free hp_free cap_cmim w=52.9u l=52.9u
-rhp_free hp_free vmid 6k
+xota_free vmid hp_free hp_free vtn vdd 0 ota
 
 .control
 save v(out_held) v(out_free) v(xcsa_held.xamplifier.amp) v(xcsa_held.xamplifier.fold) v(vdd) i(vsense_free)

@@ -8,8 +8,8 @@ rreference iref 0 10meg
 
 * bias with its other outputs on pmos diodes like those of their blocks
 xbias iref ib_csa ib_dac ib_buf vdd 0 bias
-xcsa_diode ib_csa ib_csa vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-xbuf_diode ib_buf ib_buf vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+xcsa_diode ib_csa ib_csa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xbuf_diode ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 
 * code levels through kit buffers
 vbit4 bit4 0 0
@@ -25,9 +25,9 @@ xbuffer0 d0 bit0 vdd 0 sg13g2_buf_1
 
 xdac ib_dac itail d4 d3 d2 d1 d0 vdd 0 dac
 
-* core tail diode stand-in
+* the core's tail diode, as drawn in spice/core.sp
 vsense itail load 0
-xload load load 0 0 sg13_lv_nmos w=2u l=2u ng=1
+xload load load 0 0 sg13_lv_nmos w=16u l=4u ng=2
 
 .control
 * results live in the const plot, each operating point is dropped after use

@@ -12,18 +12,20 @@ xcore csa_out out vmid itail v_hi v_lo v_int ib_buf rep_reset chop strobe plate_
 xbias iref ib_csa ib_dac ib_buf vdd 0 bias
 xdac ib_dac itail code4 code3 code2 code1 code0 vdd 0 dac
 xdivider v_hi v_lo v_int v_thl vdd 0 divider
-xcomparator plate_b v_thl strobe cmp vdd 0 comparator
+xcomparator plate_b v_thl compare cmp vdd 0 comparator
 xbuffer_reset rep_reset vdd vdd 0 sg13g2_buf_1
 xbuffer_chop chop 0 vdd 0 sg13g2_buf_1
-xbuffer_strobe strobe 0 vdd 0 sg13g2_buf_2
+xbuffer_strobe strobe 0 vdd 0 sg13g2_buf_1
+xbuffer_compare compare 0 vdd 0 sg13g2_buf_2
 xbuffer_code4 code4 vdd vdd 0 sg13g2_buf_1
 xbuffer_code3 code3 0 vdd 0 sg13g2_buf_1
 xbuffer_code2 code2 0 vdd 0 sg13g2_buf_1
 xbuffer_code1 code1 0 vdd 0 sg13g2_buf_1
 xbuffer_code0 code0 0 vdd 0 sg13g2_buf_1
-* the charge amplifier's stand-in: its dc level through its follower's output resistance
-rcsa_ib ib_csa vdd 50k
-vsignal signal 0 dc 0.3 ac 0
+* the charge amplifier's bias diode, and its output as a stand-in: the dc level of csa_out at tt
+* through the follower's output resistance
+xcsa_diode ib_csa ib_csa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+vsignal signal 0 dc 0.23 ac 0
 rsignal signal csa_out 2k
 cload out 0 100f
 

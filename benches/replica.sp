@@ -5,13 +5,13 @@ replica: one calibration trial with an offset of 0 and +-5 mV on the chopped ota
 vsupply vdd 0 {vdd}
 
 * divider taps at their source impedance
-vhi_source hi_s 0 {0.5165*vdd}
+vhi_source hi_s 0 {78/151*vdd}
 rhi hi_s v_hi 58k
 xc_hi v_hi 0 cap_cmim w=82u l=82u
-vlo_source lo_s 0 {0.4835*vdd}
+vlo_source lo_s 0 {73/151*vdd}
 rlo lo_s v_lo 58k
 xc_lo v_lo 0 cap_cmim w=82u l=82u
-vint_source int_s 0 {0.6*vdd}
+vint_source int_s 0 {91/151*vdd}
 rint int_s v_int 58k
 xc_int v_int 0 cap_cmim w=82u l=82u
 
@@ -73,7 +73,7 @@ set minus = "$&integrated"
 let shift_plus = abs($plus/$base - 1)*100
 let shift_minus = abs($minus/$base - 1)*100
 let fc_shift_pct = shift_plus
-if shift_minus > shift_plus
+if shift_minus gt shift_plus
   let fc_shift_pct = shift_minus
 end
 setplot tran1

@@ -11,8 +11,9 @@ xbuffer_hold hold 0 vdd 0 sg13g2_buf_1
 xcsa_amplifier csa_in csa_follower hold ibias_csa vdd 0 csa_amplifier
 xcsa_feedback csa_in csa_return hold ibias_csa vdd 0 csa_feedback
 cdetector csa_in 0 2p
+* next stage: the shaper's c_hp into ota0, which holds hp at vmid
 xchp csa_follower csa_hp cap_cmim w=52.9u l=52.9u
-rhp csa_hp vmid 6k
+xota_hp vmid csa_hp csa_hp vtn vdd 0 ota
 lbreak csa_follower csa_return 1g
 cinject csa_return csa_drive 1
 vinject csa_drive 0 dc 0 ac 1

@@ -14,6 +14,7 @@ xpncas vnc pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1         ; half finger, 2.
 xrfilter ibias pgate vss rhigh w=0.5u l=736u b=0                ; 2 Mohm, carries only the gates' leakage
 xcfilter pgate vdd cap_cmim w=81.6u l=81.6u                     ; 10 pF, referred to vdd like the mirror
 xpbypass ibias hold_b pgate vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; shorts the filter resistor during hold
+* each of the two cells inverts hold itself, so the stability bench can run either on its own
 xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
 xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
 

@@ -1,3 +1,8 @@
+.subckt dac_inverter a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum, drives two switch gates
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for a centred threshold
+.ends
+
 .subckt dac ibias itail d4 d3 d2 d1 d0 vdd vss
 
 * I(itail) = ibias * 4/7 * (1 + 1.3204 d4) / (1 + 0.5232 !d3) * 5/9 * 2 * (1 + (2 d1 + d0)/18) / (1 + 0.2341 !d2)
@@ -9,26 +14,16 @@
 * and every unit keeps the same drain voltage whatever the code
 
 * bit inverters
-xinv4_n d4_b d4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv4_p d4_b d4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbuf4_n d4_t d4_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf4_p d4_t d4_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xinv3_n d3_b d3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv3_p d3_b d3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbuf3_n d3_t d3_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf3_p d3_t d3_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xinv2_n d2_b d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv2_p d2_b d2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbuf2_n d2_t d2_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf2_p d2_t d2_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xinv1_n d1_b d1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv1_p d1_b d1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbuf1_n d1_t d1_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf1_p d1_t d1_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xinv0_n d0_b d0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv0_p d0_b d0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbuf0_n d0_t d0_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf0_p d0_t d0_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv4 d4 d4_b vdd vss dac_inverter
+xbuf4 d4_b d4_t vdd vss dac_inverter
+xinv3 d3 d3_b vdd vss dac_inverter
+xbuf3 d3_b d3_t vdd vss dac_inverter
+xinv2 d2 d2_b vdd vss dac_inverter
+xbuf2 d2_b d2_t vdd vss dac_inverter
+xinv1 d1 d1_b vdd vss dac_inverter
+xbuf1 d1_b d1_t vdd vss dac_inverter
+xinv0 d0 d0_b vdd vss dac_inverter
+xbuf0 d0_b d0_t vdd vss dac_inverter
 
 * input diode, 7 pmos columns: unit 2u x 2u, cascode 8u x 0.5u
 * 1 to 1.4 uA a column, weak inversion, unit drain about 0.14 V

@@ -38,7 +38,7 @@ met, and `doc/datasheet.md` gives the other corners.
 | INL, 0.5 to 8 fC | 1.70 % FS | at most 1 % FS | inl | no |
 | 8 fC just after the hold release, against the static code | 6.04 % | at most 1 % | inl | no |
 | PSRR at 1 MHz | 46.4 dB | at least 35 dB | psrr | yes |
-| CSA phase margin | 76.7 deg | at least 60 deg | stability | yes |
+| CSA phase margin | 86.4 deg | at least 60 deg | stability | yes |
 | worst OTA phase margin | 86.3 deg | at least 60 deg | stability | yes |
 | bias after supply ramps | 100 % | 97 to 103 % | startup | yes |
 | comparator offset, sigma of 8 samples | 0.66 mV | at most 0.7 mV | comparator | yes |

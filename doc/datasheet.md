@@ -74,14 +74,14 @@ Typical values are at tt, 1.2 V, 27 C. The specification's corners are tt, ss at
 | PSRR | 1 MHz, tt | 46.4 dB | at least 35 dB | `signoff sim psrr --corner tt` |
 | PSRR | 1 MHz, other corners | 35.8 (ff_hot) to 50.2 dB (ff_cold) | at least 35 dB | `signoff sim psrr --corner C` |
 | power | other corners | 0.32 to 0.43 mW | | `signoff sim channel --corner C` |
-| CSA phase margin | 2 pF detector, tt | 76.7 deg | at least 60 deg | `signoff sim stability --corner tt` |
+| CSA phase margin | 2 pF detector and the shaper's c_hp and OTA0, tt | 86.4 deg | at least 60 deg | `signoff sim stability --corner tt` |
 | CSA phase margin | other corners | 76.6 to 108.4 deg | at least 60 deg | `signoff run` |
 | OTA phase margin | unity gain, tt | 86.3 deg | at least 60 deg | `signoff sim stability --corner tt` |
 | comparator offset | sigma of 8 samples, tt | 0.66 mV | at most 0.7 mV | `signoff sim comparator --corner tt` |
 | comparator delay | 3 mV overdrive, tt | 30 to 35 ns | | `signoff sim comparator --corner tt` |
-| DAC range | codes 0 to 31, tt | 3.46 to 17.15 uA (4.96:1) | | `signoff sim dac --corner tt` |
-| DAC step | tt | 4.99 to 5.67 % a code | | `signoff sim dac --corner tt` |
-| replica offset sensitivity | +5 mV at OTA3, tt | 0.24 % in f_c | | `signoff sim replica --corner tt` |
+| DAC range | codes 0 to 31, tt | 3.46 to 17.18 uA (4.96:1) | | `signoff sim dac --corner tt` |
+| DAC step | tt | 5.00 to 5.68 % a code | | `signoff sim dac --corner tt` |
+| replica offset sensitivity | 5 mV at OTA3, tt | 0.25 % in f_c | | `signoff sim replica --corner tt` |
 | divider current | tt | 4.93 uA | | `signoff sim divider --corner tt` |
 
 Rows whose limit is missed at any corner are listed in `signoff/pending` with their best figure.
@@ -95,15 +95,15 @@ written yet, so `signoff run` does not run these benches.
 
 | figure | value | bench |
 |---|---|---|
-| f_c shift for +5 mV at OTA3's input (DR1) | 0.24 % | replica |
+| f_c shift for 5 mV at OTA3's input (DR1) | 0.25 % | replica |
 | attenuator tail voltage of OTA3 (DR2) | 208 mV, 134 mV at ss_hot | replica |
 | voltage across C_rep at the start of a trial (DR3) | 0.1 uV in the block bench, 0.14 mV in the calibration | replica, cutoff |
 | integrated ratio at an 8 uA tail | 6.65 V_step | replica |
-| v_ret against v_int at the end of a trial (DR10) | -2.17 mV | replica |
+| v_ret against v_int at the end of a trial (DR10) | -2.18 mV | replica |
 | comparator offset, sigma of 8 samples (DR4) | 0.66 mV | comparator |
-| DAC range and step (DR5) | 4.96:1, 4.99 to 5.67 % a code | dac |
-| folded output margin to its ceiling at 8 fC (DR6) | 354 mV | csa |
-| step change from the hold release, and pedestal (DR12) | -17.9 mV, 8.6 mV | csa |
+| DAC range and step (DR5) | 4.96:1, 5.00 to 5.68 % a code | dac |
+| folded output margin to its ceiling at 8 fC (DR6) | 368 mV | csa |
+| step change from the hold release, and pedestal (DR12) | -17.4 mV, 8.6 mV | csa |
 | divider tap settling after a 1 us ramp (DR11) | 0.57 us | divider |
 
 ## Calibration accuracy
