@@ -77,7 +77,7 @@ module cal_sar #(
                         trial     <= trial >> 1;
                         code      <= (cmp ? code : code & ~trial) | (trial >> 1);
                     end
-                    // the charge amplifier leaves its hold two trials before done, so its reset has settled by then
+                    // the charge amplifier leaves its hold two trials before done, so its reset gate's slow ramp is over by then
                     if (bit_index == 3'd2)
                         csa_hold <= 1'b0;
                 end
