@@ -30,8 +30,12 @@ xbuf_strobe strobe strobe_l vdd 0 sg13g2_buf_1
 
 xreplica v_hi v_lo v_int ibuf vtn rep_reset chop strobe plate_b vdd 0 replica os=0
 
-* comparator input
-cplate plate_b 0 20f
+* the comparator on plate b and v_thl, its clock held low
+vthl_source thl_s 0 {60/151*vdd}
+rthl thl_s v_thl 58k
+xc_thl v_thl 0 cap_cmim w=82u l=82u
+xbuf_compare compare 0 vdd 0 sg13g2_buf_2
+xcomparator plate_b v_thl compare q vdd 0 comparator
 
 .control
 save v(plate_b) v(v_int) v(v_hi) v(v_lo) v(xreplica.plate_a) v(xreplica.v_ret) v(xreplica.ota_out) v(xreplica.xota3.tail_att) v(vtn)

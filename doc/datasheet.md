@@ -97,9 +97,9 @@ written yet, so `signoff run` does not run these benches.
 |---|---|---|
 | f_c shift for 5 mV at OTA3's input (DR1) | 0.25 % | replica |
 | attenuator tail voltage of OTA3 (DR2) | 208 mV, 134 mV at ss_hot | replica |
-| voltage across C_rep at the start of a trial (DR3) | 0.1 uV in the block bench, 0.14 mV in the calibration | replica, cutoff |
-| integrated ratio at an 8 uA tail | 6.65 V_step | replica |
-| v_ret against v_int at the end of a trial (DR10) | -2.18 mV | replica |
+| voltage across C_rep at the start of a trial (DR3) | 0.7 uV in the block bench, 0.14 mV in the calibration | replica, cutoff |
+| integrated ratio at an 8 uA tail, comparator on plate b | 6.56 V_step | replica |
+| v_ret against v_int at the end of a trial (DR10) | -2.16 mV | replica |
 | comparator offset, sigma of 8 samples (DR4) | 0.66 mV | comparator |
 | DAC range and step (DR5) | 4.96:1, 5.00 to 5.68 % a code | dac |
 | folded output margin to its ceiling at 8 fC (DR6) | 368 mV | csa |
