@@ -75,7 +75,7 @@ Typical values are at tt, 1.2 V, 27 C. The specification's corners are tt, ss at
 | PSRR | 1 MHz, other corners | 35.8 (ff_hot) to 50.2 dB (ff_cold) | at least 35 dB | `signoff sim psrr --corner C` |
 | power | other corners | 0.32 to 0.43 mW | | `signoff sim channel --corner C` |
 | CSA phase margin | 2 pF detector and the shaper's c_hp and OTA0, tt | 86.4 deg | at least 60 deg | `signoff sim stability --corner tt` |
-| CSA phase margin | other corners | 76.6 to 108.4 deg | at least 60 deg | `signoff run` |
+| CSA phase margin | other corners | 85.4 to 113.2 deg | at least 60 deg | `signoff run` |
 | OTA phase margin | unity gain, tt | 86.3 deg | at least 60 deg | `signoff sim stability --corner tt` |
 | comparator offset | sigma of 8 samples, tt | 0.66 mV | at most 0.7 mV | `signoff sim comparator --corner tt` |
 | comparator delay | 3 mV overdrive, tt | 30 to 35 ns | | `signoff sim comparator --corner tt` |
