@@ -5,21 +5,24 @@ import re
 import subprocess
 from pathlib import Path
 
-from measure import MeasureError, code_from_levels, figures, require
+from measure import MeasureError, code_from_levels, cutoff_hz, figures, read_table, require
 
 ROOT = Path.cwd()
 LEVELS = ["spice/shaper.sp", "spice/replica.sp", "spice/core.sp", "spice/channel.sp", "benches/sources.inc"]
 CHANNEL = ("xchannel in out vmid iref clk rst_n done code4 code3 code2 code1 code0 clk_l rst_l cmp_l done_l "
-           "hold_l compare_l strobe_l rep_reset_l chop_l c4_l c3_l c2_l c1_l c0_l vdd 0 channel")
+           "hold_l compare_l strobe_l rep_reset_l chop_l c4_l c3_l c2_l c1_l c0_l {vdd} {vss} channel")
 HP = "xchannel.xcore.xshaper.hp"
+CSA_OUT = "xchannel.csa_out"
 PLATE_A = "xchannel.xcore.xreplica.plate_a"
 PLATE_B = "xchannel.plate_b"
 RELEASE = 6e-6
 PERIOD = 100e-9
-# done rises 97.5 periods after the release at every corner, since the logic counts clocks;
-# the code is read 5.5 periods later and the hit comes 17.5 periods after done
+# done rises 97.5 periods after the release at every corner, since the logic counts clocks.
+# the clock stops after 162 periods, the code is read 6.5 periods after done, and the hits
+# come 17.5 and 57.5 periods after done
+CLOCK_CYCLES = 162
 CALIBRATED = RELEASE + 10.4e-6
-HIT = RELEASE + 11.5e-6
+POWER_WINDOW = (RELEASE + 10.5e-6, RELEASE + 11.4e-6)
 FAILED = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*singular matrix|.*simulation interrupted|.*no such vector)")
 
 
@@ -36,9 +39,20 @@ class Setting:
         self.corner = os.environ["SIGNOFF_CORNER"]
 
 
-def simulate(setting, name, body):
-    """Run one deck in the signoff folder; any ngspice failure raises."""
-    includes = "".join(f".include {ROOT / level}\n" for level in LEVELS)
+def defined_subcircuits(path):
+    text = Path(path).read_text()
+    return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def simulate(setting, name, body, levels=LEVELS):
+    """Run one deck in the signoff folder; any ngspice failure raises.
+
+    A level file is left out when signoff's netlist already holds one of its subcircuits, as it
+    does for a drawn block, whose extracted netlist must not be replaced by the schematic.
+    """
+    given = defined_subcircuits(setting.netlist)
+    includes = "".join(f".include {ROOT / level}\n" for level in levels
+                       if not defined_subcircuits(ROOT / level) & given)
     deck = setting.folder / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {setting.header}\n.include {setting.netlist}\n{includes}"
                     f".options method=gear reltol=1e-4\n{body}\n.end\n")
@@ -51,30 +65,39 @@ def simulate(setting, name, body):
     return log
 
 
-def calibrate(setting, charge=None):
+def calibrate(setting, hits=()):
     """Power-up and a whole calibration with the logic under d_cosim; returns the code and its facts.
 
-    With a charge, the run goes on past done and the charge arrives after the hold release, as in use.
+    `hits` are (time, charge) pairs after done; the run then goes on past them, the clock stopped,
+    and returns each peak above its baseline and its peaking time, and the supply power before them.
     """
     logic = (ROOT / "benches/logic.inc").read_text().replace("$ROOT", str(ROOT))
     strobes = "\n".join(
         f"meas tran rise{k} when v(xchannel.rep_reset)={setting.vdd / 2} fall={k}\n"
         f"meas tran crep{k} find crep at=$&rise{k}" for k in range(1, 6))
     stop = CALIBRATED
-    released = ""
-    if charge is not None:
-        stop = HIT + 2e-6
-        released = (f"meas tran release_baseline avg v(out) from={HIT - 0.3e-6} to={HIT}\n"
-                    f"meas tran release_top max v(out) from={HIT} to={stop}")
+    sources = []
+    pulses = []
+    for index, (start, charge) in enumerate(hits):
+        stop = max(stop, start + 2e-6)
+        sources.append(hit(charge, start, f"idetector{index}"))
+        pulses.append(f"meas tran baseline{index} avg v(out) from={start - 0.3e-6} to={start}\n"
+                      f"meas tran top{index} max v(out) from={start} to={start + 2e-6}\n"
+                      f"meas tran t_top{index} max_at v(out) from={start} to={start + 2e-6}")
+    power = ""
+    if hits:
+        power = (f"meas tran supply_current avg i(vsupply) from={POWER_WINDOW[0]} to={POWER_WINDOW[1]}\n"
+                 f"meas tran supply_volts avg v(vdd) from={POWER_WINDOW[0]} to={POWER_WINDOW[1]}")
+    newline = "\n"
     body = f"""
-.param powered=0 clocked=1 t_release={RELEASE}
+.param powered=0 clocked=1 clock_cycles={CLOCK_CYCLES} t_release={RELEASE}
 {logic}
-{CHANNEL}
+{CHANNEL.format(vdd="vdd", vss="0")}
 cdetector in 0 2p
 cload out 0 100f
-{hit(charge, HIT) if charge is not None else ""}
+{newline.join(sources)}
 .control
-save v(out) v(done) v(rst_n) v(code4) v(code3) v(code2) v(code1) v(code0) v(xchannel.rep_reset) v({PLATE_A}) v({PLATE_B})
+save v(out) v(done) v(rst_n) v(code4) v(code3) v(code2) v(code1) v(code0) v(xchannel.rep_reset) v({PLATE_A}) v({PLATE_B}) i(vsupply) v(vdd)
 * the clock edges bound the time step; against 1 ns, a 10 ns print step moved no plate voltage at a strobe by more than 0.01 mV (tt)
 tran 10n {stop}
 let crep = v({PLATE_A}) - v({PLATE_B})
@@ -85,7 +108,8 @@ meas tran level2 find v(code2) at={CALIBRATED - 0.1e-6}
 meas tran level1 find v(code1) at={CALIBRATED - 0.1e-6}
 meas tran level0 find v(code0) at={CALIBRATED - 0.1e-6}
 {strobes}
-{released}
+{power}
+{newline.join(pulses)}
 .endc
 """
     found = figures(simulate(setting, "calibration", body))
@@ -94,35 +118,58 @@ meas tran level0 find v(code0) at={CALIBRATED - 0.1e-6}
         "code": code_from_levels(levels, setting.vdd),
         "cycles": (t_done - RELEASE) / PERIOD,
         "crep_start_mv": 1000 * max(abs(value) for value in require(found, *(f"crep{k}" for k in range(1, 6)))),
+        "peaks": [],
     }
-    if charge is not None:
-        baseline, top = require(found, "release_baseline", "release_top")
-        result["released_peak"] = top - baseline
+    for index, (start, _) in enumerate(hits):
+        baseline, top, t_top = require(found, f"baseline{index}", f"top{index}", f"t_top{index}")
+        result["peaks"].append((top - baseline, t_top - start))
+    if hits:
+        current, volts = require(found, "supply_current", "supply_volts")
+        result["power_w"] = -current * volts
     return result
 
 
-def static_channel(setting, code, stimulus):
+def static_channel(setting, code, stimulus, vdd="vdd", vss="0"):
     """The channel held at a code through its buffers, with the clock stopped and the replica in reset."""
     bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
-    levels = "\n".join(f"vcode{bit} c{bit}_l 0 {value * setting.vdd}" for bit, value in zip((4, 3, 2, 1, 0), bits))
+    levels = "\n".join(f"vcode{bit} c{bit}_l {vss} {value * setting.vdd}" for bit, value in zip((4, 3, 2, 1, 0), bits))
     return f"""
-.param powered=1 clocked=0 t_release=1n
-vhold hold_l 0 0
-vcompare compare_l 0 0
-vstrobe strobe_l 0 0
-vrep_reset rep_reset_l 0 {setting.vdd}
-vchop chop_l 0 0
-vdone done_l 0 {setting.vdd}
+.param powered=1 clocked=0 clock_cycles=1 t_release=1n
+vhold hold_l {vss} 0
+vcompare compare_l {vss} 0
+vstrobe strobe_l {vss} 0
+vrep_reset rep_reset_l {vss} {setting.vdd}
+vchop chop_l {vss} 0
+vdone done_l {vss} {setting.vdd}
 {levels}
-{CHANNEL}
+{CHANNEL.format(vdd=vdd, vss=vss)}
 cdetector in 0 2p
 cload out 0 100f
 {stimulus}
 """
 
 
-def hit(charge, start):
+def hit(charge, start, name="idetector"):
     """Electrons collected at `in`: a 2 ns current pulse carrying `charge`."""
     current = charge / 1.5e-9
-    return (f"idetector in 0 pwl(0 0 {start} 0 {start + 0.5e-9} {current} {start + 1.5e-9} {current} "
+    return (f"{name} in 0 pwl(0 0 {start} 0 {start + 0.5e-9} {current} {start + 1.5e-9} {current} "
             f"{start + 2e-9} 0)")
+
+
+def lowpass_response(setting, code, name):
+    """Magnitude of out over hp on the static channel, as frequency and gain lists."""
+    table = setting.folder / f"{name}.txt"
+    body = static_channel(setting, code, "iac in 0 dc 0 ac 1") + f"""
+.control
+ac dec 40 10k 20meg
+let lowpass = mag(v(out) / v({HP}))
+wrdata {table} lowpass
+.endc
+"""
+    simulate(setting, name, body)
+    rows = read_table(table, 2)
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def lowpass_cutoff(setting, code, name):
+    return cutoff_hz(*lowpass_response(setting, code, name))

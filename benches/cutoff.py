@@ -1,23 +1,9 @@
-"""Calibration, then the low-pass cutoff at the code found and at mid code."""
+"""Calibration, then the low-pass cutoff at the code found; one run for each mismatch sample."""
 
 import sys
 
-from channel_run import HP, Setting, calibrate, simulate, static_channel
-from measure import MeasureError, cutoff_hz, read_table
-
-
-def lowpass_cutoff(setting, code, name):
-    table = setting.folder / f"{name}.txt"
-    body = static_channel(setting, code, "iac in 0 dc 0 ac 1") + f"""
-.control
-ac dec 40 10k 20meg
-let lowpass = mag(v(out) / v({HP}))
-wrdata {table} lowpass
-.endc
-"""
-    simulate(setting, name, body)
-    rows = read_table(table, 2)
-    return cutoff_hz([row[0] for row in rows], [row[1] for row in rows])
+from channel_run import Setting, calibrate, lowpass_cutoff
+from measure import MeasureError
 
 
 def main():
@@ -25,9 +11,7 @@ def main():
     found = calibrate(setting)
     print(f"code = {found['code']}")
     print(f"cal_cycles = {found['cycles']:.1f}")
-    print(f"crep_start_mv = {found['crep_start_mv']:.3f}")
-    print(f"fc_mhz = {lowpass_cutoff(setting, found['code'], 'cutoff_ac') / 1e6:.4f}")
-    print(f"fc_raw_mhz = {lowpass_cutoff(setting, 16, 'cutoff_mid') / 1e6:.4f}")
+    print(f"fc_mhz = {lowpass_cutoff(setting, found['code'], 'lowpass') / 1e6:.4f}")
 
 
 if __name__ == "__main__":

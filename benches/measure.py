@@ -104,3 +104,39 @@ def read_table(path, columns):
     if not rows:
         raise MeasureError(f"{path} holds no data")
     return rows
+
+
+def peaking_db(magnitudes):
+    """Largest gain of a low-pass response above its value at the lowest frequency, in dB."""
+    if len(magnitudes) < 3 or not magnitudes[0] > 0:
+        raise MeasureError("peaking needs 3 or more points and a pass-band gain")
+    return 20 * math.log10(max(magnitudes) / magnitudes[0])
+
+
+def disturbance_rms(active, quiet, start, stop):
+    """rms of the difference of two (time, value) waveforms over [start, stop].
+
+    The quiet waveform is interpolated onto the active one's time points, and the rms is
+    weighted by time, since the simulator's steps are uneven.
+    """
+    for rows in (active, quiet):
+        if len(rows) < 2 or rows[0][0] > start or rows[-1][0] < stop:
+            raise MeasureError(f"a waveform does not cover {start:g} to {stop:g} s")
+        if any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
+            raise MeasureError("waveform times must not fall")
+    if not stop > start:
+        raise MeasureError("the window must have a positive length")
+
+    def quiet_at(time, index):
+        while quiet[index[0] + 1][0] < time:
+            index[0] += 1
+        (t1, v1), (t2, v2) = quiet[index[0]], quiet[index[0] + 1]
+        return v1 if t2 == t1 else v1 + (v2 - v1) * (time - t1) / (t2 - t1)
+
+    points = [(time, value) for time, value in active if start <= time <= stop]
+    if len(points) < 2:
+        raise MeasureError("fewer than two points in the window")
+    index = [0]
+    differences = [(time, value - quiet_at(time, index)) for time, value in points]
+    energy = sum((t2 - t1) * (d1 * d1 + d2 * d2) / 2 for (t1, d1), (t2, d2) in zip(differences, differences[1:]))
+    return math.sqrt(energy / (differences[-1][0] - differences[0][0]))

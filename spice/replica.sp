@@ -29,6 +29,26 @@ xn a on b vss sg13_lv_nmos w=4u l=0.13u ng=2 $ about 2 kohm, discharges C_rep wi
 xp a off b vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ pairs with the wide NMOS
 .ends
 
+.subckt replica_buffer v_int feedback v_ret ibuf vdd vss
+
+* bias
+xbuf_diode ibuf ibuf vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ takes the 5 uA from the bias block
+xbuf_ref bias_n ibuf vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ half of ibuf into the NMOS reference
+xbuf_ref_diode bias_n bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 $ NMOS reference for tail and sink
+xbuf_tail buf_tail bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 $ 2.5 uA, 1:1 of the reference
+
+* two stages, feedback on the gate of the diode side
+xbuf_in_int buf_out1 v_int buf_tail vss sg13_lv_nmos w=8u l=2u ng=1 $ weak inversion pair for gain, inputs near 0.72 V
+xbuf_in_ret buf_diode feedback buf_tail vss sg13_lv_nmos w=8u l=2u ng=1 $ matched to xbuf_in_int
+xbuf_load_diode buf_diode buf_diode vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ mirror load, same Vsg as the output device for zero offset
+xbuf_load buf_out1 buf_diode vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ matched to xbuf_load_diode
+xbuf_drive v_ret buf_out1 vdd vdd sg13_lv_pmos w=30u l=2u ng=6 $ 15 times the load, 18.75 uA puts the output pole above the crossover with C_rep on v_ret
+xbuf_sink v_ret bias_n vss vss sg13_lv_nmos w=15u l=2u ng=1 $ 7.5 times the reference, balances xbuf_drive
+xc_miller buf_out1 miller cap_cmim w=48u l=48u $ 3.5 pF, crossover near 1.3 MHz with 6 pF of C_rep on the output
+xr_zero miller v_ret vss rppd w=1u l=10u b=0 $ about 2.7 kohm, near 1/gm of xbuf_drive to cancel the right-half-plane zero
+xc_ret v_ret vss cap_cmim w=28u l=28u $ 1.2 pF holds v_ret through the chop step
+.ends
+
 .subckt replica v_hi v_lo v_int ibuf vtn rep_reset chop strobe plate_b vdd vss
 .param os=0
 
@@ -80,22 +100,8 @@ xc_rep8 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
 xc_rep9 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
 xc_rep10 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
 
-* return buffer bias
-xbuf_diode ibuf ibuf vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ takes the 5 uA from the bias block
-xbuf_ref bias_n ibuf vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ half of ibuf into the NMOS reference
-xbuf_ref_diode bias_n bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 $ NMOS reference for tail and sink
-xbuf_tail buf_tail bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 $ 2.5 uA, 1:1 of the reference
-
-* return buffer, two stages, v_ret fed back to the gate on the diode side
-xbuf_in_int buf_out1 v_int buf_tail vss sg13_lv_nmos w=8u l=2u ng=1 $ weak inversion pair for gain, inputs near 0.72 V
-xbuf_in_ret buf_diode v_ret buf_tail vss sg13_lv_nmos w=8u l=2u ng=1 $ matched to xbuf_in_int
-xbuf_load_diode buf_diode buf_diode vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ mirror load, same Vsg as the output device for zero offset
-xbuf_load buf_out1 buf_diode vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ matched to xbuf_load_diode
-xbuf_drive v_ret buf_out1 vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ 5 times the load, 6.25 uA of class-A drive
-xbuf_sink v_ret bias_n vss vss sg13_lv_nmos w=5u l=2u ng=1 $ 2.5 times the reference, balances xbuf_drive
-xc_miller buf_out1 miller cap_cmim w=28u l=28u $ 1.2 pF keeps the loop near 4 MHz
-xr_zero miller v_ret vss rppd w=1u l=30u b=0 $ about 8 kohm, near 1/gm of xbuf_drive to cancel the right-half-plane zero
-xc_ret v_ret vss cap_cmim w=28u l=28u $ 1.2 pF holds v_ret through the chop step
+* return buffer, v_ret fed back to its own input
+xbuffer v_int v_ret v_ret ibuf vdd vss replica_buffer
 
 * wire estimates
 cwire_ota_out ota_out vss 10f

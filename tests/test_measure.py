@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import channel_run  # noqa: E402
-from measure import (ELECTRON, MeasureError, code_from_levels, cutoff_hz, enc_electrons,  # noqa: E402
-                     figures, inl_percent, read_table, require)
+from measure import (ELECTRON, MeasureError, code_from_levels, cutoff_hz, disturbance_rms,  # noqa: E402
+                     enc_electrons, figures, inl_percent, peaking_db, read_table, require)
 
 
 def butterworth(frequencies, corner):
@@ -156,8 +156,66 @@ def test_static_channel_sets_the_code_msb_first(monkeypatch):
     assert "vcode3 c3_l 0 0" in body and "vcode0 c0_l 0 0" in body
 
 
+def test_static_channel_refers_its_levels_to_the_given_rail():
+    class Fixed:
+        vdd = 1.2
+    body = channel_run.static_channel(Fixed(), 1, "", vdd="vdd_pixel", vss="vss_pixel")
+    assert "vcode0 c0_l vss_pixel 1.2" in body
+    assert "vhold hold_l vss_pixel 0" in body
+    assert " vdd_pixel vss_pixel channel" in body
+
+
 def test_setting_fails_outside_signoff(monkeypatch):
     for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]:
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasureError):
         channel_run.Setting()
+
+
+def butterworth_q(frequencies, corner, quality):
+    return [1 / math.sqrt((1 - (f / corner) ** 2) ** 2 + (f / corner / quality) ** 2) for f in frequencies]
+
+
+def test_peaking_of_a_second_order_low_pass():
+    frequencies = decades(1e4, 2e7, 400)
+    # a Q of 1 peaks at 1/(Q sqrt(1 - 1/(4 Q^2))), 1.25 dB
+    assert peaking_db(butterworth_q(frequencies, 1e6, 1.0)) == pytest.approx(1.2494, abs=2e-3)
+    assert peaking_db(butterworth_q(frequencies, 1e6, 1 / math.sqrt(2))) == pytest.approx(0, abs=1e-6)
+
+
+def test_peaking_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        peaking_db([1, 0.5])
+    with pytest.raises(MeasureError):
+        peaking_db([0, 1, 0.5])
+
+
+def sine(amplitude, step, stop, offset=0.6):
+    count = int(round(stop / step))
+    return [(k * step, offset + amplitude * math.sin(2 * math.pi * 1e6 * k * step)) for k in range(count + 1)]
+
+
+def test_disturbance_rms_of_a_sine_against_a_coarse_quiet_trace():
+    active = sine(1e-3, 1e-9, 10e-6)
+    quiet = [(k * 7e-9, 0.6) for k in range(1428)] + [(10e-6, 0.6)]
+    assert disturbance_rms(active, quiet, 1e-6, 9e-6) == pytest.approx(1e-3 / math.sqrt(2), rel=1e-4)
+
+
+def test_disturbance_rms_weights_by_time_and_ignores_order():
+    # a 1 mV step for the last quarter, sampled densely there: the rms is 0.5 mV, not more
+    active = [(0.0, 0.0), (3e-6, 0.0)] + [(3e-6 + k * 1e-9, 1e-3) for k in range(1, 1001)]
+    quiet = [(0.0, 0.0), (4e-6, 0.0)]
+    assert disturbance_rms(active, quiet, 0, 4e-6) == pytest.approx(0.5e-3, rel=1e-3)
+    first = sine(1e-3, 1e-9, 4e-6)
+    second = sine(2e-4, 1e-9, 4e-6, offset=0.61)
+    assert disturbance_rms(first, second, 0, 4e-6) == pytest.approx(disturbance_rms(second, first, 0, 4e-6), rel=1e-12)
+
+
+def test_disturbance_rms_rejects_short_or_garbled_traces():
+    active = sine(1e-3, 1e-9, 5e-6)
+    with pytest.raises(MeasureError):
+        disturbance_rms(active, active, 1e-6, 9e-6)
+    with pytest.raises(MeasureError):
+        disturbance_rms(list(reversed(active)), active, 1e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        disturbance_rms(active, active, 3e-6, 2e-6)
