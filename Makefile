@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/heightshaper.toml
 PYTHON ?= python3
 
-.PHONY: all rtl channel corners test signoff clean
+.PHONY: all rtl channel crossings test signoff clean
 
 all: rtl
 
@@ -18,6 +18,20 @@ build/cal_sar_tb.vvp: rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
 # the main job: the whole channel at the typical corner
 channel: rtl
 	signoff sim $(SIGNOFF_CONFIG) channel --corner tt
+
+# each block's shortest bench at the crossings of the specification's ranges that the locked
+# corners do not hold; results in build/crossings, recorded in doc/crossings.md
+CROSSING_BENCHES := csa stability replica replica_buffer dac divider comparator startup psrr
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_fast_passives ff_hot_slow_passives
+
+crossings: rtl $(CROSSING_BENCHES:%=build/crossings/%.log)
+
+build/crossings/%.log: crossings/crossings.toml
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	    signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 || echo "$* $$corner: FAILED"; \
+	done > $@.part 2>&1
+	mv $@.part $@
 
 # every bench at every corner, as the sign-off does it
 signoff: rtl
