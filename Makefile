@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/heightshaper.toml
 PYTHON ?= python3
 
-.PHONY: all rtl channel corners test signoff clean
+.PHONY: all rtl layout channel corners test signoff clean
 
 all: rtl
 
@@ -14,6 +14,12 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 build/cal_sar_tb.vvp: rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/core.py $@
 
 # the main job: the whole channel at the typical corner
 channel: rtl

@@ -5,7 +5,4 @@ xdiode itail itail vss vss sg13_lv_nmos w=16u l=4u ng=2 $ same unit as every ota
 
 xshaper csa_out out vmid itail vdd vss shaper
 xreplica v_hi v_lo v_int ibuf itail rep_reset chop strobe plate_b vdd vss replica
-
-* wire estimate
-cwire_itail itail vss 20f
 .ends

@@ -30,7 +30,6 @@ xp a off b vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ pairs with the wide NMOS
 .ends
 
 .subckt replica v_hi v_lo v_int ibuf vtn rep_reset chop strobe plate_b vdd vss
-.param os=0
 
 * switch phases
 xinv_reset rep_reset reset_b vdd vss replica_inverter
@@ -52,10 +51,7 @@ xchop_pn v_lo chopped_p chop chop_b vdd vss replica_switch
 xchop_np v_lo chopped_n chop_b chop vdd vss replica_switch
 xchop_nn v_hi chopped_n chop chop_b vdd vss replica_switch
 
-* offset under test, zero in the design
-vos chopped_p ota_p {os}
-
-xota3 ota_p chopped_n ota_out vtn vdd vss ota
+xota3 chopped_p chopped_n ota_out vtn vdd vss ota
 
 * output switches and integration capacitor
 * the output is parked in reset only. parked at the strobe as well, it dumped its charge onto v_ret
@@ -96,9 +92,4 @@ xbuf_sink v_ret bias_n vss vss sg13_lv_nmos w=5u l=2u ng=1 $ 2.5 times the refer
 xc_miller buf_out1 miller cap_cmim w=28u l=28u $ 1.2 pF keeps the loop near 4 MHz
 xr_zero miller v_ret vss rppd w=1u l=30u b=0 $ about 8 kohm, near 1/gm of xbuf_drive to cancel the right-half-plane zero
 xc_ret v_ret vss cap_cmim w=28u l=28u $ 1.2 pF holds v_ret through the chop step
-
-* wire estimates
-cwire_ota_out ota_out vss 10f
-cwire_plate_b plate_b vss 10f
-cwire_ret v_ret vss 10f
 .ends

@@ -30,9 +30,4 @@ xc_out2 out vss cap_cmim w=20u l=20u $ unit 0.6 pF, C2 sets f_c with Gm
 xc_out3 out vss cap_cmim w=20u l=20u $ unit 0.6 pF, C2 sets f_c with Gm
 xc_out4 out vss cap_cmim w=20u l=20u $ unit 0.6 pF, C2 sets f_c with Gm
 xc_out5 out vss cap_cmim w=20u l=20u $ unit 0.6 pF, C2 sets f_c with Gm
-
-* wire estimates
-cwire_hp hp vss 10f
-cwire_lp1 lp1 vss 10f
-cwire_out out vss 15f
 .ends

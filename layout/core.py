@@ -1,0 +1,530 @@
+import os
+import sys
+
+import klayout.db as db
+
+# device sizes as in spice/ota.sp, shaper.sp, replica.sp and core.sp: (w um, l um, fingers)
+OTA = {
+    "att": (2, 2, 1),
+    "load": (20, 1, 2),
+    "tail_att": (16, 4, 2),
+    "core": (3, 2.4, 1),
+    "tail_core": (16, 4, 2),
+    "diode": (8, 1, 1),
+    "source": (8, 1, 1),
+    "casc_p": (16, 1, 2),
+    "casc_n": (32, 2, 4),
+    "sink": (8, 2, 2),
+    "bias_n": (2, 4, 1),
+    "bias_p": (0.6, 4, 1),
+    "bias_diode": (0.5, 8, 1),
+}
+REPLICA = {
+    "inv_n": (0.5, 0.13, 1),
+    "inv_p": (1, 0.13, 1),
+    "nor_n": (0.5, 0.13, 1),
+    "nor_p": (2, 0.13, 1),
+    "nor3_p": (3, 0.13, 1),
+    "switch_n": (1, 0.13, 1),
+    "switch_p": (2, 0.13, 1),
+    "wide_n": (4, 0.13, 2),
+    "wide_p": (8, 0.13, 4),
+    "buf_diode": (4, 2, 1),
+    "buf_ref": (2, 2, 1),
+    "buf_ref_diode": (2, 2, 1),
+    "buf_tail": (2, 2, 1),
+    "buf_in": (8, 2, 1),
+    "buf_load": (2, 2, 1),
+    "buf_drive": (10, 2, 2),
+    "buf_sink": (5, 2, 1),
+}
+TAIL_DIODE = (16, 4, 2)
+UNIT = 20
+UNITS = {"c_hp": 7, "c_lp1": 10, "c_out": 5, "c_rep": 10}
+BUFFER_CAP = 28
+ZERO_RESISTOR = (1, 30)
+
+# layers
+ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+
+PITCH = 0.6
+WIDE_PITCH = 1.2
+CHANNEL_PITCH = 1.5
+TRACK = 0.3
+MARGIN = 1.0
+GAP = 1.0
+TAP_SPACING = 12.0
+
+
+def load_kit():
+    python = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+    sys.path[:0] = [python, python + "/pycell4klayout-api/source/python"]
+    import sg13g2_pycell_lib
+    sg13g2_pycell_lib.PyCellLib()
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def text_um(value):
+    return f"{value:g}u"
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def label(self, level, name, x, y):
+        self.cell.shapes(self.layout.layer(*TEXT[level])).insert(db.Text(name, um(x), um(y)))
+
+    def via(self, level, x, y):
+        """one cut between metal level and level + 1, with both metals around it"""
+        if level == 5:
+            self.box(VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            self.box(METAL[5], x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+            self.box(METAL[6], x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+            return
+        self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal in (level, level + 1):
+            self.box(METAL[metal], x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def stack(self, low, high, x, y):
+        for level in range(low, high):
+            self.via(level, x, y)
+
+    def place(self, child, x, y):
+        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(um(x), um(y))))
+
+
+class Device:
+    """one drawn transistor, tap or resistor, with the nets on its terminals"""
+
+    def __init__(self, kind, size=None, d=None, g=None, s=None, half=False):
+        self.kind, self.d, self.g, self.s = kind, d, g, s
+        if kind in ("nmos", "pmos"):
+            w, l, fingers = size
+            if half:
+                w, fingers = w / 2, max(1, fingers // 2)
+            self.w, self.l, self.fingers = w, l, fingers
+        elif kind == "rppd":
+            self.w, self.l = size
+
+    def make(self, layout):
+        if self.kind in ("nmos", "pmos"):
+            params = {"w": text_um(self.w), "l": text_um(self.l), "ng": self.fingers}
+        elif self.kind == "rppd":
+            params = {"w": text_um(self.w), "l": text_um(self.l), "b": 0}
+        else:
+            params = {"w": "1u", "l": "1u"}
+        return layout.create_cell(self.kind, "SG13_dev", params)
+
+    @property
+    def finger(self):
+        return self.w / self.fingers
+
+    @property
+    def width(self):
+        if self.kind in ("nmos", "pmos"):
+            return self.fingers * (self.l + 0.38) + 0.3
+        return 1.0
+
+    @property
+    def height(self):
+        if self.kind in ("nmos", "pmos"):
+            return self.finger + 0.5
+        if self.kind == "rppd":
+            return self.l + 1.0
+        return 1.0
+
+    def below(self):
+        """(x offset, net) of each terminal taken down to the tracks under the row"""
+        if self.kind in ("nmos", "pmos"):
+            pitch = self.l + 0.38
+            return [(k * pitch + 0.15, self.s if k % 2 == 0 else self.d) for k in range(self.fingers + 1)]
+        return [(0.5, self.d)]
+
+    def above(self):
+        """(x offset, net) of each terminal taken up to the tracks over the row"""
+        if self.kind in ("nmos", "pmos"):
+            return [(0.25, self.g)]
+        if self.kind == "rppd":
+            return [(0.5, self.g)]
+        return []
+
+
+class Block:
+    """rows of devices, each with its source and drain tracks below and gate tracks above, joined by spines at the left"""
+
+    def __init__(self, layout, name, ports):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.draw = Drawing(layout, self.cell)
+        self.ports = ports
+        self.rows = []
+        self.tracks = {}
+        self.track_ends = {}
+
+    def row(self, devices):
+        """taps at both ends and often enough that no device lies 20 um from one"""
+        tap = "ntap1" if any(device.kind == "pmos" for device in devices) else "ptap1"
+        net = "vdd" if tap == "ntap1" else "vss"
+        placed, run = [Device(tap, d=net)], 0.0
+        for device in devices:
+            if run + device.width > TAP_SPACING and device.kind != "rppd":
+                placed.append(Device(tap, d=net))
+                run = 0.0
+            placed.append(device)
+            run += device.width + GAP
+        self.rows.append(placed + [Device(tap, d=net)])
+
+    def build(self):
+        draw = self.draw
+        y = 0.0
+        spans = []
+        for devices in self.rows:
+            below = list(dict.fromkeys(net for device in devices for _, net in device.below()))
+            above = list(dict.fromkeys(net for device in devices for _, net in device.above()))
+            below_y = {net: y + PITCH * (i + 0.5) for i, net in enumerate(below)}
+            base = y + PITCH * len(below) + MARGIN
+            top = base + max(device.height for device in devices)
+            above_y = {net: top + MARGIN + PITCH * (i + 0.5) for i, net in enumerate(above)}
+            y = top + MARGIN + PITCH * len(above) + MARGIN
+
+            x = 0.0
+            for device in devices:
+                self.device(device, x, base, below_y, above_y)
+                x += device.width + GAP
+            spans.append((devices, base, top, x - GAP))
+            for net, track in list(below_y.items()) + list(above_y.items()):
+                self.tracks.setdefault(net, []).append(track)
+
+        nets = list(self.ports) + [net for net in self.tracks if net not in self.ports]
+        self.spine = {net: -1.0 - PITCH * i for i, net in enumerate(reversed(nets))}
+        self.top = y
+        self.left = min(self.spine.values()) - 1.0
+        self.right = max(end for *_, end in spans) + 1.0
+        for devices, base, top, end in spans:
+            if any(device.kind in ("pmos", "ntap1") for device in devices):
+                draw.box(NWELL, -0.6, base - 0.6, end + 0.6, top + 0.2)
+
+        for net, tracks in self.tracks.items():
+            x = self.spine[net]
+            if len(tracks) == 1 and net not in self.ports:
+                continue
+            high = self.top if net in self.ports else max(tracks) + TRACK / 2
+            draw.box(METAL[3], x - TRACK / 2, min(tracks) - TRACK / 2, x + TRACK / 2, high)
+            for track in tracks:
+                draw.via(2, x, track)
+        for net, ends in self.track_ends.items():
+            for track, (start, end) in ends.items():
+                if len(self.tracks[net]) > 1 or net in self.ports:
+                    start = self.spine[net]
+                draw.box(METAL[2], start - TRACK / 2, track - TRACK / 2, end + TRACK / 2, track + TRACK / 2)
+        return self
+
+    def reach(self, net, track, x):
+        ends = self.track_ends.setdefault(net, {})
+        start, end = ends.get(track, (x, x))
+        ends[track] = (min(start, x), max(end, x))
+
+    def device(self, device, x, base, below_y, above_y):
+        draw = self.draw
+        cell = device.make(self.layout)
+        if device.kind in ("nmos", "pmos"):
+            self.draw.place(cell, x, base)
+            self.gate(device, x, base)
+            for offset, net in device.below():
+                self.drop(x + offset, base, below_y[net], net, 0.16)
+            for offset, net in device.above():
+                top = base + device.finger + 0.2
+                draw.box(METAL[1], x + offset - 0.1, top, x + offset + 0.1, above_y[net])
+                draw.via(1, x + offset, above_y[net])
+                self.reach(net, above_y[net], x + offset)
+        elif device.kind == "rppd":
+            draw.place(cell, x, base + 0.43)
+            self.drop(x + 0.5, base + 0.43 - 0.13, below_y[device.d], device.d, 0.3)
+            top = base + 0.43 + device.l + 0.13
+            draw.box(METAL[1], x + 0.35, top, x + 0.65, above_y[device.g])
+            draw.via(1, x + 0.5, above_y[device.g])
+            self.reach(device.g, above_y[device.g], x + 0.5)
+        else:
+            draw.place(cell, x, base)
+            self.drop(x + 0.5, base + 0.5, below_y[device.d], device.d, 0.3)
+
+    def drop(self, x, start, track, net, width):
+        self.draw.box(METAL[1], x - width / 2, start, x + width / 2, track)
+        self.draw.via(1, x, track)
+        self.reach(net, track, x)
+
+    def gate(self, device, x, base):
+        """poly bar over the gate ends, contacted along its length, with metal 1 over it"""
+        draw = self.draw
+        pitch = device.l + 0.38
+        first, last = x + 0.34, x + 0.34 + (device.fingers - 1) * pitch + device.l
+        left, right = min(first, (first + last) / 2 - 0.15), max(last, (first + last) / 2 + 0.15)
+        top = base + device.finger
+        draw.box(POLY, left, top + 0.18, right, top + 0.48)
+        count = max(1, int((right - left - 0.14 - 0.16) / 0.38) + 1)
+        start = (left + right) / 2 - (count - 1) * 0.38 / 2
+        for k in range(count):
+            cx = start + k * 0.38
+            draw.box(CONT, cx - 0.08, top + 0.25, cx + 0.08, top + 0.41)
+        draw.box(METAL[1], min(left, start - 0.13), top + 0.2, max(right, start + (count - 1) * 0.38 + 0.13), top + 0.46)
+        draw.box(METAL[1], x + 0.15, top + 0.2, x + 0.35, top + 0.46)
+
+
+def ota_block(layout):
+    block = Block(layout, "ota", ["inp", "inn", "out", "vtn", "vdd", "vss"])
+    n, p = "nmos", "pmos"
+
+    def half(kind, key, d, g, s):
+        return Device(kind, OTA[key], d, g, s, half=True)
+
+    def whole(kind, key, d, g, s):
+        return Device(kind, OTA[key], d, g, s)
+
+    att_p, att_n = (lambda: half(n, "att", "a1", "inp", "tail_att")), (lambda: half(n, "att", "a2", "inn", "tail_att"))
+    core_l, core_r = (lambda: half(n, "core", "left", "a1", "tail_core")), (lambda: half(n, "core", "right", "a2", "tail_core"))
+    block.row([whole(n, "tail_att", "tail_att", "vtn", "vss"), att_p(), att_n(), att_n(), att_p(),
+               core_l(), core_r(), core_r(), core_l(), whole(n, "tail_core", "tail_core", "vtn", "vss")])
+
+    sink_d, sink_o = (lambda: half(n, "sink", "sink_diode", "mirror", "vss")), (lambda: half(n, "sink", "sink_out", "mirror", "vss"))
+    block.row([whole(n, "casc_n", "mirror", "vcn", "sink_diode"), sink_d(), sink_o(), sink_o(), sink_d(),
+               whole(n, "casc_n", "out", "vcn", "sink_out"), whole(n, "bias_n", "vcp", "vtn", "vss"),
+               whole(n, "bias_diode", "vcn", "vcn", "vss")])
+
+    load_p, load_n = (lambda: half(p, "load", "a1", "a1", "vdd")), (lambda: half(p, "load", "a2", "a2", "vdd"))
+    diode_l, diode_r = (lambda: half(p, "diode", "left", "left", "vdd")), (lambda: half(p, "diode", "right", "right", "vdd"))
+    source_o, source_m = (lambda: half(p, "source", "source_out", "right", "vdd")), (lambda: half(p, "source", "source_mirror", "left", "vdd"))
+    block.row([load_p(), load_n(), load_n(), load_p(), diode_l(), diode_r(), source_o(), source_m(),
+               source_m(), source_o(), diode_r(), diode_l()])
+
+    casc_o, casc_m = (lambda: half(p, "casc_p", "out", "vcp", "source_out")), (lambda: half(p, "casc_p", "mirror", "vcp", "source_mirror"))
+    block.row([casc_o(), casc_m(), casc_m(), casc_o(), whole(p, "bias_p", "vcp", "vcp", "vdd"),
+               whole(p, "bias_p", "vcn", "vcp", "vdd")])
+    return block.build()
+
+
+def replica_block(layout):
+    block = Block(layout, "replica", ["v_hi", "v_lo", "v_int", "ibuf", "rep_reset", "chop", "strobe", "plate_a", "plate_b",
+                                      "chopped_p", "chopped_n", "ota_out", "buf_out1", "miller", "v_ret", "vdd", "vss"])
+    r = REPLICA
+
+    def nmos(key, d, g, s, half=False):
+        return Device("nmos", r[key], d, g, s, half)
+
+    def pmos(key, d, g, s, half=False):
+        return Device("pmos", r[key], d, g, s, half)
+
+    # switch phases
+    inverters = [("rep_reset", "reset_b"), ("strobe", "strobe_b"), ("chop", "chop_b"), ("out_a", "out_a_b"),
+                 ("out_b", "out_b_b"), ("return_a_b", "return_a"), ("return_b_b", "return_b")]
+    nors = [(("rep_reset", "strobe", "chop"), "out_a"), (("rep_reset", "strobe", "chop_b"), "out_b"),
+            (("rep_reset", "out_b"), "return_a_b"), (("rep_reset", "out_a"), "return_b_b")]
+    pull_down = [nmos("inv_n", y, a, "vss") for a, y in inverters]
+    pull_up = [pmos("inv_p", y, a, "vdd") for a, y in inverters]
+    for k, (inputs, y) in enumerate(nors):
+        key = "nor3_p" if len(inputs) == 3 else "nor_p"
+        pull_down += [nmos("nor_n", y, a, "vss") for a in inputs]
+        stack = ["vdd"] + [f"stack_{k}_{i}" for i in range(len(inputs) - 1)] + [y]
+        pull_up += [pmos(key, stack[i + 1], a, stack[i]) for i, a in enumerate(inputs)]
+    block.row(pull_down)
+    block.row(pull_up)
+
+    # chopper and output switches
+    switches = [("v_hi", "chopped_p", "chop_b", "chop"), ("v_lo", "chopped_p", "chop", "chop_b"),
+                ("v_lo", "chopped_n", "chop_b", "chop"), ("v_hi", "chopped_n", "chop", "chop_b"),
+                ("ota_out", "v_ret", "rep_reset", "reset_b"), ("ota_out", "plate_a", "out_a", "out_a_b"),
+                ("ota_out", "plate_b", "out_b", "out_b_b"), ("plate_a", "v_ret", "return_a", "return_a_b"),
+                ("plate_b", "v_ret", "return_b", "return_b_b")]
+    wide = [("plate_a", "plate_b", "rep_reset", "reset_b"), ("plate_a", "v_int", "strobe", "strobe_b")]
+    block.row([nmos("switch_n", a, on, b) for a, b, on, off in switches] + [nmos("wide_n", a, on, b) for a, b, on, off in wide])
+    block.row([pmos("switch_p", a, off, b) for a, b, on, off in switches] + [pmos("wide_p", a, off, b) for a, b, on, off in wide])
+
+    # return buffer
+    in_int, in_ret = (lambda: nmos("buf_in", "buf_out1", "v_int", "buf_tail", True)), (lambda: nmos("buf_in", "buf_diode", "v_ret", "buf_tail", True))
+    block.row([nmos("buf_ref_diode", "bias_n", "bias_n", "vss"), nmos("buf_tail", "buf_tail", "bias_n", "vss"),
+               in_int(), in_ret(), in_ret(), in_int(), nmos("buf_sink", "v_ret", "bias_n", "vss")])
+    load_diode, load = (lambda: pmos("buf_load", "buf_diode", "buf_diode", "vdd", True)), (lambda: pmos("buf_load", "buf_out1", "buf_diode", "vdd", True))
+    block.row([pmos("buf_diode", "ibuf", "ibuf", "vdd"), pmos("buf_ref", "bias_n", "ibuf", "vdd"),
+               load_diode(), load(), load(), load_diode(), pmos("buf_drive", "v_ret", "buf_out1", "vdd")])
+    block.row([Device("rppd", ZERO_RESISTOR, d="v_ret", g="miller")])
+    return block.build()
+
+
+def tail_block(layout):
+    block = Block(layout, "tail", ["itail", "vss"])
+    block.row([Device("nmos", TAIL_DIODE, "itail", "itail", "vss")])
+    return block.build()
+
+
+class Array:
+    """capacitor units in a grid, both plates of each brought up into the channel above its row"""
+
+    def __init__(self, layout, name, side, grid):
+        self.layout, self.side, self.grid = layout, side, grid
+        self.cell = layout.create_cell(name)
+        self.draw = Drawing(layout, self.cell)
+        unit = layout.create_cell("cmim", "SG13_dev", {"w": text_um(side), "l": text_um(side)})
+        draw = self.draw
+        pitch_x = side + 1.2 + 3.0
+        tracks, ends = {}, {}
+        y = 0.0
+        for row in grid:
+            nets = list(dict.fromkeys(net for pair in row if pair for net in pair))
+            channel = {net: y + side + 1.6 + WIDE_PITCH * i for i, net in enumerate(nets)}
+            for k, pair in enumerate(row):
+                if not pair:
+                    continue
+                x = k * pitch_x
+                draw.place(unit, x, y)
+                top, bottom = pair
+                top_x, bottom_x = x + side * 0.25, x + side * 0.75
+                draw.box(METAL[6], top_x - 0.82, y + side - 1.0, top_x + 0.82, channel[top] + 0.82)
+                draw.via(5, top_x, channel[top])
+                draw.via(4, top_x, channel[top])
+                draw.box(METAL[5], bottom_x - 0.3, y + side, bottom_x + 0.3, channel[bottom] + 0.3)
+                draw.via(4, bottom_x, channel[bottom])
+                for net, at in ((top, top_x), (bottom, bottom_x)):
+                    ends[net, channel[net]] = max(ends.get((net, channel[net]), at), at)
+            for net, track in channel.items():
+                tracks.setdefault(net, []).append(track)
+            y = max(channel.values()) + 2.5
+        self.top = y
+        self.ports = list(tracks)
+        self.spine = {net: -2.0 - PITCH * i for i, net in enumerate(self.ports)}
+        self.bottom = -2.0
+        for (net, track), end in ends.items():
+            draw.box(METAL[4], self.spine[net] - TRACK / 2, track - TRACK / 2, end + 0.3, track + TRACK / 2)
+        for net, found in tracks.items():
+            x = self.spine[net]
+            draw.box(METAL[3], x - TRACK / 2, self.bottom, x + TRACK / 2, max(found) + TRACK / 2)
+            for track in found:
+                draw.via(3, x, track)
+        self.left = min(self.spine.values()) - 1.0
+        self.right = (len(grid[0]) - 1) * pitch_x + side + 0.6
+
+
+def unit_grid():
+    """the units of every capacitor spread over one array, each capacitor's centroid near the middle, dummies around"""
+    nets = {"c_hp": ("csa_out", "hp"), "c_lp1": ("lp1", "vss"), "c_out": ("out", "vss"), "c_rep": ("plate_a", "plate_b")}
+    count = sum(UNITS.values())
+    columns = 1
+    while columns * columns < count:
+        columns += 1
+    rows = -(-count // columns)
+    middle = ((rows - 1) / 2, (columns - 1) / 2)
+    places = sorted(((r, c) for r in range(rows) for c in range(columns)),
+                    key=lambda place: (abs(place[0] - middle[0]) + abs(place[1] - middle[1]), place))
+    # pairs of places mirrored through the middle, handed out in turn to the capacitor furthest behind
+    left = dict(UNITS)
+    given = {}
+    done = set()
+    for place in places:
+        if place in done:
+            continue
+        mirror = (rows - 1 - place[0], columns - 1 - place[1])
+        pair = [place] if mirror == place or mirror in done else [place, mirror]
+        wanted = [name for name in sorted(left, key=lambda name: -left[name] / UNITS[name]) if left[name] >= len(pair)]
+        if not wanted:
+            wanted = [name for name in sorted(left, key=lambda name: -left[name]) if left[name] > 0]
+            pair = pair[:1]
+        if not wanted:
+            break
+        for one in pair:
+            given[one] = wanted[0]
+            done.add(one)
+        left[wanted[0]] -= len(pair)
+    dummy = ("vss", "vss")
+    grid = [[dummy] * (columns + 2)]
+    for r in range(rows):
+        grid.append([dummy] + [nets[given[r, c]] if (r, c) in given else dummy for c in range(columns)] + [dummy])
+    grid.append([dummy] * (columns + 2))
+    return grid
+
+
+def core(layout):
+    top = layout.create_cell("core")
+    draw = Drawing(layout, top)
+    ota = ota_block(layout)
+    blocks = [(tail_block(layout), {}),
+              (ota, {"inp": "vmid", "inn": "hp", "out": "hp", "vtn": "itail"}),
+              (ota, {"inp": "hp", "inn": "out", "out": "lp1", "vtn": "itail"}),
+              (ota, {"inp": "lp1", "inn": "out", "out": "out", "vtn": "itail"}),
+              (ota, {"inp": "chopped_p", "inn": "chopped_n", "out": "ota_out", "vtn": "itail"}),
+              (replica_block(layout), {})]
+    main_array = Array(layout, "units", UNIT, unit_grid())
+    buffer_array = Array(layout, "buffer_caps", BUFFER_CAP, [[("buf_out1", "miller"), ("v_ret", "vss")]])
+
+    # blocks under the channel, their tops in line
+    below = []
+    x = 0.0
+    for block, nets in blocks:
+        x -= block.left
+        draw.place(block.cell, x, -block.top)
+        below.append([(x + block.spine[port], nets.get(port, port)) for port in block.ports])
+        x += block.right + 4.0
+    width = x
+
+    # arrays over the channel, their spines clear of the blocks' spines
+    taken = [at for group in below for at, _ in group]
+    above = []
+    x = 0.0
+    for array in (main_array, buffer_array):
+        x -= array.left
+        while any(x + array.left - 1.0 < at < x + array.spine[array.ports[0]] + 1.0 for at in taken):
+            x += 1.0
+        above.append((array, x, [(x + array.spine[port], port) for port in array.ports]))
+        x += array.right + 6.0
+
+    # channel
+    nets = list(dict.fromkeys(net for group in below for _, net in group))
+    nets += [net for _, _, group in above for _, net in group if net not in nets]
+    track = {net: 2.0 + CHANNEL_PITCH * i for i, net in enumerate(nets)}
+    height = track[nets[-1]] + 2.0
+    for array, x, _ in above:
+        draw.place(array.cell, x, height - array.bottom)
+    reach = {}
+    for group in below:
+        for at, net in group:
+            draw.box(METAL[3], at - TRACK / 2, 0.0, at + TRACK / 2, track[net] + TRACK / 2)
+            draw.via(3, at, track[net])
+            reach.setdefault(net, []).append(at)
+    for _, _, group in above:
+        for at, net in group:
+            draw.box(METAL[3], at - TRACK / 2, track[net] - TRACK / 2, at + TRACK / 2, height)
+            draw.via(3, at, track[net])
+            reach.setdefault(net, []).append(at)
+    start = min(at for ats in reach.values() for at in ats) - 2.0
+    for net, ats in reach.items():
+        draw.box(METAL[4], start, track[net] - TRACK / 2, max(ats) + TRACK / 2, track[net] + TRACK / 2)
+
+    # ports
+    for net in PORTS:
+        draw.label(4, net, start + 0.2, track[net])
+    return top
+
+
+PORTS = ["csa_out", "out", "vmid", "itail", "v_hi", "v_lo", "v_int", "ibuf", "rep_reset", "chop", "strobe", "plate_b", "vdd", "vss"]
+
+
+def main():
+    load_kit()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
+    core(layout)
+    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+    layout.write(target)
+
+
+if __name__ == "__main__":
+    main()
