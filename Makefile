@@ -1,5 +1,6 @@
 SIGNOFF_CONFIG := signoff/heightshaper.toml
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: all rtl layout channel corners test signoff clean
 
@@ -29,10 +30,11 @@ channel: rtl
 signoff: rtl
 	signoff run $(SIGNOFF_CONFIG)
 
-test: rtl build/cal_sar_tb.vvp
+test: rtl build/cal_sar_tb.vvp build/gds/core.gds
 	vvp -n build/cal_sar_tb.vvp | tee build/cal_sar_tb.log
 	grep -q '^failures = 0$$' build/cal_sar_tb.log
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON_EXE) layout/rules.py build/gds/core.gds
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:
