@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/heightshaper.toml
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all rtl layout channel corners test signoff clean
+.PHONY: all rtl layout picture channel corners test signoff clean
 
 all: rtl
 
@@ -21,6 +21,11 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/core.py $@
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: build/gds/core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/gds/core.gds $@
 
 # the main job: the whole channel at the typical corner
 channel: rtl

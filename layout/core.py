@@ -56,7 +56,7 @@ CHANNEL_PITCH = 1.5
 TRACK = 0.3
 MARGIN = 1.0
 GAP = 1.0
-TAP_SPACING = 12.0
+TAP_SPACING = 25.0
 
 
 def load_kit():
@@ -281,48 +281,54 @@ class Block:
         draw.box(METAL[1], x + 0.15, top + 0.2, x + 0.35, top + 0.46)
 
 
+def centred(*devices):
+    """matched devices split in halves and mirrored about one centre (ABBA)"""
+    return [make() for make in devices] + [make() for make in reversed(devices)]
+
+
 def ota_block(layout):
     block = Block(layout, "ota", ["inp", "inn", "out", "vtn", "vdd", "vss"])
-    n, p = "nmos", "pmos"
 
     def half(kind, key, d, g, s):
-        return Device(kind, OTA[key], d, g, s, half=True)
+        return lambda: Device(kind, OTA[key], d, g, s, half=True)
 
     def whole(kind, key, d, g, s):
         return Device(kind, OTA[key], d, g, s)
 
-    att_p, att_n = (lambda: half(n, "att", "a1", "inp", "tail_att")), (lambda: half(n, "att", "a2", "inn", "tail_att"))
-    core_l, core_r = (lambda: half(n, "core", "left", "a1", "tail_core")), (lambda: half(n, "core", "right", "a2", "tail_core"))
-    block.row([whole(n, "tail_att", "tail_att", "vtn", "vss"), att_p(), att_n(), att_n(), att_p(),
-               core_l(), core_r(), core_r(), core_l(), whole(n, "tail_core", "tail_core", "vtn", "vss")])
+    # tails, mirrors of the core's diode
+    block.row(centred(half("nmos", "tail_att", "tail_att", "vtn", "vss"), half("nmos", "tail_core", "tail_core", "vtn", "vss"))
+              + [whole("nmos", "bias_n", "vcp", "vtn", "vss"), whole("nmos", "bias_diode", "vcn", "vcn", "vss")])
 
-    sink_d, sink_o = (lambda: half(n, "sink", "sink_diode", "mirror", "vss")), (lambda: half(n, "sink", "sink_out", "mirror", "vss"))
-    block.row([whole(n, "casc_n", "mirror", "vcn", "sink_diode"), sink_d(), sink_o(), sink_o(), sink_d(),
-               whole(n, "casc_n", "out", "vcn", "sink_out"), whole(n, "bias_n", "vcp", "vtn", "vss"),
-               whole(n, "bias_diode", "vcn", "vcn", "vss")])
+    # attenuator and core pairs
+    block.row(centred(half("nmos", "att", "a1", "inp", "tail_att"), half("nmos", "att", "a2", "inn", "tail_att"))
+              + centred(half("nmos", "core", "left", "a1", "tail_core"), half("nmos", "core", "right", "a2", "tail_core")))
 
-    load_p, load_n = (lambda: half(p, "load", "a1", "a1", "vdd")), (lambda: half(p, "load", "a2", "a2", "vdd"))
-    diode_l, diode_r = (lambda: half(p, "diode", "left", "left", "vdd")), (lambda: half(p, "diode", "right", "right", "vdd"))
-    source_o, source_m = (lambda: half(p, "source", "source_out", "right", "vdd")), (lambda: half(p, "source", "source_mirror", "left", "vdd"))
-    block.row([load_p(), load_n(), load_n(), load_p(), diode_l(), diode_r(), source_o(), source_m(),
-               source_m(), source_o(), diode_r(), diode_l()])
+    # output sinks and their cascodes
+    block.row(centred(half("nmos", "casc_n", "mirror", "vcn", "sink_diode"), half("nmos", "casc_n", "out", "vcn", "sink_out"))
+              + centred(half("nmos", "sink", "sink_diode", "mirror", "vss"), half("nmos", "sink", "sink_out", "mirror", "vss")))
 
-    casc_o, casc_m = (lambda: half(p, "casc_p", "out", "vcp", "source_out")), (lambda: half(p, "casc_p", "mirror", "vcp", "source_mirror"))
-    block.row([casc_o(), casc_m(), casc_m(), casc_o(), whole(p, "bias_p", "vcp", "vcp", "vdd"),
-               whole(p, "bias_p", "vcn", "vcp", "vdd")])
+    # attenuator loads, core diodes and output sources
+    block.row(centred(half("pmos", "load", "a1", "a1", "vdd"), half("pmos", "load", "a2", "a2", "vdd"))
+              + centred(half("pmos", "diode", "left", "left", "vdd"), half("pmos", "diode", "right", "right", "vdd"),
+                        half("pmos", "source", "source_out", "right", "vdd"), half("pmos", "source", "source_mirror", "left", "vdd")))
+
+    # output cascodes and cascode bias
+    block.row(centred(half("pmos", "casc_p", "out", "vcp", "source_out"), half("pmos", "casc_p", "mirror", "vcp", "source_mirror"))
+              + [whole("pmos", "bias_p", "vcp", "vcp", "vdd"), whole("pmos", "bias_p", "vcn", "vcp", "vdd")])
     return block.build()
 
 
-def replica_block(layout):
-    block = Block(layout, "replica", ["v_hi", "v_lo", "v_int", "ibuf", "rep_reset", "chop", "strobe", "plate_a", "plate_b",
-                                      "chopped_p", "chopped_n", "ota_out", "buf_out1", "miller", "v_ret", "vdd", "vss"])
-    r = REPLICA
+def nmos(key, d, g, s, half=False):
+    return Device("nmos", REPLICA[key], d, g, s, half)
 
-    def nmos(key, d, g, s, half=False):
-        return Device("nmos", r[key], d, g, s, half)
 
-    def pmos(key, d, g, s, half=False):
-        return Device("pmos", r[key], d, g, s, half)
+def pmos(key, d, g, s, half=False):
+    return Device("pmos", REPLICA[key], d, g, s, half)
+
+
+def switch_block(layout):
+    block = Block(layout, "replica_switches", ["v_hi", "v_lo", "v_int", "rep_reset", "chop", "strobe", "plate_a", "plate_b",
+                                               "chopped_p", "chopped_n", "ota_out", "v_ret", "vdd", "vss"])
 
     # switch phases
     inverters = [("rep_reset", "reset_b"), ("strobe", "strobe_b"), ("chop", "chop_b"), ("out_a", "out_a_b"),
@@ -348,14 +354,20 @@ def replica_block(layout):
     wide = [("plate_a", "plate_b", "rep_reset", "reset_b"), ("plate_a", "v_int", "strobe", "strobe_b")]
     block.row([nmos("switch_n", a, on, b) for a, b, on, off in switches] + [nmos("wide_n", a, on, b) for a, b, on, off in wide])
     block.row([pmos("switch_p", a, off, b) for a, b, on, off in switches] + [pmos("wide_p", a, off, b) for a, b, on, off in wide])
+    return block.build()
 
-    # return buffer
-    in_int, in_ret = (lambda: nmos("buf_in", "buf_out1", "v_int", "buf_tail", True)), (lambda: nmos("buf_in", "buf_diode", "v_ret", "buf_tail", True))
-    block.row([nmos("buf_ref_diode", "bias_n", "bias_n", "vss"), nmos("buf_tail", "buf_tail", "bias_n", "vss"),
-               in_int(), in_ret(), in_ret(), in_int(), nmos("buf_sink", "v_ret", "bias_n", "vss")])
-    load_diode, load = (lambda: pmos("buf_load", "buf_diode", "buf_diode", "vdd", True)), (lambda: pmos("buf_load", "buf_out1", "buf_diode", "vdd", True))
-    block.row([pmos("buf_diode", "ibuf", "ibuf", "vdd"), pmos("buf_ref", "bias_n", "ibuf", "vdd"),
-               load_diode(), load(), load(), load_diode(), pmos("buf_drive", "v_ret", "buf_out1", "vdd")])
+
+def buffer_block(layout):
+    block = Block(layout, "replica_buffer", ["v_int", "ibuf", "buf_out1", "miller", "v_ret", "vdd", "vss"])
+    def half(make, key, d, g, s):
+        return lambda: make(key, d, g, s, True)
+
+    block.row([nmos("buf_ref_diode", "bias_n", "bias_n", "vss"), nmos("buf_tail", "buf_tail", "bias_n", "vss")]
+              + centred(half(nmos, "buf_in", "buf_out1", "v_int", "buf_tail"), half(nmos, "buf_in", "buf_diode", "v_ret", "buf_tail"))
+              + [nmos("buf_sink", "v_ret", "bias_n", "vss")])
+    block.row([pmos("buf_diode", "ibuf", "ibuf", "vdd"), pmos("buf_ref", "bias_n", "ibuf", "vdd")]
+              + centred(half(pmos, "buf_load", "buf_diode", "buf_diode", "vdd"), half(pmos, "buf_load", "buf_out1", "buf_diode", "vdd"))
+              + [pmos("buf_drive", "v_ret", "buf_out1", "vdd")])
     block.row([Device("rppd", ZERO_RESISTOR, d="v_ret", g="miller")])
     return block.build()
 
@@ -417,10 +429,8 @@ def unit_grid():
     """the units of every capacitor spread over one array, each capacitor's centroid near the middle, dummies around"""
     nets = {"c_hp": ("csa_out", "hp"), "c_lp1": ("lp1", "vss"), "c_out": ("out", "vss"), "c_rep": ("plate_a", "plate_b")}
     count = sum(UNITS.values())
-    columns = 1
-    while columns * columns < count:
-        columns += 1
-    rows = -(-count // columns)
+    rows = max(1, round((count / 2) ** 0.5))
+    columns = -(-count // rows)
     middle = ((rows - 1) / 2, (columns - 1) / 2)
     places = sorted(((r, c) for r in range(rows) for c in range(columns)),
                     key=lambda place: (abs(place[0] - middle[0]) + abs(place[1] - middle[1]), place))
@@ -460,7 +470,8 @@ def core(layout):
               (ota, {"inp": "hp", "inn": "out", "out": "lp1", "vtn": "itail"}),
               (ota, {"inp": "lp1", "inn": "out", "out": "out", "vtn": "itail"}),
               (ota, {"inp": "chopped_p", "inn": "chopped_n", "out": "ota_out", "vtn": "itail"}),
-              (replica_block(layout), {})]
+              (switch_block(layout), {}),
+              (buffer_block(layout), {})]
     main_array = Array(layout, "units", UNIT, unit_grid())
     buffer_array = Array(layout, "buffer_caps", BUFFER_CAP, [[("buf_out1", "miller"), ("v_ret", "vss")]])
 
