@@ -163,8 +163,9 @@ class Device:
 class Block:
     """rows of devices, each with its source and drain tracks below and gate tracks above, joined by spines at the left"""
 
-    def __init__(self, layout, name, ports):
+    def __init__(self, layout, name, ports, quiet=()):
         self.layout = layout
+        self.quiet = set(quiet)
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
         self.ports = ports
@@ -190,21 +191,23 @@ class Block:
         y = 0.0
         spans = []
         for devices in self.rows:
-            below = list(dict.fromkeys(net for device in devices for _, net in device.below()))
-            above = list(dict.fromkeys(net for device in devices for _, net in device.above()))
-            below_y = {net: y + PITCH * (i + 0.5) for i, net in enumerate(below)}
+            below = self.guarded(dict.fromkeys(net for device in devices for _, net in device.below()))
+            above = self.guarded(dict.fromkeys(net for device in devices for _, net in device.above()))
+            below_y = [(net, y + PITCH * (i + 0.5)) for i, net in enumerate(below)]
             base = y + PITCH * len(below) + MARGIN
             top = base + max(device.height for device in devices)
-            above_y = {net: top + MARGIN + PITCH * (i + 0.5) for i, net in enumerate(above)}
+            above_y = [(net, top + MARGIN + PITCH * (i + 0.5)) for i, net in enumerate(above)]
             y = top + MARGIN + PITCH * len(above) + MARGIN
 
             x = 0.0
             for device in devices:
-                self.device(device, x, base, below_y, above_y)
+                self.device(device, x, base, dict(reversed(below_y)), dict(reversed(above_y)))
                 x += device.width + GAP
             spans.append((devices, base, top, x - GAP))
-            for net, track in list(below_y.items()) + list(above_y.items()):
+            for net, track in below_y + above_y:
                 self.tracks.setdefault(net, []).append(track)
+                if net == "vss":
+                    self.reach(net, track, x - GAP)
 
         nets = list(self.ports) + [net for net in self.tracks if net not in self.ports]
         self.spine = {net: -1.0 - PITCH * i for i, net in enumerate(reversed(nets))}
@@ -229,6 +232,18 @@ class Block:
                     start = self.spine[net]
                 draw.box(METAL[2], start - TRACK / 2, track - TRACK / 2, end + TRACK / 2, track + TRACK / 2)
         return self
+
+    def guarded(self, nets):
+        """a ground track on each side of every quiet net"""
+        order = []
+        for net in nets:
+            if net in self.quiet:
+                order += [one for one in ("vss", net, "vss") if not order or one != order[-1]]
+            elif net == "vss" and order[-1:] == ["vss"]:
+                continue
+            else:
+                order.append(net)
+        return order
 
     def reach(self, net, track, x):
         ends = self.track_ends.setdefault(net, {})
@@ -287,7 +302,7 @@ def centred(*devices):
 
 
 def ota_block(layout):
-    block = Block(layout, "ota", ["inp", "inn", "out", "vtn", "vdd", "vss"])
+    block = Block(layout, "ota", ["inp", "inn", "out", "vtn", "vss", "vdd"], quiet=["inp", "inn", "out"])
 
     def half(kind, key, d, g, s):
         return lambda: Device(kind, OTA[key], d, g, s, half=True)
@@ -378,50 +393,69 @@ def tail_block(layout):
     return block.build()
 
 
+def shielded(present):
+    """the given nets in track order, with a ground track between groups that should not couple"""
+    groups = [[net for net in group if net in present] for group in UNIT_GROUPS]
+    order = []
+    for group in filter(None, groups):
+        order += (["vss"] if order else []) + group
+    if "vss" in present and "vss" not in order:
+        order.append("vss")
+    return order
+
+
 class Array:
     """capacitor units in a grid, both plates of each brought up into the channel above its row"""
 
-    def __init__(self, layout, name, side, grid):
+    def __init__(self, layout, name, side, grid, shields=True):
         self.layout, self.side, self.grid = layout, side, grid
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
         unit = layout.create_cell("cmim", "SG13_dev", {"w": text_um(side), "l": text_um(side)})
         draw = self.draw
         pitch_x = side + 1.2 + 3.0
-        tracks, ends = {}, {}
+        tracks, ends, ground = [], {}, []
         y = 0.0
         for row in grid:
-            nets = list(dict.fromkeys(net for pair in row if pair for net in pair))
-            channel = {net: y + side + 1.6 + WIDE_PITCH * i for i, net in enumerate(nets)}
-            for k, pair in enumerate(row):
-                if not pair:
-                    continue
+            channel = [(net, y + side + 1.6 + WIDE_PITCH * i) for i, net in enumerate(shielded({net for pair in row for net in pair}))]
+            landing = {}
+            for net, at in channel:
+                landing.setdefault(net, at)
+            for k, (top, bottom) in enumerate(row):
                 x = k * pitch_x
                 draw.place(unit, x, y)
-                top, bottom = pair
                 top_x, bottom_x = x + side * 0.25, x + side * 0.75
-                draw.box(METAL[6], top_x - 0.82, y + side - 1.0, top_x + 0.82, channel[top] + 0.82)
-                draw.via(5, top_x, channel[top])
-                draw.via(4, top_x, channel[top])
-                draw.box(METAL[5], bottom_x - 0.3, y + side, bottom_x + 0.3, channel[bottom] + 0.3)
-                draw.via(4, bottom_x, channel[bottom])
+                draw.box(METAL[6], top_x - 0.82, y + side - 1.0, top_x + 0.82, landing[top] + 0.82)
+                draw.via(5, top_x, landing[top])
+                draw.via(4, top_x, landing[top])
+                draw.box(METAL[5], bottom_x - 0.3, y + side, bottom_x + 0.3, landing[bottom] + 0.3)
+                draw.via(4, bottom_x, landing[bottom])
                 for net, at in ((top, top_x), (bottom, bottom_x)):
-                    ends[net, channel[net]] = max(ends.get((net, channel[net]), at), at)
-            for net, track in channel.items():
-                tracks.setdefault(net, []).append(track)
-            y = max(channel.values()) + 2.5
+                    ends[landing[net]] = max(ends.get(landing[net], at), at)
+            tracks += channel
+            ground.append(landing["vss"])
+            y = channel[-1][1] + 2.5
         self.top = y
-        self.ports = list(tracks)
-        self.spine = {net: -2.0 - PITCH * i for i, net in enumerate(self.ports)}
+
+        # grounded top metal between columns, so that no top plate sees its neighbour's
+        for k in range(len(grid[0]) - 1 if shields else 0):
+            x = k * pitch_x + side + 0.6 + 1.5
+            draw.box(METAL[6], x - 0.82, 0.0, x + 0.82, max(ground) + 0.82)
+            for track in ground:
+                draw.via(5, x, track)
+                draw.via(4, x, track)
+                ends[track] = max(ends.get(track, x), x)
         self.bottom = -2.0
-        for (net, track), end in ends.items():
-            draw.box(METAL[4], self.spine[net] - TRACK / 2, track - TRACK / 2, end + 0.3, track + TRACK / 2)
-        for net, found in tracks.items():
-            x = self.spine[net]
+        self.spines = [(-2.0 - WIDE_PITCH * i, net) for i, net in enumerate(shielded({net for net, _ in tracks}))]
+        for net, track in tracks:
+            spines = [x for x, one in self.spines if one == net]
+            draw.box(METAL[4], min(spines) - TRACK / 2, track - TRACK / 2, ends.get(track, max(spines) + 1.0) + 0.3, track + TRACK / 2)
+        for x, net in self.spines:
+            found = [track for one, track in tracks if one == net]
             draw.box(METAL[3], x - TRACK / 2, self.bottom, x + TRACK / 2, max(found) + TRACK / 2)
             for track in found:
                 draw.via(3, x, track)
-        self.left = min(self.spine.values()) - 1.0
+        self.left = min(x for x, _ in self.spines) - 1.0
         self.right = (len(grid[0]) - 1) * pitch_x + side + 0.6
 
 
@@ -473,7 +507,7 @@ def core(layout):
               (switch_block(layout), {}),
               (buffer_block(layout), {})]
     main_array = Array(layout, "units", UNIT, unit_grid())
-    buffer_array = Array(layout, "buffer_caps", BUFFER_CAP, [[("buf_out1", "miller"), ("v_ret", "vss")]])
+    buffer_array = Array(layout, "buffer_caps", BUFFER_CAP, [[("buf_out1", "miller"), ("v_ret", "vss")]], shields=False)
 
     # blocks under the channel, their tops in line
     below = []
@@ -491,39 +525,42 @@ def core(layout):
     x = 0.0
     for array in (main_array, buffer_array):
         x -= array.left
-        while any(x + array.left - 1.0 < at < x + array.spine[array.ports[0]] + 1.0 for at in taken):
+        while any(x + array.left - 1.0 < at < x + array.spines[0][0] + 1.0 for at in taken):
             x += 1.0
-        above.append((array, x, [(x + array.spine[port], port) for port in array.ports]))
+        above.append((array, x, [(x + at, net) for at, net in array.spines]))
         x += array.right + 6.0
 
-    # channel
-    nets = list(dict.fromkeys(net for group in below for _, net in group))
-    nets += [net for _, _, group in above for _, net in group if net not in nets]
-    track = {net: 2.0 + CHANNEL_PITCH * i for i, net in enumerate(nets)}
-    height = track[nets[-1]] + 2.0
+    # channel, the shaper's nets kept between ground tracks and away from the supply
+    track = {}
+    for i, net in enumerate(CHANNEL):
+        track.setdefault(net, []).append(2.0 + CHANNEL_PITCH * i)
+    height = 2.0 + CHANNEL_PITCH * len(CHANNEL) + 2.0
     for array, x, _ in above:
         draw.place(array.cell, x, height - array.bottom)
     reach = {}
     for group in below:
         for at, net in group:
-            draw.box(METAL[3], at - TRACK / 2, 0.0, at + TRACK / 2, track[net] + TRACK / 2)
-            draw.via(3, at, track[net])
+            draw.box(METAL[3], at - TRACK / 2, 0.0, at + TRACK / 2, max(track[net]) + TRACK / 2)
             reach.setdefault(net, []).append(at)
     for _, _, group in above:
         for at, net in group:
-            draw.box(METAL[3], at - TRACK / 2, track[net] - TRACK / 2, at + TRACK / 2, height)
-            draw.via(3, at, track[net])
+            draw.box(METAL[3], at - TRACK / 2, min(track[net]) - TRACK / 2, at + TRACK / 2, height)
             reach.setdefault(net, []).append(at)
-    start = min(at for ats in reach.values() for at in ats) - 2.0
     for net, ats in reach.items():
-        draw.box(METAL[4], start, track[net] - TRACK / 2, max(ats) + TRACK / 2, track[net] + TRACK / 2)
+        for y in track[net]:
+            draw.box(METAL[4], min(ats) - TRACK / 2, y - TRACK / 2, max(max(ats), min(ats) + 1.0) + TRACK / 2, y + TRACK / 2)
+            for at in ats:
+                draw.via(3, at, y)
 
     # ports
     for net in PORTS:
-        draw.label(4, net, start + 0.2, track[net])
+        draw.label(4, net, min(reach[net]), track[net][0])
     return top
 
 
+CHANNEL = ["vss", "vmid", "hp", "lp1", "out", "csa_out", "vss", "itail", "vdd", "ibuf", "v_hi", "v_lo", "v_int", "rep_reset",
+           "chop", "strobe", "chopped_p", "chopped_n", "ota_out", "v_ret", "buf_out1", "miller", "plate_a", "plate_b"]
+UNIT_GROUPS = [["buf_out1", "miller", "v_ret"], ["plate_a", "plate_b"], ["csa_out", "hp"], ["lp1"], ["out"]]
 PORTS = ["csa_out", "out", "vmid", "itail", "v_hi", "v_lo", "v_int", "ibuf", "rep_reset", "chop", "strobe", "plate_b", "vdd", "vss"]
 
 
