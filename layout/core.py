@@ -163,9 +163,9 @@ class Device:
 class Block:
     """rows of devices, each with its source and drain tracks below and gate tracks above, joined by spines at the left"""
 
-    def __init__(self, layout, name, ports, quiet=()):
+    def __init__(self, layout, name, ports, quiet=None):
         self.layout = layout
-        self.quiet = set(quiet)
+        self.quiet = quiet or {}
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
         self.ports = ports
@@ -206,11 +206,14 @@ class Block:
             spans.append((devices, base, top, x - GAP))
             for net, track in below_y + above_y:
                 self.tracks.setdefault(net, []).append(track)
-                if net == "vss":
+                if net in self.quiet.values():
                     self.reach(net, track, x - GAP)
 
-        nets = list(self.ports) + [net for net in self.tracks if net not in self.ports]
-        self.spine = {net: -1.0 - PITCH * i for i, net in enumerate(reversed(nets))}
+        # spines at the left, one a net, with ground spines beside the quiet ones
+        internal = [net for net in self.tracks if net not in self.ports and (len(self.tracks[net]) > 1 or net in self.quiet)]
+        order = list(self.ports) + self.guarded(internal)
+        self.spines = [(-1.0 - PITCH * i, net) for i, net in enumerate(reversed(order))]
+        self.spine = {net: x for x, net in reversed(self.spines)}
         self.top = y
         self.left = min(self.spine.values()) - 1.0
         self.right = max(end for *_, end in spans) + 1.0
@@ -218,31 +221,26 @@ class Block:
             if any(device.kind in ("pmos", "ntap1") for device in devices):
                 draw.box(NWELL, -0.6, base - 0.6, end + 0.6, top + 0.2)
 
-        for net, tracks in self.tracks.items():
-            x = self.spine[net]
-            if len(tracks) == 1 and net not in self.ports:
-                continue
+        for x, net in self.spines:
+            tracks = self.tracks[net]
             high = self.top if net in self.ports else max(tracks) + TRACK / 2
-            draw.box(METAL[3], x - TRACK / 2, min(tracks) - TRACK / 2, x + TRACK / 2, high)
+            draw.box(METAL[3], x - TRACK / 2, min(tracks) - TRACK / 2, x + TRACK / 2, max(high, min(tracks) + 0.5))
             for track in tracks:
                 draw.via(2, x, track)
         for net, ends in self.track_ends.items():
+            spines = [x for x, one in self.spines if one == net]
             for track, (start, end) in ends.items():
-                if len(self.tracks[net]) > 1 or net in self.ports:
-                    start = self.spine[net]
-                draw.box(METAL[2], start - TRACK / 2, track - TRACK / 2, end + TRACK / 2, track + TRACK / 2)
+                draw.box(METAL[2], min(spines + [start]) - TRACK / 2, track - TRACK / 2, end + TRACK / 2, track + TRACK / 2)
         return self
 
     def guarded(self, nets):
-        """a ground track on each side of every quiet net"""
+        """a track of the quiet net's own reference on each side of it"""
         order = []
         for net in nets:
-            if net in self.quiet:
-                order += [one for one in ("vss", net, "vss") if not order or one != order[-1]]
-            elif net == "vss" and order[-1:] == ["vss"]:
-                continue
-            else:
-                order.append(net)
+            guard = self.quiet.get(net)
+            for one in ([guard, net, guard] if guard else [net]):
+                if not order or one != order[-1]:
+                    order.append(one)
         return order
 
     def reach(self, net, track, x):
@@ -302,7 +300,10 @@ def centred(*devices):
 
 
 def ota_block(layout):
-    block = Block(layout, "ota", ["inp", "inn", "out", "vtn", "vss", "vdd"], quiet=["inp", "inn", "out"])
+    block = Block(layout, "ota", ["vdd", "vss", "vtn", "out", "inn", "inp"],
+                  quiet={"inp": "vss", "inn": "vss", "out": "vss", "a1": "vdd", "a2": "vdd", "left": "vdd", "right": "vdd",
+                         "source_out": "vdd", "source_mirror": "vdd", "sink_diode": "vss", "sink_out": "vss", "mirror": "vss",
+                         "vcp": "vdd", "vcn": "vss"})
 
     def half(kind, key, d, g, s):
         return lambda: Device(kind, OTA[key], d, g, s, half=True)
