@@ -1,7 +1,8 @@
 SIGNOFF_CONFIG := signoff/heightshaper.toml
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all rtl channel crossings test signoff clean
+.PHONY: all rtl layout picture channel crossings test signoff clean
 
 all: rtl
 
@@ -14,6 +15,17 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 build/cal_sar_tb.vvp: rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/core.py $@
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: build/gds/core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/gds/core.gds $@
 
 # the main job: the whole channel at the typical corner
 channel: rtl
@@ -37,10 +49,11 @@ build/crossings/%.log: crossings/crossings.toml
 signoff: rtl
 	signoff run $(SIGNOFF_CONFIG)
 
-test: rtl build/cal_sar_tb.vvp
+test: rtl build/cal_sar_tb.vvp build/gds/core.gds
 	vvp -n build/cal_sar_tb.vvp | tee build/cal_sar_tb.log
 	grep -q '^failures = 0$$' build/cal_sar_tb.log
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON_EXE) layout/rules.py build/gds/core.gds
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:

@@ -1,4 +1,4 @@
-replica: one calibration trial with an offset of 0 and +-5 mV on the chopped ota
+replica: one calibration trial with an offset of 0 and +-5 mV at the chopped ota's input
 .include $ROOT/spice/replica.sp
 .options method=gear reltol=1e-4
 
@@ -28,7 +28,7 @@ xbuf_reset rep_reset reset_l vdd 0 sg13g2_buf_1
 xbuf_chop chop chop_l vdd 0 sg13g2_buf_1
 xbuf_strobe strobe strobe_l vdd 0 sg13g2_buf_1
 
-xreplica v_hi v_lo v_int ibuf vtn rep_reset chop strobe plate_b vdd 0 replica os=0
+xreplica v_hi v_lo v_int ibuf vtn rep_reset chop strobe plate_b vdd 0 replica
 
 * the comparator on plate b and v_thl, its clock held low
 vthl_source thl_s 0 {60/151*vdd}
@@ -60,14 +60,15 @@ let out_min_v = out_min
 let out_max_v = out_max
 set base = "$&integrated"
 
-alter v.xreplica.vos dc = 5m
+* offset as a threshold shift of the chopped ota's positive input device
+alter @n.xreplica.xota3.xatt_p.nsg13_lv_nmos[delvto] = 5m
 tran 1n 5.2u
 meas tran int_tap find v(v_int) at=5.09u
 meas tran final find v(plate_b) at=5.09u
 let integrated = int_tap - final
 set plus = "$&integrated"
 
-alter v.xreplica.vos dc = -5m
+alter @n.xreplica.xota3.xatt_p.nsg13_lv_nmos[delvto] = -5m
 tran 1n 5.2u
 meas tran int_tap find v(v_int) at=5.09u
 meas tran final find v(plate_b) at=5.09u

@@ -50,7 +50,6 @@ xc_ret v_ret vss cap_cmim w=28u l=28u $ 1.2 pF holds v_ret through the chop step
 .ends
 
 .subckt replica v_hi v_lo v_int ibuf vtn rep_reset chop strobe plate_b vdd vss
-.param os=0
 
 * switch phases
 xinv_reset rep_reset reset_b vdd vss replica_inverter
@@ -72,10 +71,7 @@ xchop_pn v_lo chopped_p chop chop_b vdd vss replica_switch
 xchop_np v_lo chopped_n chop_b chop vdd vss replica_switch
 xchop_nn v_hi chopped_n chop chop_b vdd vss replica_switch
 
-* offset under test, zero in the design
-vos chopped_p ota_p {os}
-
-xota3 ota_p chopped_n ota_out vtn vdd vss ota
+xota3 chopped_p chopped_n ota_out vtn vdd vss ota
 
 * output switches and integration capacitor
 * the output is parked in reset only. parked at the strobe as well, it dumped its charge onto v_ret
@@ -102,9 +98,4 @@ xc_rep10 plate_a plate_b cap_cmim w=20u l=20u $ unit 0.6 pF, C_rep = 2 C2
 
 * return buffer, v_ret fed back to its own input
 xbuffer v_int v_ret v_ret ibuf vdd vss replica_buffer
-
-* wire estimates
-cwire_ota_out ota_out vss 10f
-cwire_plate_b plate_b vss 10f
-cwire_ret v_ret vss 10f
 .ends
