@@ -28,14 +28,14 @@ xbuffer_free hold_free 0 vdd 0 sg13g2_buf_1
 xcsa_held in_held out_held hold_held ibias_held vdd_held 0 csa
 cdetector_held in_held 0 2p
 idetector_held in_held 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {charge/1.5n} {t_hit+1.5n} {charge/1.5n} {t_hit+2n} 0)
-xchp_held out_held hp_held cap_cmim w=52.9u l=52.9u
+xchp_held out_held hp_held cap_cmim w=74.8u l=74.8u
 xota_held vmid hp_held hp_held vtn vdd 0 ota
 
 * free channel
 xcsa_free in_free out_free hold_free ibias_free vdd_free 0 csa
 cdetector_free in_free 0 2p
 idetector_free in_free 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {charge/1.5n} {t_hit+1.5n} {charge/1.5n} {t_hit+2n} 0)
-xchp_free out_free hp_free cap_cmim w=52.9u l=52.9u
+xchp_free out_free hp_free cap_cmim w=74.8u l=74.8u
 xota_free vmid hp_free hp_free vtn vdd 0 ota
 
 .control

@@ -12,7 +12,7 @@ xcsa_amplifier csa_in csa_follower hold ibias_csa vdd 0 csa_amplifier
 xcsa_feedback csa_in csa_return hold ibias_csa vdd 0 csa_feedback
 cdetector csa_in 0 2p
 * next stage: the shaper's c_hp into ota0, which holds hp at vmid
-xchp csa_follower csa_hp cap_cmim w=52.9u l=52.9u
+xchp csa_follower csa_hp cap_cmim w=74.8u l=74.8u
 xota_hp vmid csa_hp csa_hp vtn vdd 0 ota
 lbreak csa_follower csa_return 1g
 cinject csa_return csa_drive 1
@@ -65,6 +65,13 @@ xhp_4 out0 0 cap_cmim w=20u l=20u
 xhp_5 out0 0 cap_cmim w=20u l=20u
 xhp_6 out0 0 cap_cmim w=20u l=20u
 xhp_7 out0 0 cap_cmim w=20u l=20u
+xhp_8 out0 0 cap_cmim w=20u l=20u
+xhp_9 out0 0 cap_cmim w=20u l=20u
+xhp_10 out0 0 cap_cmim w=20u l=20u
+xhp_11 out0 0 cap_cmim w=20u l=20u
+xhp_12 out0 0 cap_cmim w=20u l=20u
+xhp_13 out0 0 cap_cmim w=20u l=20u
+xhp_14 out0 0 cap_cmim w=20u l=20u
 lbreak0 out0 in0 1g
 cinject0 in0 drive0 1
 vprobe0 drive0 0 dc 0 ac 1

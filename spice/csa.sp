@@ -47,7 +47,7 @@ cwire_out csa_out vss 10f
 .subckt csa_feedback in csa_out hold ibias vdd vss
 
 * feedback
-xcf in csa_out cap_cmim w=5.16u l=5.16u                        ; 40 fF
+xcf in csa_out cap_cmim w=6.32u l=6.32u                        ; 60 fF, 33 mV at out for 4 fC with tau_hp = 2/(2 pi f_c)
 xnreset csa_out rgate in vss sg13_lv_nmos w=1u l=3u ng=1       ; wide enough to avoid narrow-width spread, subthreshold resistor
 
 * reset gate replica

@@ -1,13 +1,20 @@
 .subckt shaper csa_out out vmid vtn vdd vss
 
 * high-pass
-xc_hp1 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 7 units give tau_hp = 1/(2 pi f_c)
-xc_hp2 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 7 units give tau_hp = 1/(2 pi f_c)
-xc_hp3 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 7 units give tau_hp = 1/(2 pi f_c)
-xc_hp4 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 7 units give tau_hp = 1/(2 pi f_c)
-xc_hp5 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 7 units give tau_hp = 1/(2 pi f_c)
-xc_hp6 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 7 units give tau_hp = 1/(2 pi f_c)
-xc_hp7 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 7 units give tau_hp = 1/(2 pi f_c)
+xc_hp1 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp2 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp3 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp4 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp5 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp6 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp7 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp8 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp9 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp10 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp11 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp12 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp13 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
+xc_hp14 csa_out hp cap_cmim w=20u l=20u $ unit 0.6 pF, 14 units give tau_hp = 2/(2 pi f_c)
 xota0 vmid hp hp vtn vdd vss ota
 
 * first integrator
