@@ -11,9 +11,7 @@ ROOT = Path.cwd()
 LEVELS = ["spice/shaper.sp", "spice/replica.sp", "spice/core.sp", "spice/channel.sp", "benches/sources.inc"]
 CHANNEL = ("xchannel in out vmid iref clk rst_n done code4 code3 code2 code1 code0 clk_l rst_l cmp_l done_l "
            "hold_l compare_l strobe_l rep_reset_l chop_l c4_l c3_l c2_l c1_l c0_l {vdd} {vss} channel")
-HP = "xchannel.xcore.xshaper.hp"
 CSA_OUT = "xchannel.csa_out"
-PLATE_A = "xchannel.xcore.xreplica.plate_a"
 PLATE_B = "xchannel.plate_b"
 RELEASE = 6e-6
 PERIOD = 100e-9
@@ -37,6 +35,14 @@ class Setting:
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ["SIGNOFF_CORNER"]
+
+
+def core_node(setting, core, path):
+    """A node inside the core: hierarchical in its schematic, one flat name in its extracted netlist."""
+    flat = path.replace(".", "_")
+    if re.search(rf"(?m)\s{re.escape(flat)}\s", Path(setting.netlist).read_text()):
+        return f"{core}.{flat}"
+    return f"{core}.{path}"
 
 
 def defined_subcircuits(path):
@@ -89,6 +95,7 @@ def calibrate(setting, hits=()):
         power = (f"meas tran supply_current avg i(vsupply) from={POWER_WINDOW[0]} to={POWER_WINDOW[1]}\n"
                  f"meas tran supply_volts avg v(vdd) from={POWER_WINDOW[0]} to={POWER_WINDOW[1]}")
     newline = "\n"
+    plate_a = core_node(setting, "xchannel.xcore", "xreplica.plate_a")
     body = f"""
 .param powered=0 clocked=1 clock_cycles={CLOCK_CYCLES} t_release={RELEASE}
 {logic}
@@ -97,10 +104,10 @@ cdetector in 0 2p
 cload out 0 100f
 {newline.join(sources)}
 .control
-save v(out) v(done) v(rst_n) v(code4) v(code3) v(code2) v(code1) v(code0) v(xchannel.rep_reset) v({PLATE_A}) v({PLATE_B}) i(vsupply) v(vdd)
+save v(out) v(done) v(rst_n) v(code4) v(code3) v(code2) v(code1) v(code0) v(xchannel.rep_reset) v({plate_a}) v({PLATE_B}) i(vsupply) v(vdd)
 * the clock edges bound the time step; against 1 ns, a 10 ns print step moved no plate voltage at a strobe by more than 0.01 mV (tt)
 tran 10n {stop}
-let crep = v({PLATE_A}) - v({PLATE_B})
+let crep = v({plate_a}) - v({PLATE_B})
 meas tran t_done when v(done)={setting.vdd / 2} rise=1
 meas tran level4 find v(code4) at={CALIBRATED - 0.1e-6}
 meas tran level3 find v(code3) at={CALIBRATED - 0.1e-6}
@@ -162,7 +169,7 @@ def lowpass_response(setting, code, name):
     body = static_channel(setting, code, "iac in 0 dc 0 ac 1") + f"""
 .control
 ac dec 40 10k 20meg
-let lowpass = mag(v(out) / v({HP}))
+let lowpass = mag(v(out) / v({core_node(setting, "xchannel.xcore", "xshaper.hp")}))
 wrdata {table} lowpass
 .endc
 """

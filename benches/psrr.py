@@ -3,13 +3,12 @@
 import math
 import sys
 
-from channel_run import Setting, simulate
+from channel_run import Setting, core_node, simulate
 from measure import MeasureError, cutoff_hz, figures, read_table, require
 
 LEVELS = ["spice/csa.sp", "spice/ota.sp", "spice/bias.sp", "spice/dac.sp", "spice/divider.sp",
           "spice/comparator.sp", "spice/shaper.sp", "spice/replica.sp", "spice/core.sp", "benches/sources.inc"]
 TARGET_HZ = 1.0e6
-HP = "xcore.xshaper.hp"
 
 
 def core_at(setting, code):
@@ -56,7 +55,7 @@ def cutoff_at(setting, code, cache):
 .control
 alter isignal acmag=1
 ac dec 40 10k 20meg
-let lowpass = mag(v(out) / v({HP}))
+let lowpass = mag(v(out) / v({core_node(setting, "xcore", "xshaper.hp")}))
 wrdata {table} lowpass
 .endc
 """
