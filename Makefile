@@ -1,4 +1,6 @@
 SIGNOFF_CONFIG := signoff/heightshaper.toml
+# the drawn core first: its run takes a minute, the channel's most of the half hour
+SIGNOFF_CONFIGS := signoff/heightshaper_core.toml signoff/heightshaper.toml
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
@@ -45,16 +47,16 @@ build/crossings/%.log: crossings/crossings.toml
 	done > $@.part 2>&1
 	mv $@.part $@
 
-# every bench at every corner, as the sign-off does it
-signoff: rtl
-	signoff run $(SIGNOFF_CONFIG)
+# every configuration, every bench at every corner, as the sign-off does it
+signoff: rtl build/gds/core.gds
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: rtl build/cal_sar_tb.vvp build/gds/core.gds
 	vvp -n build/cal_sar_tb.vvp | tee build/cal_sar_tb.log
 	grep -q '^failures = 0$$' build/cal_sar_tb.log
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON_EXE) -m pytest -q tests
 	$(PYTHON_EXE) layout/rules.py build/gds/core.gds
-	signoff run $(SIGNOFF_CONFIG)
+	$(MAKE) signoff
 
 clean:
 	rm -rf build
