@@ -77,6 +77,9 @@ def calibrate(setting, hits=()):
     `hits` are (time, charge) pairs after done; the run then goes on past them, the clock stopped,
     and returns each peak above its baseline and its peaking time, and the supply power before them.
     """
+    # d_cosim only warns about a missing module and the run goes on without the logic
+    if not (ROOT / "build/cal_sar.vvp").is_file():
+        raise MeasureError("build/cal_sar.vvp is missing: make rtl")
     logic = (ROOT / "benches/logic.inc").read_text().replace("$ROOT", str(ROOT))
     strobes = "\n".join(
         f"meas tran rise{k} when v(xchannel.rep_reset)={setting.vdd / 2} fall={k}\n"
