@@ -462,17 +462,18 @@ class Array:
         self.right = (len(grid[0]) - 1) * pitch_x + side + 0.6
 
 
-def unit_grid():
-    """the units of every capacitor spread over one array, each capacitor's centroid near the middle, dummies around"""
+def unit_grid(names):
+    """the units of the named capacitors spread over one array, each capacitor's centroid near the middle, dummies around"""
     nets = {"c_hp": ("csa_out", "hp"), "c_lp1": ("lp1", "vss"), "c_out": ("out", "vss"), "c_rep": ("plate_a", "plate_b")}
-    count = sum(UNITS.values())
+    units = {name: UNITS[name] for name in names}
+    count = sum(units.values())
     rows = max(1, round((count / 2) ** 0.5))
     columns = -(-count // rows)
     middle = ((rows - 1) / 2, (columns - 1) / 2)
     places = sorted(((r, c) for r in range(rows) for c in range(columns)),
                     key=lambda place: (abs(place[0] - middle[0]) + abs(place[1] - middle[1]), place))
     # pairs of places mirrored through the middle, handed out in turn to the capacitor furthest behind
-    left = dict(UNITS)
+    left = dict(units)
     given = {}
     done = set()
     for place in places:
@@ -480,7 +481,7 @@ def unit_grid():
             continue
         mirror = (rows - 1 - place[0], columns - 1 - place[1])
         pair = [place] if mirror == place or mirror in done else [place, mirror]
-        wanted = [name for name in sorted(left, key=lambda name: -left[name] / UNITS[name]) if left[name] >= len(pair)]
+        wanted = [name for name in sorted(left, key=lambda name: -left[name] / units[name]) if left[name] >= len(pair)]
         if not wanted:
             wanted = [name for name in sorted(left, key=lambda name: -left[name]) if left[name] > 0]
             pair = pair[:1]
@@ -509,7 +510,10 @@ def core(layout):
               (ota, {"inp": "chopped_p", "inn": "chopped_n", "out": "ota_out", "vtn": "itail"}),
               (switch_block(layout), {}),
               (buffer_block(layout), {})]
-    main_array = Array(layout, "units", UNIT, unit_grid())
+    # C_rep in an array of its own: spread through the shaper's array, its plate tracks ran the
+    # whole width of every row and the plates picked up about 4 % of C_rep to ground
+    main_array = Array(layout, "units", UNIT, unit_grid(["c_hp", "c_lp1", "c_out"]))
+    replica_array = Array(layout, "replica_units", UNIT, unit_grid(["c_rep"]))
     miller_array = Array(layout, "miller_cap", MILLER_CAP, [[("buf_out1", "miller")]], shields=False)
     return_array = Array(layout, "return_cap", RETURN_CAP, [[("v_ret", "vss")]], shields=False)
 
@@ -527,7 +531,7 @@ def core(layout):
     taken = [at for group in below for at, _ in group]
     above = []
     x = 0.0
-    for array in (main_array, miller_array, return_array):
+    for array in (main_array, replica_array, miller_array, return_array):
         x -= array.left
         while any(x + array.left - 1.0 < at < x + array.spines[0][0] + 1.0 for at in taken):
             x += 1.0
