@@ -35,14 +35,15 @@ REPLICA = {
     "buf_tail": (2, 2, 1),
     "buf_in": (8, 2, 1),
     "buf_load": (2, 2, 1),
-    "buf_drive": (10, 2, 2),
-    "buf_sink": (5, 2, 1),
+    "buf_drive": (30, 2, 6),
+    "buf_sink": (15, 2, 1),
 }
 TAIL_DIODE = (16, 4, 2)
 UNIT = 20
-UNITS = {"c_hp": 7, "c_lp1": 10, "c_out": 5, "c_rep": 10}
-BUFFER_CAP = 28
-ZERO_RESISTOR = (1, 30)
+UNITS = {"c_hp": 14, "c_lp1": 10, "c_out": 5, "c_rep": 10}
+MILLER_CAP = 48
+RETURN_CAP = 28
+ZERO_RESISTOR = (1, 10)
 
 # layers
 ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
@@ -434,7 +435,8 @@ class Array:
                 for net, at in ((top, top_x), (bottom, bottom_x)):
                     ends[landing[net]] = max(ends.get(landing[net], at), at)
             tracks += channel
-            ground.append(landing["vss"])
+            if "vss" in landing:
+                ground.append(landing["vss"])
             y = channel[-1][1] + 2.5
         self.top = y
 
@@ -508,7 +510,8 @@ def core(layout):
               (switch_block(layout), {}),
               (buffer_block(layout), {})]
     main_array = Array(layout, "units", UNIT, unit_grid())
-    buffer_array = Array(layout, "buffer_caps", BUFFER_CAP, [[("buf_out1", "miller"), ("v_ret", "vss")]], shields=False)
+    miller_array = Array(layout, "miller_cap", MILLER_CAP, [[("buf_out1", "miller")]], shields=False)
+    return_array = Array(layout, "return_cap", RETURN_CAP, [[("v_ret", "vss")]], shields=False)
 
     # blocks under the channel, their tops in line
     below = []
@@ -524,7 +527,7 @@ def core(layout):
     taken = [at for group in below for at, _ in group]
     above = []
     x = 0.0
-    for array in (main_array, buffer_array):
+    for array in (main_array, miller_array, return_array):
         x -= array.left
         while any(x + array.left - 1.0 < at < x + array.spines[0][0] + 1.0 for at in taken):
             x += 1.0
