@@ -10,11 +10,11 @@ OTA = {
     "tail_att": (16, 4, 2),
     "core": (3, 2.4, 1),
     "tail_core": (16, 4, 2),
-    "diode": (8, 1, 1),
-    "source": (8, 1, 1),
+    "diode": (8, 2, 2),
+    "source": (8, 2, 2),
     "casc_p": (16, 1, 2),
     "casc_n": (32, 2, 4),
-    "sink": (8, 2, 2),
+    "sink": (3, 3, 1),
     "bias_n": (2, 4, 1),
     "bias_p": (0.6, 4, 1),
     "bias_diode": (0.5, 8, 1),
@@ -40,7 +40,8 @@ REPLICA = {
 }
 TAIL_DIODE = (16, 4, 2)
 UNIT = 20
-UNITS = {"c_hp": 14, "c_lp1": 10, "c_out": 5, "c_rep": 10}
+SECTION_UNITS = 2
+UNITS = {"c_hp": 14 * SECTION_UNITS, "c_lp1": 10 * SECTION_UNITS, "c_out": 5 * SECTION_UNITS, "c_rep": 10}
 MILLER_CAP = 48
 RETURN_CAP = 28
 ZERO_RESISTOR = (1, 10)
@@ -502,13 +503,13 @@ def core(layout):
     top = layout.create_cell("core")
     draw = Drawing(layout, top)
     ota = ota_block(layout)
-    blocks = [(tail_block(layout), {}),
-              (ota, {"inp": "vmid", "inn": "hp", "out": "hp", "vtn": "itail"}),
-              (ota, {"inp": "hp", "inn": "out", "out": "lp1", "vtn": "itail"}),
-              (ota, {"inp": "lp1", "inn": "out", "out": "out", "vtn": "itail"}),
-              (ota, {"inp": "chopped_p", "inn": "chopped_n", "out": "ota_out", "vtn": "itail"}),
-              (switch_block(layout), {}),
-              (buffer_block(layout), {})]
+    sections = [{"inp": "vmid", "inn": "hp", "out": "hp"}, {"inp": "hp", "inn": "out", "out": "lp1"},
+                {"inp": "lp1", "inn": "out", "out": "out"}]
+    blocks = [(tail_block(layout), {})]
+    blocks += [(ota, dict(nets, vtn="itail")) for nets in sections for _ in range(SECTION_UNITS)]
+    blocks += [(ota, {"inp": "chopped_p", "inn": "chopped_n", "out": "ota_out", "vtn": "itail"}),
+               (switch_block(layout), {}),
+               (buffer_block(layout), {})]
     main_array = Array(layout, "units", UNIT, unit_grid())
     miller_array = Array(layout, "miller_cap", MILLER_CAP, [[("buf_out1", "miller")]], shields=False)
     return_array = Array(layout, "return_cap", RETURN_CAP, [[("v_ret", "vss")]], shields=False)
