@@ -11,13 +11,13 @@ xtail_att tail_att vtn vss vss sg13_lv_nmos w=16u l=4u ng=2 $ 1:1 with the core 
 xcore_l left a1 tail_core vss sg13_lv_nmos w=3u l=2.4u ng=1 $ gm/Id 12 at 4 uA, sets Gm 26.3 uS with the attenuation
 xcore_r right a2 tail_core vss sg13_lv_nmos w=3u l=2.4u ng=1 $ matched to xcore_l
 xtail_core tail_core vtn vss vss sg13_lv_nmos w=16u l=4u ng=2 $ 1:1 with the core diode, this tail sets Gm
-xdiode_l left left vdd vdd sg13_lv_pmos w=8u l=1.5u ng=2 $ gm/Id 13 for noise, leaves the core pair 100 mV above saturation at ss_hot, mirror pole near 40 MHz
-xdiode_r right right vdd vdd sg13_lv_pmos w=8u l=1.5u ng=2 $ matched to xdiode_l
+xdiode_l left left vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2 $ gm/Id 14, mirror pole near 55 MHz keeps the low-pass tracking the replica, core pair 125 mV above saturation at ss_hot
+xdiode_r right right vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2 $ matched to xdiode_l
 
 * output mirrors
-xsource_out source_out right vdd vdd sg13_lv_pmos w=8u l=1.5u ng=2 $ 1:1 of xdiode_r
+xsource_out source_out right vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2 $ 1:1 of xdiode_r
 xcasc_out out vcp source_out vdd sg13_lv_pmos w=16u l=1u ng=2 $ wide for low Vdsat, output reaches 0.85 V at 1.2 V
-xsource_mirror source_mirror left vdd vdd sg13_lv_pmos w=8u l=1.5u ng=2 $ 1:1 of xdiode_l
+xsource_mirror source_mirror left vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2 $ 1:1 of xdiode_l
 xcasc_mirror mirror vcp source_mirror vdd sg13_lv_pmos w=16u l=1u ng=2 $ same drain voltage as xsource_out for zero systematic offset
 xcasc_diode mirror vcn sink_diode vss sg13_lv_nmos w=32u l=2u ng=4 $ matched to xcasc_sink
 xsink_diode sink_diode mirror vss vss sg13_lv_nmos w=2.4u l=2.4u ng=1 $ gm/Id 12 for noise, small gate keeps the mirror pole near 60 MHz
