@@ -38,6 +38,42 @@ idetector_free in_free 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {charge/1.5n} {t_hit+1.5
 xchp_free out_free hp_free cap_cmim w=74.8u l=74.8u
 xota_free vmid hp_free hp_free vtn vdd 0 ota
 
+* free channel hit by 80 fc, for the recovery
+ibias_large ibias_large 0 10u
+rbias_large ibias_large 0 10meg
+xcsa_large in_large out_large hold_free ibias_large vdd 0 csa
+cdetector_large in_large 0 2p
+idetector_large in_large 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {10*charge/1.5n} {t_hit+1.5n} {10*charge/1.5n} {t_hit+2n} 0)
+xchp_large out_large hp_large cap_cmim w=74.8u l=74.8u
+xota_large vmid hp_large hp_large vtn vdd 0 ota
+
+* channel held from a 1 us supply ramp until 16 us, as in the calibration
+vsupply_ramp vdd_ramp 0 pwl(0 0 1u {vdd})
+ibias_ramp ibias_ramp 0 pwl(0 0 1u 10u)
+rbias_ramp ibias_ramp 0 10meg
+vhold_ramp hold_ramp_s 0 pwl(0 0 1u {vdd} 16u {vdd} 16.001u 0)
+rhold_ramp hold_ramp_s hold_ramp_a 50
+xbuffer_ramp hold_ramp hold_ramp_a vdd_ramp 0 sg13g2_buf_1
+xcsa_ramp in_ramp out_ramp hold_ramp ibias_ramp vdd_ramp 0 csa
+cdetector_ramp in_ramp 0 2p
+xchp_ramp out_ramp hp_ramp cap_cmim w=74.8u l=74.8u
+xota_ramp vmid hp_ramp hp_ramp vtn vdd 0 ota
+
+* reset gate replica loop, opened at the level shift input, free and held
+ibias_loop ibias_loop 0 20u
+rbias_loop ibias_loop 0 10meg
+xpdiode_loop ibias_loop ibias_loop vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xbuffer_loop_free hold_b_free vdd vdd 0 sg13g2_buf_1
+xbuffer_loop_held hold_b_held 0 vdd 0 sg13g2_buf_1
+xgate_free drain_free sense_free rgate_free hold_b_free ibias_loop vdd 0 reset_gate
+lbreak_free drain_free sense_free 1g
+cinject_free sense_free drive_free 1
+vinject_free drive_free 0 dc 0 ac 1
+xgate_held drain_held sense_held rgate_held hold_b_held ibias_loop vdd 0 reset_gate
+lbreak_held drain_held sense_held 1g
+cinject_held sense_held drive_held 1
+vinject_held drive_held 0 dc 0 ac 1
+
 .control
 save v(out_held) v(out_free) v(xcsa_held.xamplifier.amp) v(xcsa_held.xamplifier.fold) v(vdd) i(vsense_free)
 tran 1n 8u
@@ -65,5 +101,44 @@ let cascode_vsd_mv = cascode_low * 1000
 let csa_current_ua = supply_current * 1e6
 let csa_out_dc_mv = base_free * 1000
 print margin_mv cascode_vsd_mv step_mv step_free_mv step_change_mv pedestal_mv pedestal_peak_mv csa_current_ua csa_out_dc_mv
+
+* recovery: csa_out back within 1 mV of its level before the hit
+save v(out_large) v(out_ramp) v(out_free)
+tran 20n 3m 0 0.2u
+meas tran base_large avg v(out_large) from=3u to=5.99u
+let excess = v(out_large) - base_large
+meas tran top_large max v(out_large) from=6u to=7u
+meas tran t_back when excess=1m fall=last
+let recovery_us = (t_back - 6u) * 1e6
+let large_top_mv = (top_large - base_large) * 1000
+print large_top_mv recovery_us
+
+* start-up in hold, against the free operating point
+meas tran free_level avg v(out_free) from=3u to=5.99u
+meas tran ramp_release find v(out_ramp) at=15.99u
+meas tran ramp_late find v(out_ramp) at=27.5u
+let startup_offset_mv = (ramp_release - free_level) * 1000
+let release_offset_mv = (ramp_late - free_level) * 1000
+print startup_offset_mv release_offset_mv
+
+* reset gate loop
+save v(drain_free) v(sense_free) v(drain_held) v(sense_held)
+ac dec 50 1 1g
+let gain_free = -v(drain_free) / v(sense_free)
+let gain_held = -v(drain_held) / v(sense_held)
+let gain_free_db = db(gain_free)
+let gain_held_db = db(gain_held)
+let phase_free = 180 + cph(gain_free) * 180 / pi
+let phase_held = 180 + cph(gain_held) * 180 / pi
+meas ac crossover_free when gain_free_db=0 fall=1
+meas ac crossover_held when gain_held_db=0 fall=1
+meas ac pm_free find phase_free at=crossover_free
+meas ac pm_held find phase_held at=crossover_held
+meas ac dc_gain_free find gain_free_db at=10
+let rgate_pm_free_deg = pm_free
+let rgate_pm_held_deg = pm_held
+let rgate_pm_deg = min(pm_free, pm_held)
+let rgate_crossover_khz = crossover_free / 1e3
+print rgate_pm_deg rgate_pm_free_deg rgate_pm_held_deg rgate_crossover_khz dc_gain_free
 .endc
 .end

@@ -49,15 +49,41 @@ cwire_out csa_out vss 10f
 * feedback
 xcf in csa_out cap_cmim w=6.32u l=6.32u                        ; 60 fF, 33 mV at out for 4 fC with tau_hp = 2/(2 pi f_c)
 xnreset csa_out rgate in vss sg13_lv_nmos w=1u l=3u ng=1       ; wide enough to avoid narrow-width spread, subthreshold resistor
+xresetgate vrgdrain vrgdrain rgate hold_b ibias vdd vss reset_gate
+xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
+xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
 
-* reset gate replica
+* start-up clamp
+* after a supply ramp the input starts below its operating point and the output saturates high,
+* where the weak-inversion reset passes only nanoamps. while hold is high the clamp is a diode from
+* the output to the input, on until the output comes within a threshold of the input. outside hold
+* its gate is pulled to vss, because at ff hot the input sits only 0.16 V above vss and a clamp
+* gated by the output would load the input like a second reset.
+xnclamp csa_out clampgate in vss sg13_lv_nmos w=0.5u l=10u ng=1 ; about 2 uA at start-up, 30 pA at ff hot when off
+xnclamppass csa_out hold clampgate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate follows the output during hold
+xnclampoff clampgate hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate to vss outside hold
+
+* recovery diode
+* a hit far beyond 8 fc drives the output to its ceiling, and the reset alone would return it at its
+* saturation current of tens of picoamps. this diode conducts once the output is about 0.3 V above
+* the input and is off within the 8 fc range. its well on vdd raises its threshold by body effect.
+xprecover csa_out in in vdd sg13_lv_pmos w=1u l=1u ng=1        ; tens of nanoamps at 0.5 V above the input, under a picoamp at 0.13 V (tt)
+
+.ends csa_feedback
+
+* the replica loop is a cell of its own so that the csa bench can open it at the level shift input
+.subckt reset_gate vrgdrain sense rgate hold_b ibias vdd vss
+
+* replica bias
 xpreplica replica ibias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; 0.6 uA for the input replica
 xpshift nbias_feedback ibias vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 ; 1 uA for the level shift sink
 xnshift nbias_feedback nbias_feedback vss vss sg13_lv_nmos w=2u l=2u ng=1 ; level shift sink diode
-xpreset vrgdrain ibias vdd vdd sg13_lv_pmos w=1.1u l=20u ng=1       ; about 27 nA for the reset replica
+xpreset vrgdrain ibias vdd vdd sg13_lv_pmos w=2.2u l=20u ng=1       ; about 55 nA for the reset replica, R_f Cf near 17 us at tt
+
+* replica loop
 xnreplica replica replica vss vss sg13_lv_nmos w=5u l=1u ng=1  ; input device length at a fifth of its density, sits below the input
-xnrgate vrgdrain vrg replica vss sg13_lv_nmos w=60u l=1u ng=12 ; about 400 times the reset device conductance
-xnrshift vdd vrgdrain vrg vss sg13_lv_nmos w=2u l=1u ng=1       ; level shift keeps the replica saturated where its vgs is near zero (ff hot)
+xnrgate vrgdrain vrg replica vss sg13_lv_nmos w=60u l=1u ng=12 ; 180 times the reset device in W/L
+xnrshift vdd sense vrg vss sg13_lv_nmos w=2u l=1u ng=1          ; level shift keeps the replica saturated where its vgs is near zero (ff hot)
 xnrsink vrg nbias_feedback vss vss sg13_lv_nmos w=2u l=2u ng=1  ; 1 uA level shift sink
 xcrdrain vrgdrain vss cap_cmim w=18.3u l=18.3u                  ; 0.5 pF, compensates the replica loop
 
@@ -69,17 +95,8 @@ xrslow vrg rgate vss rppd w=0.5u l=481u b=0                    ; 250 kohm ramp r
 xcslow rgate vss cap_cmim w=36.5u l=36.5u                      ; 2 pF ramp capacitor, 0.5 us with the resistor
 xpholdsource holdsource ibias vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 ; 0.5 uA, ten times the replica current
 xphold vrgdrain hold_b holdsource vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; hold switch into the replica diode
-xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
-xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
 
-* start-up clamp
-* after a supply ramp the input starts below its operating point and the output saturates high,
-* where the weak-inversion reset passes only nanoamps. while hold is high this follower pulls the
-* input up until the output comes down within a threshold of it, and is off once settled.
-xpclamp clampdrain hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; hold switch, off outside hold
-xnclamp clampdrain csa_out in vss sg13_lv_nmos w=1u l=0.5u ng=1 ; microamps at saturation, off near balance
-
-.ends csa_feedback
+.ends reset_gate
 
 * amplifier and feedback are separate cells so that the loop can be opened at the follower output
 .subckt csa in csa_out hold ibias vdd vss
