@@ -88,12 +88,12 @@ xnrsink vrg nbias_feedback vss vss sg13_lv_nmos w=2u l=2u ng=1  ; 1 uA level shi
 xcrdrain vrgdrain vss cap_cmim w=18.3u l=18.3u                  ; 0.5 pF, compensates the replica loop
 
 * hold and slow release of the reset gate
-* hold raises the replica current tenfold instead of pulling the gate to vdd. a fully on reset
+* hold raises the replica current fortyfold instead of pulling the gate to vdd. a fully on reset
 * (tens of kohm) makes the feedback factor one up to several MHz and the loop oscillates. the
 * gate stays in weak inversion, so the release injects almost no channel charge.
 xrslow vrg rgate vss rppd w=0.5u l=481u b=0                    ; 250 kohm ramp resistor
 xcslow rgate vss cap_cmim w=36.5u l=36.5u                      ; 2 pF ramp capacitor, 0.5 us with the resistor
-xpholdsource holdsource ibias vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 ; 0.5 uA, ten times the replica current
+xpholdsource holdsource ibias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=1 ; 2 uA, forty times the replica current, settles the output within the hold at ss cold
 xphold vrgdrain hold_b holdsource vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; hold switch into the replica diode
 
 .ends reset_gate
