@@ -1,4 +1,4 @@
-csa: hold release, then an 8 fC hit, against a twin that is never held
+csa: hold release, start-up in hold, recovery from 80 fC, and the loop margins of the feedback network
 .param t_release=2u t_hit=6u charge=8f
 .options method=gear reltol=1e-4
 
@@ -58,6 +58,19 @@ xcsa_ramp in_ramp out_ramp hold_ramp ibias_ramp vdd_ramp 0 csa
 cdetector_ramp in_ramp 0 2p
 xchp_ramp out_ramp hp_ramp cap_cmim w=74.8u l=74.8u
 xota_ramp vmid hp_ramp hp_ramp vtn vdd 0 ota
+
+* csa loop held, opened at the follower output as in the stability bench
+ibias_open ibias_open 0 10u
+rbias_open ibias_open 0 10meg
+xbuffer_open hold_open vdd vdd 0 sg13g2_buf_1
+xamplifier_open in_open follower_open hold_open ibias_open vdd 0 csa_amplifier
+xfeedback_open in_open return_open hold_open ibias_open vdd 0 csa_feedback
+cdetector_open in_open 0 2p
+xchp_open follower_open hp_open cap_cmim w=74.8u l=74.8u
+xota_open vmid hp_open hp_open vtn vdd 0 ota
+lbreak_open follower_open return_open 1g
+cinject_open return_open drive_open 1
+vinject_open drive_open 0 dc 0 ac 1
 
 * reset gate replica loop, opened at the level shift input, free and held
 ibias_loop ibias_loop 0 20u
@@ -122,7 +135,7 @@ let release_offset_mv = (ramp_late - free_level) * 1000
 print startup_offset_mv release_offset_mv
 
 * reset gate loop
-save v(drain_free) v(sense_free) v(drain_held) v(sense_held)
+save v(drain_free) v(sense_free) v(drain_held) v(sense_held) v(follower_open) v(return_open)
 ac dec 50 1 1g
 let gain_free = -v(drain_free) / v(sense_free)
 let gain_held = -v(drain_held) / v(sense_held)
@@ -140,5 +153,12 @@ let rgate_pm_held_deg = pm_held
 let rgate_pm_deg = min(pm_free, pm_held)
 let rgate_crossover_khz = crossover_free / 1e3
 print rgate_pm_deg rgate_pm_free_deg rgate_pm_held_deg rgate_crossover_khz dc_gain_free
+
+let held_loop = -v(follower_open) / v(return_open)
+let held_loop_db = db(held_loop)
+let held_phase = 180 + cph(held_loop) * 180 / pi
+meas ac held_crossover when held_loop_db=0 fall=1
+meas ac csa_held_pm_deg find held_phase at=held_crossover
+print csa_held_pm_deg
 .endc
 .end

@@ -59,7 +59,7 @@ xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverte
 * the output to the input, on until the output comes within a threshold of the input. outside hold
 * its gate is pulled to vss, because at ff hot the input sits only 0.16 V above vss and a clamp
 * gated by the output would load the input like a second reset.
-xnclamp csa_out clampgate in vss sg13_lv_nmos w=0.5u l=10u ng=1 ; about 2 uA at start-up, 30 pA at ff hot when off
+xnclamp csa_out clampgate in vss sg13_lv_nmos w=0.5u l=10u ng=1 ; about 3 uA at start-up, 30 pA at ff hot when off
 xnclamppass csa_out hold clampgate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate follows the output during hold
 xnclampoff clampgate hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate to vss outside hold
 
@@ -67,7 +67,7 @@ xnclampoff clampgate hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate to v
 * a hit far beyond 8 fc drives the output to its ceiling, and the reset alone would return it at its
 * saturation current of tens of picoamps. this diode conducts once the output is about 0.3 V above
 * the input and is off within the 8 fc range. its well on vdd raises its threshold by body effect.
-xprecover csa_out in in vdd sg13_lv_pmos w=1u l=1u ng=1        ; tens of nanoamps at 0.5 V above the input, under a picoamp at 0.13 V (tt)
+xprecover csa_out in in vdd sg13_lv_pmos w=0.5u l=2u ng=1      ; 40 to 270 nA at 0.5 V above the input, under a picoamp at 0.13 V (tt)
 
 .ends csa_feedback
 
