@@ -1,40 +1,64 @@
 .subckt csa_amplifier in csa_out hold ibias vdd vss
 
 * bias mirrors from the ibias diode
-xpdiode ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2     ; 10 uA reference, 8u fingers near weak inversion
-xpfold fold pgate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=25     ; 25 fingers give 117 uA, low vdsat for the ceiling
-xpnbias nbias pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1      ; half finger, 2.5 uA
-xpncas vnc pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1         ; half finger, 2.5 uA
+xpdiode ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2      ; 10 uA reference, 8u fingers near weak inversion
+xpfold fold pgate vdd vdd sg13_lv_pmos w=680u l=2u ng=85        ; 126 uA, long against flicker, 8u fingers keep vdsat low for the ceiling
+xpnbias nbias pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1       ; half finger, 2.5 uA
+xpncas vnc pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1          ; half finger, 2.5 uA
+xpnicas vnic_diode pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1  ; half finger, 2.5 uA
 
 * mirror gate filter
 * the fold source mirrors the reference 12:1, so the noise of the reference and its diode would
-* reach the input node amplified. the gate line is filtered at about 8 kHz, and the filter is
+* reach the input node amplified. the gate line is filtered at about 1 kHz, and the filter is
 * bypassed while hold is high so that the bias settles within the power-up delay. a mos capacitor
 * here adds more gate current noise than it removes.
-xrfilter ibias pgate vss rhigh w=0.5u l=736u b=0                ; 2 Mohm, carries only the gates' leakage
+* the fold source has four times the diode's length, which moves the ratio by about 5 % over the
+* corners. the filter resistor sits over an n-well on vdd, since its capacitance to the substrate
+* would otherwise carry supply ripple onto the gate.
+xrfilter ibias pgate vdd rhigh w=0.5u l=2944u b=0               ; 8 Mohm, carries only the gates' leakage
 xcfilter pgate vdd cap_cmim w=81.6u l=81.6u                     ; 10 pF, referred to vdd like the mirror
 xpbypass ibias hold_b pgate vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; shorts the filter resistor during hold
 * each of the two cells inverts hold itself, so the stability bench can run either on its own
 xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
 xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
 
-* nmos bias
-xnbias nbias nbias vss vss sg13_lv_nmos w=6u l=2u ng=3         ; 2.5 uA, same finger as the sinks
-xnncas vnc vnc vss vss sg13_lv_nmos w=1u l=4u ng=1             ; weak diode puts the sink cascode gate above nbias
-xncascode vcp nbias vss vss sg13_lv_nmos w=6u l=2u ng=3        ; 2.5 uA into the cascode gate diode
-xpcascode vcp vcp vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1        ; weak diode sets vsd of the folding source
+* cascode and sink bias
+xnbias nbias nbias vss vss sg13_lv_nmos w=6u l=2u ng=3          ; 2.5 uA, same finger as the sinks
+xnncas vnc vnc vss vss sg13_lv_nmos w=1.5u l=4u ng=1            ; weak diode, leaves the sink and its cascode saturated at the low amp level of ff hot
+xncascode vcp_diode nbias_quiet vss vss sg13_lv_nmos w=6u l=2u ng=3 ; 2.5 uA into the cascode gate diode
+xpcascode vcp_diode vcp_diode vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 ; weak diode sets vsd of the folding source
+xnnicas vnic_diode vnic_diode vss vss sg13_lv_nmos w=0.5u l=18u ng=1 ; weak diode puts the input drain near 0.4 V, high enough that its gate leakage stays small against the reset
+
+* quiet cascode and sink gates
+* the sink gate sees the sink's whole gm and the cascode gates the conductance of the fold node,
+* so the noise of their diodes would reach the input. each is filtered, and shorted while hold is
+* high like the mirror gate. the follower sink stays on the diode, since its cdg would carry the
+* output swing onto a filtered gate and lower the loop gain.
+xrnbias nbias nbias_quiet vss rhigh w=0.5u l=2208u b=0          ; 6 Mohm
+xcnbias nbias_quiet vss cap_cmim w=51.6u l=51.6u                ; 4 pF
+xnbypass_nbias nbias hold nbias_quiet vss sg13_lv_nmos w=1u l=0.13u ng=1 ; shorts the resistor during hold
+xrvcp vcp_diode vcp vdd rhigh w=0.5u l=736u b=0                 ; 2 Mohm, over an n-well on vdd like the mirror filter
+xcvcp vcp vdd cap_cmim w=40u l=40u                              ; 2.4 pF, referred to vdd so that the fold node follows vdd
+xnbypass_vcp vcp_diode hold vcp vss sg13_lv_nmos w=1u l=0.13u ng=1 ; shorts the resistor during hold, nmos since vcp sits near 0.4 V at ss cold
+xrvnic vnic_diode vnic vss rhigh w=0.5u l=736u b=0              ; 2 Mohm
+xcvnic vnic vss cap_cmim w=57.7u l=57.7u                        ; 5 pF, holds the input cascode gate against the fold node's swing through its cdg
+xpbypass_vnic vnic_diode hold_b vnic vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; shorts the resistor during hold
 
 * input stage and folded cascode
-xninput fold in vss vss sg13_lv_nmos w=160u l=1u ng=32         ; 100 uA, gm above 2 mS in weak inversion, low vgs
-xpcas amp vcp fold vdd sg13_lv_pmos w=40u l=1u ng=8            ; 17 uA cascode in weak inversion, low vdsat
-xnsinkcas amp vnc sinkmid vss sg13_lv_nmos w=32u l=1u ng=8     ; sink cascode in weak inversion, saturates at the low amp level of ff hot
-xnsink sinkmid nbias vss vss sg13_lv_nmos w=40u l=2u ng=20     ; 17 uA sink, wide for low vdsat
-xccomp amp vss cap_cmim w=10u l=10u                            ; 150 fF dominant pole
+* the fold node follows vdd with the cascode gate, so the fold source's vsd stays fixed. the input
+* cascode keeps that swing off the input device's drain, whose cdg and gds would carry it into
+* the input node.
+xninput drain in vss vss sg13_lv_nmos w=160u l=1u ng=32         ; 110 uA, gm above 2 mS in weak inversion, low vgs
+xnicas fold vnic drain vss sg13_lv_nmos w=40u l=2u ng=8         ; input cascode, long for gm ro, narrow for a small cdg onto vnic
+xpcas amp vcp fold vdd sg13_lv_pmos w=40u l=1u ng=8             ; 15 uA cascode in weak inversion, low vdsat
+xnsinkcas amp vnc sinkmid vss sg13_lv_nmos w=32u l=1u ng=8      ; sink cascode in weak inversion, saturates at the low amp level of ff hot
+xnsink sinkmid nbias_quiet vss vss sg13_lv_nmos w=40u l=2u ng=20 ; 15 uA sink, wide for low vdsat
+xccomp amp vss cap_cmim w=10u l=10u                             ; 150 fF dominant pole
 
 * follower inside the loop
-xnfollow vdd amp csa_out csa_out sg13_lv_nmos w=30u l=1u ng=6  ; 20 uA, isolated p-well on its source for gain, vgs lifts amp above the sink at ff hot
-xnfsink csa_out nbias vss vss sg13_lv_nmos w=48u l=2u ng=24    ; 20 uA follower sink
-ciso csa_out vdd 100f                                          ; isolated p-well junction, estimate
+xnfollow vdd amp csa_out csa_out sg13_lv_nmos w=30u l=1u ng=6   ; 20 uA, isolated p-well on its source for gain, vgs lifts amp above the sink at ff hot
+xnfsink csa_out nbias vss vss sg13_lv_nmos w=48u l=2u ng=24     ; 20 uA follower sink
+ciso csa_out vdd 100f                                           ; isolated p-well junction, estimate
 
 * wire estimates
 cwire_in in vss 5f
