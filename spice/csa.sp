@@ -9,13 +9,13 @@ xpnicas vnic_diode pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1  ; half finger, 2
 
 * mirror gate filter
 * the fold source mirrors the reference 12:1, so the noise of the reference and its diode would
-* reach the input node amplified. the gate line is filtered at about 1 kHz, and the filter is
+* reach the input node amplified. the gate line is filtered at about 4 kHz, and the filter is
 * bypassed while hold is high so that the bias settles within the power-up delay. a mos capacitor
 * here adds more gate current noise than it removes.
 * the fold source has four times the diode's length, which moves the ratio by about 5 % over the
 * corners. the filter resistor sits over an n-well on vdd, since its capacitance to the substrate
 * would otherwise carry supply ripple onto the gate.
-xrfilter ibias pgate vdd rhigh w=0.5u l=2944u b=0               ; 8 Mohm, carries only the gates' leakage
+xrfilter ibias pgate vdd rhigh w=0.5u l=736u b=0                ; 2 Mohm, its drop from the gate leakage stays under 3 mV at ff hot
 xcfilter pgate vdd cap_cmim w=81.6u l=81.6u                     ; 10 pF, referred to vdd like the mirror
 xpbypass ibias hold_b pgate vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; shorts the filter resistor during hold
 * each of the two cells inverts hold itself, so the stability bench can run either on its own
