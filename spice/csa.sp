@@ -2,13 +2,13 @@
 
 * bias mirrors from the ibias diode
 xpdiode ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2      ; 10 uA reference, 8u fingers near weak inversion
-xpfold fold pgate vdd vdd sg13_lv_pmos w=680u l=2u ng=85        ; 126 uA, long against flicker, 8u fingers keep vdsat low for the ceiling
+xpfold fold pgate vdd vdd sg13_lv_pmos w=560u l=2u ng=70        ; 113 uA, long against flicker, 8u fingers keep vdsat low for the ceiling
 xpnbias nbias pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1       ; half finger, 2.5 uA
 xpncas vnc pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1          ; half finger, 2.5 uA
 xpnicas vnic_diode pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1  ; half finger, 2.5 uA
 
 * mirror gate filter
-* the fold source mirrors the reference 12:1, so the noise of the reference and its diode would
+* the fold source mirrors the reference 11:1, so the noise of the reference and its diode would
 * reach the input node amplified. the gate line is filtered at about 4 kHz, and the filter is
 * bypassed while hold is high so that the bias settles within the power-up delay. a mos capacitor
 * here adds more gate current noise than it removes.
@@ -30,17 +30,17 @@ xpcascode vcp_diode vcp_diode vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 ; weak diode
 xnnicas vnic_diode vnic_diode vss vss sg13_lv_nmos w=0.5u l=18u ng=1 ; weak diode puts the input drain near 0.4 V, high enough that its gate leakage stays small against the reset
 
 * quiet cascode and sink gates
-* the sink gate sees the sink's whole gm and the cascode gates the conductance of the fold node,
-* so the noise of their diodes would reach the input. each is filtered, and shorted while hold is
-* high like the mirror gate. the follower sink stays on the diode, since its cdg would carry the
+* noise on the sink gate reaches the amplifier node through the sink's whole gm, and noise on a
+* cascode gate moves the fold node or the input drain, whose conductance turns it into current.
+* each gate is filtered, and the filter is shorted while hold is high like the mirror gate. the follower sink stays on the diode, since its cdg would carry the
 * output swing onto a filtered gate and lower the loop gain.
-xrnbias nbias nbias_quiet vss rhigh w=0.5u l=2208u b=0          ; 6 Mohm
-xcnbias nbias_quiet vss cap_cmim w=51.6u l=51.6u                ; 4 pF
+xrnbias nbias nbias_quiet vss rhigh w=0.5u l=2208u b=0          ; 6 Mohm, its noise current into the capacitor is what the sink sees
+xcnbias nbias_quiet vss cap_cmim w=51.6u l=51.6u                ; 4 pF, corner near 7 kHz
 xnbypass_nbias nbias hold nbias_quiet vss sg13_lv_nmos w=1u l=0.13u ng=1 ; shorts the resistor during hold
-xrvcp vcp_diode vcp vdd rhigh w=0.5u l=736u b=0                 ; 2 Mohm, over an n-well on vdd like the mirror filter
+xrvcp vcp_diode vcp vdd rhigh w=0.5u l=736u b=0                 ; 2 Mohm, corner near 33 kHz, over an n-well on vdd like the mirror filter
 xcvcp vcp vdd cap_cmim w=40u l=40u                              ; 2.4 pF, referred to vdd so that the fold node follows vdd
 xnbypass_vcp vcp_diode hold vcp vss sg13_lv_nmos w=1u l=0.13u ng=1 ; shorts the resistor during hold, nmos since vcp sits near 0.4 V at ss cold
-xrvnic vnic_diode vnic vss rhigh w=0.5u l=736u b=0              ; 2 Mohm
+xrvnic vnic_diode vnic vss rhigh w=0.5u l=736u b=0              ; 2 Mohm, corner near 16 kHz
 xcvnic vnic vss cap_cmim w=57.7u l=57.7u                        ; 5 pF, holds the input cascode gate against the fold node's swing through its cdg
 xpbypass_vnic vnic_diode hold_b vnic vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; shorts the resistor during hold
 
@@ -48,11 +48,11 @@ xpbypass_vnic vnic_diode hold_b vnic vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; shorts
 * the fold node follows vdd with the cascode gate, so the fold source's vsd stays fixed. the input
 * cascode keeps that swing off the input device's drain, whose cdg and gds would carry it into
 * the input node.
-xninput drain in vss vss sg13_lv_nmos w=160u l=1u ng=32         ; 110 uA, gm above 2 mS in weak inversion, low vgs
+xninput drain in vss vss sg13_lv_nmos w=160u l=1u ng=32         ; 97 uA, gm above 2 mS in weak inversion, low vgs
 xnicas fold vnic drain vss sg13_lv_nmos w=40u l=2u ng=8         ; input cascode, long for gm ro, narrow for a small cdg onto vnic
-xpcas amp vcp fold vdd sg13_lv_pmos w=40u l=1u ng=8             ; 15 uA cascode in weak inversion, low vdsat
+xpcas amp vcp fold vdd sg13_lv_pmos w=40u l=1u ng=8             ; 16 uA cascode in weak inversion, low vdsat
 xnsinkcas amp vnc sinkmid vss sg13_lv_nmos w=32u l=1u ng=8      ; sink cascode in weak inversion, saturates at the low amp level of ff hot
-xnsink sinkmid nbias_quiet vss vss sg13_lv_nmos w=40u l=2u ng=20 ; 15 uA sink, wide for low vdsat
+xnsink sinkmid nbias_quiet vss vss sg13_lv_nmos w=40u l=2u ng=20 ; 16 uA sink, wide for low vdsat
 xccomp amp vss cap_cmim w=10u l=10u                             ; 150 fF dominant pole
 
 * follower inside the loop
