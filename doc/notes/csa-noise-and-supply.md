@@ -80,7 +80,9 @@ mirrors, which the fold source's gm turns into current.
 ## Channel runs
 
 `signoff sim signoff/heightshaper.toml channel --corner CORNER --samples 0`, on 98b5ca9 and on the
-commit that added this note. ff_cold was not run.
+commit that added this note. At ff_cold (code 2) the same circuit gave enc_e 204.4,
+channel_rejection_db 26.1 (csa_supply_gain 0.0468), inl_pct 1.762 and release_error_pct 1.326.
+98b5ca9 was not run there.
 
 | figure | tt, 98b5ca9 | tt, now | ss_cold, 98b5ca9 | ss_cold, now | ss_hot, 98b5ca9 | ss_hot, now | ff_hot, 98b5ca9 | ff_hot, now |
 |---|---|---|---|---|---|---|---|---|
