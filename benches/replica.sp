@@ -46,7 +46,7 @@ xbuf_strobe strobe strobe_l vdd 0 sg13g2_buf_1
 xreplica v_hi v_lo v_int ibuf vtn rep_reset chop strobe plate_b vdd 0 replica
 
 * the comparator on plate b and v_thl, its clock held low
-vthl_source thl_s 0 {60/151*vdd}
+vthl_source thl_s 0 {61/151*vdd}
 rthl thl_s v_thl 58k
 xc_thl v_thl 0 cap_cmim w=82u l=82u
 xbuf_compare compare 0 vdd 0 sg13g2_buf_2
@@ -72,9 +72,11 @@ destroy $last
 
 * search as the calibration logic does it: a bit is kept while the integrated ratio falls short.
 * the comparator's clock is held here, so the target is the ratio at which the channel's search
-* stops (31/5 of the divider plus the comparator's charge on plate b)
+* stops (30/5 of the divider plus the comparator's charge on plate b). the divider's ratio is set
+* for the drawn core, whose plate wiring this schematic lacks, so the cutoff reached here is about
+* 3 % below the extracted core's
 setplot const
-let target = 6.35
+let target = 6.15
 let code = 0
 let ratios = vector(32)
 foreach bit 16 8 4 2 1

@@ -1,15 +1,17 @@
 .subckt divider v_hi v_lo v_int v_thl vdd vss
 
 * 151 equal rppd units of 1u x 6u, about 1.63 kohm each, 246 kohm in all
-* taps counted from vss: v_thl 60, v_lo 73, v_hi 78, v_int 91
-* so v_hi - v_lo = 5/151 vdd and (v_int - v_thl)/(v_hi - v_lo) = 31/5
+* taps counted from vss: v_thl 61, v_lo 73, v_hi 78, v_int 91
+* so v_hi - v_lo = 5/151 vdd and (v_int - v_thl)/(v_hi - v_lo) = 30/5
 * the comparator's input pair draws its channel charge from both inputs as it is clocked, and plate b
-* (C_rep in series with v_int) moves about 6 mV more than v_thl before the decision, so the search
-* stops at about 6.35 V_step, 1 MHz at tt. at ss hot the replica reads up to 5 % low against the
-* shaper and saturates near the top code, and 31.5/5 already ends there at code 31 (1.075 MHz)
+* (C_rep in series with v_int) moves about 6 mV more than v_thl before the decision. the drawn core's
+* wiring adds about 60 and 90 fF from the plates to ground and 60 fF between them, so the replica
+* integrates less than its schematic, and with 31/5 the calibrated cutoff of the extracted core sat 2.5 to 4.6 % high at every
+* corner. 30/5 centres it. at ss hot the replica still reads about 2.6 % low against the shaper and
+* the code ends near the top
 * the bulk of every unit is on vss
 
-* vss to v_thl, 60 units
+* vss to v_thl, 61 units
 xr1 vss n1 vss rppd w=1u l=6u b=0
 xr2 n1 n2 vss rppd w=1u l=6u b=0
 xr3 n2 n3 vss rppd w=1u l=6u b=0
@@ -69,11 +71,11 @@ xr56 n55 n56 vss rppd w=1u l=6u b=0
 xr57 n56 n57 vss rppd w=1u l=6u b=0
 xr58 n57 n58 vss rppd w=1u l=6u b=0
 xr59 n58 n59 vss rppd w=1u l=6u b=0
-xr60 n59 v_thl vss rppd w=1u l=6u b=0
+xr60 n59 n60 vss rppd w=1u l=6u b=0
 
-* v_thl to v_lo, 13 units
-xr61 v_thl n61 vss rppd w=1u l=6u b=0
-xr62 n61 n62 vss rppd w=1u l=6u b=0
+* v_thl to v_lo, 12 units
+xr61 n60 v_thl vss rppd w=1u l=6u b=0
+xr62 v_thl n62 vss rppd w=1u l=6u b=0
 xr63 n62 n63 vss rppd w=1u l=6u b=0
 xr64 n63 n64 vss rppd w=1u l=6u b=0
 xr65 n64 n65 vss rppd w=1u l=6u b=0
@@ -180,6 +182,6 @@ xcv_lo v_lo vdd cap_cmim w=56.77u l=56.77u
 xcs_lo v_lo vss cap_cmim w=58.69u l=58.69u
 xcv_int v_int vdd cap_cmim w=63.39u l=63.39u
 xcs_int v_int vss cap_cmim w=51.48u l=51.48u
-xcv_thl v_thl vdd cap_cmim w=51.47u l=51.47u
-xcs_thl v_thl vss cap_cmim w=63.39u l=63.39u
+xcv_thl v_thl vdd cap_cmim w=51.9u l=51.9u
+xcs_thl v_thl vss cap_cmim w=63.03u l=63.03u
 .ends
