@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -21,7 +22,8 @@ PERIOD = 100e-9
 CLOCK_CYCLES = 162
 CALIBRATED = RELEASE + 10.4e-6
 POWER_WINDOW = (RELEASE + 10.5e-6, RELEASE + 11.4e-6)
-FAILED = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*singular matrix|.*simulation interrupted|.*no such vector)")
+FAILED = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*singular matrix|.*simulation interrupted|.*no such vector"
+                    r"|.*mismatched xspice/co-simulator)")
 
 
 class Setting:
@@ -77,10 +79,14 @@ def calibrate(setting, hits=()):
     `hits` are (time, charge) pairs after done; the run then goes on past them, the clock stopped,
     and returns each peak above its baseline and its peaking time, and the supply power before them.
     """
-    # d_cosim only warns about a missing module and the run goes on without the logic
-    if not (ROOT / "build/cal_sar.vvp").is_file():
+    # d_cosim only warns about a module that it can't load, and the run goes on without the logic.
+    # ngspice lowercases the module's path, so the module is copied into the run folder and named
+    # there without one
+    module = ROOT / "build/cal_sar.vvp"
+    if not module.is_file():
         raise MeasureError("build/cal_sar.vvp is missing: make rtl")
-    logic = (ROOT / "benches/logic.inc").read_text().replace("$ROOT", str(ROOT))
+    shutil.copyfile(module, setting.folder / "cal_sar.vvp")
+    logic = (ROOT / "benches/logic.inc").read_text()
     strobes = "\n".join(
         f"meas tran rise{k} when v(xchannel.rep_reset)={setting.vdd / 2} fall={k}\n"
         f"meas tran crep{k} find crep at=$&rise{k}" for k in range(1, 6))

@@ -1,7 +1,7 @@
 * cal_sar under Icarus through d_cosim; every bridge meets a kit buffer inside the channel
 .model logic_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p)
-.model cal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar.vvp"] delay=0
+.model cal_sar d_cosim simulation="ivlng" sim_args=["cal_sar.vvp"] delay=0
 
 abridge_in [clk_l rst_l cmp_l] [clk_d rst_d cmp_d] logic_in
 alogic [clk_d rst_d cmp_d] [done_d hold_d compare_d strobe_d reset_d chop_d c4_d c3_d c2_d c1_d c0_d] cal_sar
