@@ -24,19 +24,23 @@ rhold hold_s hold_a 50
 xbuffer_held hold_held hold_a vdd 0 sg13g2_buf_1
 xbuffer_free hold_free 0 vdd 0 sg13g2_buf_1
 
-* held channel, loaded by the shaper's c_hp and ota0
+* held channel, loaded by the shaper's c_hp (16.8 pF) and the two ota units of its high-pass
 xcsa_held in_held out_held hold_held ibias_held vdd_held 0 csa
 cdetector_held in_held 0 2p
 idetector_held in_held 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {charge/1.5n} {t_hit+1.5n} {charge/1.5n} {t_hit+2n} 0)
-xchp_held out_held hp_held cap_cmim w=74.8u l=74.8u
-xota_held vmid hp_held hp_held vtn vdd 0 ota
+xchp_held_1 out_held hp_held cap_cmim w=74.8u l=74.8u
+xchp_held_2 out_held hp_held cap_cmim w=74.8u l=74.8u
+xota_held_1 vmid hp_held hp_held vtn vdd 0 ota
+xota_held_2 vmid hp_held hp_held vtn vdd 0 ota
 
 * free channel
 xcsa_free in_free out_free hold_free ibias_free vdd_free 0 csa
 cdetector_free in_free 0 2p
 idetector_free in_free 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {charge/1.5n} {t_hit+1.5n} {charge/1.5n} {t_hit+2n} 0)
-xchp_free out_free hp_free cap_cmim w=74.8u l=74.8u
-xota_free vmid hp_free hp_free vtn vdd 0 ota
+xchp_free_1 out_free hp_free cap_cmim w=74.8u l=74.8u
+xchp_free_2 out_free hp_free cap_cmim w=74.8u l=74.8u
+xota_free_1 vmid hp_free hp_free vtn vdd 0 ota
+xota_free_2 vmid hp_free hp_free vtn vdd 0 ota
 
 * free channel hit by 80 fc, for the recovery
 ibias_large ibias_large 0 10u
@@ -44,8 +48,10 @@ rbias_large ibias_large 0 10meg
 xcsa_large in_large out_large hold_free ibias_large vdd 0 csa
 cdetector_large in_large 0 2p
 idetector_large in_large 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {10*charge/1.5n} {t_hit+1.5n} {10*charge/1.5n} {t_hit+2n} 0)
-xchp_large out_large hp_large cap_cmim w=74.8u l=74.8u
-xota_large vmid hp_large hp_large vtn vdd 0 ota
+xchp_large_1 out_large hp_large cap_cmim w=74.8u l=74.8u
+xchp_large_2 out_large hp_large cap_cmim w=74.8u l=74.8u
+xota_large_1 vmid hp_large hp_large vtn vdd 0 ota
+xota_large_2 vmid hp_large hp_large vtn vdd 0 ota
 
 * channel held from a 1 us supply ramp until 16 us, as in the calibration
 vsupply_ramp vdd_ramp 0 pwl(0 0 1u {vdd})
@@ -56,8 +62,10 @@ rhold_ramp hold_ramp_s hold_ramp_a 50
 xbuffer_ramp hold_ramp hold_ramp_a vdd_ramp 0 sg13g2_buf_1
 xcsa_ramp in_ramp out_ramp hold_ramp ibias_ramp vdd_ramp 0 csa
 cdetector_ramp in_ramp 0 2p
-xchp_ramp out_ramp hp_ramp cap_cmim w=74.8u l=74.8u
-xota_ramp vmid hp_ramp hp_ramp vtn vdd 0 ota
+xchp_ramp_1 out_ramp hp_ramp cap_cmim w=74.8u l=74.8u
+xchp_ramp_2 out_ramp hp_ramp cap_cmim w=74.8u l=74.8u
+xota_ramp_1 vmid hp_ramp hp_ramp vtn vdd 0 ota
+xota_ramp_2 vmid hp_ramp hp_ramp vtn vdd 0 ota
 
 * csa loop held, opened at the follower output as in the stability bench
 ibias_open ibias_open 0 10u
@@ -66,8 +74,10 @@ xbuffer_open hold_open vdd vdd 0 sg13g2_buf_1
 xamplifier_open in_open follower_open hold_open ibias_open vdd 0 csa_amplifier
 xfeedback_open in_open return_open hold_open ibias_open vdd 0 csa_feedback
 cdetector_open in_open 0 2p
-xchp_open follower_open hp_open cap_cmim w=74.8u l=74.8u
-xota_open vmid hp_open hp_open vtn vdd 0 ota
+xchp_open_1 follower_open hp_open cap_cmim w=74.8u l=74.8u
+xchp_open_2 follower_open hp_open cap_cmim w=74.8u l=74.8u
+xota_open_1 vmid hp_open hp_open vtn vdd 0 ota
+xota_open_2 vmid hp_open hp_open vtn vdd 0 ota
 lbreak_open follower_open return_open 1g
 cinject_open return_open drive_open 1
 vinject_open drive_open 0 dc 0 ac 1

@@ -71,7 +71,7 @@ cwire_out csa_out vss 10f
 .subckt csa_feedback in csa_out hold ibias vdd vss
 
 * feedback
-xcf in csa_out cap_cmim w=6.32u l=6.32u                        ; 60 fF, 33 mV at out for 4 fC with tau_hp = 2/(2 pi f_c)
+xcf in csa_out cap_cmim w=5.77u l=5.77u                        ; 50 fF, 38 mV at out for 4 fC with tau_hp = 2/(2 pi f_c), keeps the shaper's noise at the input below the amplifier's
 xnreset csa_out rgate in vss sg13_lv_nmos w=1u l=3u ng=1       ; wide enough to avoid narrow-width spread, subthreshold resistor
 xresetgate vrgdrain vrgdrain rgate hold_b ibias vdd vss reset_gate
 xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
@@ -90,8 +90,12 @@ xnclampoff clampgate hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate to v
 * recovery diode
 * a hit far beyond 8 fc drives the output to its ceiling, and the reset alone would return it at its
 * saturation current of tens of picoamps. this diode conducts once the output is about 0.3 V above
-* the input and is off within the 8 fc range. its well on vdd raises its threshold by body effect.
-xprecover csa_out in in vdd sg13_lv_pmos w=0.5u l=2u ng=1      ; 40 to 270 nA at 0.5 V above the input, under a picoamp at 0.13 V (tt)
+* the input and is off within the 8 fc range. its well sits near vdd, which raises its threshold by
+* body effect. the well is fed from vdd through a filter, because its junctions carried vdd ripple
+* into the input and cost the channel about 2 dB of supply rejection at the hot corners.
+xprecover csa_out in in quiet_well sg13_lv_pmos w=0.5u l=2u ng=1 ; 40 to 270 nA at 0.5 V above the input, under a picoamp at 0.13 V (tt)
+xrwell vdd quiet_well vdd rhigh w=0.5u l=736u b=0              ; 2 Mohm over an n-well on vdd, carries only the well's leakage
+xcwell quiet_well vss cap_cmim w=36.5u l=36.5u                 ; 2 pF, 40 kHz with the resistor
 
 .ends csa_feedback
 
@@ -102,7 +106,7 @@ xprecover csa_out in in vdd sg13_lv_pmos w=0.5u l=2u ng=1      ; 40 to 270 nA at
 xpreplica replica ibias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; 0.6 uA for the input replica
 xpshift nbias_feedback ibias vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 ; 1 uA for the level shift sink
 xnshift nbias_feedback nbias_feedback vss vss sg13_lv_nmos w=2u l=2u ng=1 ; level shift sink diode
-xpreset vrgdrain ibias vdd vdd sg13_lv_pmos w=2.2u l=20u ng=1       ; about 55 nA for the reset replica, R_f Cf near 17 us at tt
+xpreset vrgdrain ibias vdd vdd sg13_lv_pmos w=2.2u l=20u ng=1       ; about 55 nA for the reset replica, R_f Cf near 14 us at tt
 
 * replica loop
 xnreplica replica replica vss vss sg13_lv_nmos w=5u l=1u ng=1  ; input device length at a fifth of its density, sits below the input

@@ -2,7 +2,7 @@
 
 heightshaper is a pulse-height readout channel for the pixels of a photon-counting X-ray sensor,
 in IHP SG13G2 at 1.2 V. A folded-cascode charge-sensitive amplifier (CSA) integrates the charge
-from a 2 pF detector on a 40 fF cap_cmim, and a CR-RC² shaper of attenuated gm-C sections turns
+from a 2 pF detector on a 60 fF cap_cmim, and a CR-RC² shaper of attenuated gm-C sections turns
 the step into a semi-Gaussian pulse whose height above vmid gives the charge. One 5-bit current DAC
 biases every OTA of the shaper. At every power-up a successive-approximation state machine sets
 its code so that a chopped replica OTA matches a time constant derived from the 10 MHz clock, which
@@ -13,58 +13,51 @@ tunes the whole shaper at once.
      Cdet  (Cf, reset MOS)        OTA0 to vmid    C1         C2
      2 pF
 
- iref ── bias ── DAC(code) ──┬── OTA0..OTA2 tails
+ iref ── bias ── DAC(code) ──┬── OTA0..OTA2 tails (two ota units a section)
                              └── OTA3 replica, chopped ── C_rep ── comparator ── cal_sar ── code, done
  vdd ── rppd divider ── v_hi, v_lo, v_int, v_thl
 ```
 
+The core (the shaper with its replica) is drawn by a script and simulated from its extracted
+netlist in every bench that holds it. The other blocks are simulated from their schematics.
+
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C), all from schematic simulations (no block is
-drawn yet), from the sign-off run of `.ci/run` on a clean clone (`signoff run
-signoff/heightshaper.toml`, 2026-12-25), which ended SIGNOFF OPEN. The peaking time comes from
-`signoff sim signoff/heightshaper.toml channel --corner tt`. `signoff/pending` lists what is not
-met, and `doc/datasheet.md` gives the other corners.
-
-| figure | value | limit | bench | met |
-|---|---|---|---|---|
-| peak for 4 fC after calibration | 30.8 mV | 25 to 45 mV | channel | yes |
-| calibration time | 97.5 cycles | at most 120 | channel | yes |
-| power | 0.362 mW | at most 0.6 mW | channel | yes |
-| peaking time | 370 ns | | channel | |
-| low-pass cutoff after calibration | 0.976 MHz (code 14) | 0.94 to 1.06 MHz | cutoff | yes |
-| low-pass cutoff, 8 mismatch samples | 0.943 to 1.017 MHz | 0.94 to 1.06 MHz | cutoff | yes |
-| ENC, 2 pF | 298.6 e | at most 250 e | enc | no |
-| INL, 0.5 to 8 fC | 1.70 % FS | at most 1 % FS | inl | no |
-| 8 fC just after the hold release, against the static code | 6.04 % | at most 1 % | inl | no |
-| PSRR at 1 MHz | 46.4 dB | at least 35 dB | psrr | yes |
-| CSA phase margin | 86.4 deg | at least 60 deg | stability | yes |
-| worst OTA phase margin | 86.3 deg | at least 60 deg | stability | yes |
-| bias after supply ramps | 100 % | 97 to 103 % | startup | yes |
-| comparator offset, sigma of 8 samples | 0.66 mV | at most 0.7 mV | comparator | yes |
+RESULTS_TABLE
 
 ## Use
 
-The main job, the whole channel at the typical corner (power-up, calibration and a 4 fC hit):
+The main job, the whole channel at the typical corner (power-up, calibration, hits and the static
+figures at the code found):
 
     make channel
 
-The tests, which run the logic testbench, the tests of the measurement code and the whole
-sign-off over every corner:
+The drawn core, its picture, and the tests:
 
+    make layout
+    make picture
     make test
 
-Both need `signoff`, the sign-off command installed on the design machine, besides ngspice,
-Icarus Verilog and Python 3. Only a run whose last line reads SIGNOFF PASS is signed off. A run that
-ends SIGNOFF OPEN has every miss listed in `signoff/pending`, which `.ci/run` prints.
+`make test` runs the logic testbench, the tests of the measurement code and the layout rule
+script, then `make signoff`, which runs the sign-off command on each configuration in `signoff/`
+(`signoff/heightshaper_core.toml` for the drawn core, `signoff/heightshaper.toml` for the whole
+channel). `.ci/run` installs what the tests need and runs `make test`. `make crossings` runs the
+shortest block benches at the crossings of the specification's ranges (`doc/crossings.md`).
+
+These need `signoff`, the sign-off command installed on the design machine, besides ngspice,
+Icarus Verilog, Python 3 and a Python with the klayout module (`PYTHON_EXE`). Only a run whose last
+line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every miss listed in
+`signoff/pending`, which `.ci/run` prints.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: csa, ota, shaper, replica, core, dac, bias, divider, comparator, channel |
+| `layout/` | the core's layout script (`core.py`), its picture and the project's own rule script (LU.b, wide-line spacing) |
 | `rtl/cal_sar.sv` | calibration state machine, run under Icarus through d_cosim in the channel benches |
 | `benches/` | ngspice decks and the command benches that calibrate before they measure |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | logic testbench, tests of the measurement code, planted faults |
-| `doc/` | datasheet with its plot (`channel_tt.png`, generated by `doc/plots.py`), design review, notes on design failures |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of `make crossings` |
+| `tests/` | logic testbench, tests of the measurement code and of the rule script, planted faults |
+| `doc/` | datasheet with its plots (generated by `doc/plots.py` and `layout/picture.py`), design review, crossings, notes on design failures |
