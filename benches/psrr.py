@@ -24,6 +24,8 @@ xbias iref ib_csa ib_dac ib_buf vdd 0 bias
 xdac ib_dac itail code4 code3 code2 code1 code0 vdd 0 dac
 xdivider v_hi v_lo v_int v_thl vdd 0 divider
 xcomparator plate_b v_thl compare cmp vdd 0 comparator
+* its output latch is bistable with compare low; a defined start keeps the operating point regular
+.nodeset v(cmp)=0
 xbuffer_reset rep_reset vdd vdd 0 sg13g2_buf_1
 xbuffer_chop chop 0 vdd 0 sg13g2_buf_1
 xbuffer_strobe strobe 0 vdd 0 sg13g2_buf_1

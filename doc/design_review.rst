@@ -68,7 +68,8 @@ covers it. Figures quoted by a covering bench are in the datasheet with the run 
      - major
      - Each command bench runs its own calibration, then applies the code found as static levels
        through the same buffers and runs each charge on its own.
-     - CI wall time printed by ``.ci/run``, row ``inl``
+     - CI wall time printed by ``.ci/run``; one calibration a corner in the ``channel`` bench
+       serves every channel row
    * - DR8
      - With the plan's own noise factor the shaper OTAs give 134 uV at the output, not 110 uV.
        ENC becomes about 168 e at tt and 192 e at ss_hot.
@@ -82,7 +83,7 @@ covers it. Figures quoted by a covering bench are in the datasheet with the run 
      - major
      - A channel transient with a switching counter load on vdd through the supply network,
        whose rms error at the output is combined with the .noise figure.
-     - listed in signoff/pending until that bench exists
+     - ``channel`` bench (``counter_e``, ``enc_e``), row ``enc``
    * - DR10
      - C_rep's return plate on the divider tap v_int carries the integration current (about
        1 uA), which shifts v_int by tens of millivolts on a 58 kohm tap and moves f_c by up to 7 %.
@@ -106,6 +107,204 @@ covers it. Figures quoted by a covering bench are in the datasheet with the run 
      - major
      - The reset gate is released by a slow ramp inside the charge amplifier, during the last
        calibration trial, two microseconds before done.
-     - ``csa`` bench (``step_change_mv`` and ``pedestal_mv``), ``inl`` bench (``release_error_pct``,
-       an 8 fC hit just after the real release against the same hit at the static code), own row
-       ``inl_release``
+     - ``csa`` bench (``step_change_mv`` and ``pedestal_mv``), ``channel`` bench
+       (``release_error_pct``, an 8 fC hit just after the real release against the same hit at the
+       static code), own row ``inl_release``
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole channel was read as netlists and benches, and its sign-off run was
+repeated on a clean clone. The .noise contributions, the whole channel's supply gain and one
+OTA's DC transfer were taken from that run's own decks. Each finding names its failing case and
+the bench or row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - ENC 298.6 e at tt and 461.8 e at ff_hot. The charge amplifier gives 237 uV of the 378 uV at
+       out at tt, half of it from undecoupled bias nodes and the fold source. Each OTA's PMOS diodes
+       and mirror sources give 58 to 70 uV apiece. At ff_hot the weak-inversion reset discharges Cf
+       during the shaping, and the gain rises from 5.48 mV/fC at 0.5 fC to 5.99 mV/fC at 4 fC.
+     - blocking
+     - The charge amplifier's bias nodes that reach the signal path (vcp, the input cascode gate and
+       the sink gate) are filtered by rhigh and cap_cmim and shorted during hold, the fold source is
+       560 um by 2 um, and the clamp is off outside hold. Each shaper section is two unit OTAs on
+       doubled capacitor units, and the OTA's mirrors run at lower gm/Id (8u/1.2u, sinks 2.4u/2.4u).
+     - ``channel`` bench (``noise_uv``, ``enc_quiet_e``, ``gain_0p5fc_mv_per_fc`` to
+       ``gain_8fc_mv_per_fc``), rows ``enc`` and ``enc_stretch``
+   * - R2
+     - INL 1.70 % at tt and 4.42 % at ff_cold. OTA0 and OTA1 see about 148 mV at 8 fC, and at the
+       calibrated code of ff_cold one OTA's Gm falls 1 % at about 60 mV.
+     - blocking
+     - The high-pass time constant is 2/omega_0 (peak factor about 0.5) with a 60 fF feedback
+       capacitor, so hp swings less for the same output, and the start-up clamp no longer conducts
+       outside hold (C1).
+     - ``channel`` bench (``inl_pct`` with the gain at each charge), row ``inl``
+   * - R3
+     - An 8 fC hit 1.75 us after done is 6.0 % low at tt and 18.8 % at ss_cold, because the reset
+       settles from its hold operating point to its free one over tens of microseconds.
+     - blocking
+     - The clamp is off outside hold, the hold current is 2 uA so that csa_out reaches its operating
+       point before the release at ss_cold, and the input cascode keeps the input's drain near
+       0.4 V, where the input's gate current through the reset stays small.
+     - ``channel`` bench (``release_error_pct``), own row ``inl_release``; ``csa`` bench
+   * - R4
+     - The whole channel's supply gain is 1.07 V/V at out at 1 MHz, -6 dB referred to the shaper's
+       input. The fold node follows the vdd-referred cascode gate into the input. No bench loads the
+       supply with the pixel's counter.
+     - blocking
+     - An NMOS cascode on the input device's drain, its gate referred to vss and filtered, keeps the
+       fold node's movement off the input. The channel bench runs a 16-bit ripple counter of kit
+       cells on the pixel's supply (2 ohm a rail, 10 pF) and adds its rms disturbance at out to the
+       .noise figure.
+     - ``channel`` bench (``csa_supply_gain``, ``channel_supply_gain``, ``counter_e`` from a
+       16-bit ripple counter of kit cells on the pixel's supply), own row ``channel_rejection``,
+       row ``enc``
+   * - R5
+     - The reset-gate replica loop, the replica's return buffer and the OTAs at the tails of codes
+       0 and 31 had no phase margin.
+     - major
+     - The reset-gate replica is its own subcircuit, whose loop the csa bench opens, held and free.
+       The stability bench runs each shaper section at the tails of codes 0 and 31 from the bias
+       block and the DAC, and prints the low-pass peaking. The return buffer's drive and Miller
+       capacitor were raised (74 deg at tt).
+     - ``stability`` bench, ``replica_buffer`` bench with own row ``buffer_stability``, ``csa``
+       bench (``rgate_pm_deg``)
+   * - R6
+     - The psrr bench drove csa_out from a source through 2 kohm at mid code, with 0.8 dB of
+       margin at ff_hot.
+     - major
+     - A trim search on the core's own .ac picks the code whose cutoff is nearest 1.0 MHz, and the
+       charge amplifier's follower, on a quiet supply of its own, drives csa_out.
+     - ``psrr`` bench, row ``psrr``; ``core_psrr`` on the extracted core
+   * - R7
+     - The lowest cutoff sample was 0.943 MHz, and the replica read up to 5 % low against the
+       shaper at ss_hot.
+     - major
+     - The OTA mirror length was chosen for tracking (8u/1.2u), the replica bench prints the
+       tracking at the code found, and the calibration ratio is 30/5 for the drawn core, whose plate
+       wiring adds about 3.5 % of C_rep. The replica still reads about 2.6 % low at ss_hot, where
+       the code reaches 30 to 31.
+     - ``cutoff`` bench, rows ``cutoff`` and ``cutoff_mismatch``; ``replica`` bench
+   * - R8
+     - Block benches took tail and bias currents from ideal sources.
+     - minor
+     - The stability and replica benches take the OTA tails from the bias block and the DAC through
+       kit buffers. The csa, dac, comparator and replica_buffer benches still feed their 10 uA
+       reference from a current source with 10 Mohm, which stands for the pixel's reference input.
+     - the block benches
+   * - R9
+     - The review's block benches printed at tt only and had no rows.
+     - minor
+     - Own rows at every corner: ``comparator_offset``, ``crep_start``, ``divider_settle``,
+       ``dac_range``, ``dac_step``, ``dac_monotonic``, ``buffer_stability``, ``inl_release``,
+       ``channel_rejection``.
+     - ``signoff run``
+   * - R10
+     - The crossings of the specification's ranges were never run, and passives against
+       transistors make Cf about 36 fF instead of 44 fF at ss, -20 C.
+     - major
+     - ``make crossings`` runs the shortest block benches at ss -20 C 1.32 V, ff 85 C 1.08 V,
+       ss -20 C 1.08 V with fast passives and ff 85 C 1.32 V with slow passives.
+     - ``doc/crossings.md``
+   * - R11
+     - The channel benches included the schematic core after the sign-off netlist, so a drawn core
+       would never have been simulated, and the replica held an ideal offset source.
+     - major
+     - The core is a listed cell with its layout, and a level file is left out where the sign-off
+       netlist already defines its subcircuits. The replica bench shifts the threshold of the
+       chopped OTA's input device instead (``delvto``).
+     - ``channel``, ``cutoff`` and ``psrr`` benches on the extracted core
+
+Review of the high-pass change
+------------------------------
+
+Doubling the high-pass time constant to 2/omega_0 (14 units of C_hp), with a 60 fF feedback
+capacitor to keep the 4 fC peak, was given with the specification to a reviewer who had no part
+in it, together with a larger shaper unit capacitor and Gm scaled with it. The reviewer simulated
+the shaper alone with an ideal step, and the charge amplifier with and without its start-up clamp.
+With the change the 4 fC peak is 31.9 mV at 441 ns at tt, the pulse does not undershoot, OTA0 and
+OTA1 see at most 115 mV at tt and 131 mV at ff_cold, and C_rep still resets within its window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The start-up clamp conducts outside hold. At 8 fC csa_out sags from 24.6 to 19.8 mV/fC
+       within 400 ns, so INL is 0.62 % at tt and 1.17 % at ff_cold with the change, against
+       0.11 % without the clamp and 0.006 % for the shaper alone.
+     - blocking
+     - The clamp's gate follows csa_out through a pass device only while hold is high and is pulled
+       to vss otherwise, so no path from csa_out into the input remains.
+     - ``channel`` bench (``inl_pct``), row ``inl``; ``startup`` bench
+   * - C2
+     - A doubled C_rep halves the comparator's kick on plate b relative to the integrated
+       voltage, so f_c lands 1.2 to 2 % low.
+     - major
+     - The replica keeps one OTA and ten units of C_rep. Each shaper section is built from two unit OTAs in parallel, each with its own tail mirror,
+       on doubled capacitor unit counts, so the filter's Gm/C equals the replica's.
+     - ``replica`` bench, rows ``cutoff`` and ``cutoff_mismatch``
+   * - C3
+     - Each OTA draws 3.25 times its tail, so a 1.2 pF unit with Gm doubled puts about 220 uW in
+       the OTAs.
+     - minor
+     - The second unit of each section costs about 84 uW at tt. Power at tt is held to its limit by
+       the power row.
+     - row ``power``
+
+Review of the changed channel
+-----------------------------
+
+The channel with the changes above, the two-unit shaper sections, the charge amplifier's input
+cascode and filtered bias nodes, the recovery diode and the 30/5 calibration ratio was given with
+the specification to a further reviewer with no part in it. The reviewer ran the channel bench at
+tt, ss_hot and ff_hot on the extracted core, and short decks of the charge amplifier and shaper.
+The recovery diode was found to add about 3 e at ff_hot and to leave the gain at 8 fC within
+0.02 % of its value without the diode, the filtered bias nodes to move an 8 fC peak 1.75 us after
+the hold release by at most 0.21 %, and the core's supply rejection to stay at 38.6 dB or more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - ENC at ss_hot is 256.7 e with the calibrated code at 31, and 253 to 256 e at codes 29 to
+       31. The shaper gives 63 % of the noise power at out there.
+     - blocking
+     - The feedback capacitor is 50 fF, so the step at csa_out is 20 % larger for the same charge
+       and the shaper's noise referred to the input falls by that much. The 4 fC peak rises to
+       about 38 mV at tt.
+     - row ``enc`` at ss_hot
+   * - S2
+     - The whole channel's supply rejection is 19.7 dB at ss_hot and 19.8 dB at ff_hot. The
+       recovery diode's n-well on vdd carries the ripple into the input: without the diode the
+       figure is 22.1 and 22.7 dB.
+     - major
+     - The diode's well is fed from vdd through 2 Mohm and 2 pF to vss.
+     - own row ``channel_rejection``
+   * - S3
+     - The csa bench stopped at ff_hot with a time step too small on the OTA tail line, so its
+       rows had no value there.
+     - minor
+     - The bench loads each charge amplifier with the real high-pass of two OTA units on 16.8 pF,
+       with which the run completes.
+     - own rows ``reset_loop_stability``, ``csa_held_stability`` and ``csa_headroom``
