@@ -17,6 +17,7 @@ rbias_free ibias_free 0 10meg
 * tail bias of the shaper otas that load each output, at mid-code
 itail vdd vtn 8u
 xdiode vtn vtn 0 0 sg13_lv_nmos w=16u l=4u ng=2
+cwire_vtn vtn 0 20f
 
 * hold through kit buffers
 vhold hold_s 0 pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0)
