@@ -23,7 +23,27 @@ netlist in every bench that holds it. The other blocks are simulated from their 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 04eb147 (2026-12-25),
+with the core extracted from its layout and the other blocks from their schematics. The drawn
+core's own configuration ended SIGNOFF PASS. The channel's ended SIGNOFF FAIL there on the csa
+bench, which stopped at ss_cold before its convergence was mended (commit 88b20b4); every other
+miss is listed in `signoff/pending`. `doc/datasheet.md` gives every corner.
+
+| figure | tt | worst corner | limit | bench | met |
+|---|---|---|---|---|---|
+| peak for 4 fC after calibration | 38.1 mV | 28.2 mV (ss_cold) | 25 to 45 mV at tt, 20 to 50 mV | channel | yes |
+| calibration time | 97.5 cycles | 97.5 cycles | at most 120 | channel | yes |
+| low-pass cutoff after calibration | 0.998 MHz | 1.042 MHz (ss_hot) | 0.94 to 1.06 MHz | channel | yes |
+| low-pass cutoff, 8 mismatch samples | 0.959 to 1.003 MHz | | 0.94 to 1.06 MHz | cutoff | yes |
+| ENC, 2 pF, with the pixel counter | 180.2 e | 231.7 e (ss_hot) | at most 250 e | channel | yes |
+| INL, 0.5 to 8 fC | 0.018 % FS | 0.53 % FS (ss_cold) | at most 1 % FS | channel | yes |
+| supply rejection at 1 MHz, extracted core | 44.8 dB | 38.6 dB (ss_hot) | at least 35 dB | psrr, core_psrr | yes |
+| power | 0.504 mW | | at most 0.6 mW at tt | channel | yes |
+| CSA phase margin | 78.1 deg | 76.4 deg (ss_cold) | at least 60 deg | stability | yes |
+| worst OTA phase margin, codes 0 and 31 | 86.3 deg | 84.8 deg (ff_hot) | at least 60 deg | stability | yes |
+| bias after supply ramps | 100 % | 100 % | 97 to 103 % | startup | yes |
+| model against the transistors | | | within 3 % | model | not built |
+| logic bench, reset test and flow | | | | logic, flow | not built |
 
 ## Use
 
@@ -45,7 +65,8 @@ channel). `.ci/run` installs what the tests need and runs `make test`. `make cro
 shortest block benches at the crossings of the specification's ranges (`doc/crossings.md`).
 
 These need `signoff`, the sign-off command installed on the design machine, besides ngspice,
-Icarus Verilog, Python 3 and a Python with the klayout module (`PYTHON_EXE`). Only a run whose last
+Icarus Verilog, Python 3 and a Python with the klayout module (`PYTHON_EXE`); `doc/plots.py`
+also needs matplotlib and numpy. Only a run whose last
 line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every miss listed in
 `signoff/pending`, which `.ci/run` prints.
 
