@@ -32,8 +32,9 @@ xnnicas vnic_diode vnic_diode vss vss sg13_lv_nmos w=0.5u l=18u ng=1 ; weak diod
 * quiet cascode and sink gates
 * noise on the sink gate reaches the amplifier node through the sink's whole gm, and noise on a
 * cascode gate moves the fold node or the input drain, whose conductance turns it into current.
-* each gate is filtered, and the filter is shorted while hold is high like the mirror gate. the follower sink stays on the diode, since its cdg would carry the
-* output swing onto a filtered gate and lower the loop gain.
+* each gate is filtered, and the filter is shorted while hold is high like the mirror gate. the
+* follower sink stays on the diode, since its cdg would carry the output swing onto a filtered gate
+* and lower the loop gain.
 xrnbias nbias nbias_quiet vss rhigh w=0.5u l=2208u b=0          ; 6 Mohm, its noise current into the capacitor is what the sink sees
 xcnbias nbias_quiet vss cap_cmim w=51.6u l=51.6u                ; 4 pF, corner near 7 kHz
 xnbypass_nbias nbias hold nbias_quiet vss sg13_lv_nmos w=1u l=0.13u ng=1 ; shorts the resistor during hold
@@ -71,7 +72,7 @@ cwire_out csa_out vss 10f
 .subckt csa_feedback in csa_out hold ibias vdd vss
 
 * feedback
-xcf in csa_out cap_cmim w=5.77u l=5.77u                        ; 50 fF, 38 mV at out for 4 fC with tau_hp = 2/(2 pi f_c), keeps the shaper's noise at the input below the amplifier's
+xcf in csa_out cap_cmim w=5.77u l=5.77u                        ; 50 fF, 38 mV at out for 4 fC with tau_hp = 2/(2 pi f_c), the larger step lowers the shaper's noise at the input
 xnreset csa_out rgate in vss sg13_lv_nmos w=1u l=3u ng=1       ; wide enough to avoid narrow-width spread, subthreshold resistor
 xresetgate vrgdrain vrgdrain rgate hold_b ibias vdd vss reset_gate
 xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
