@@ -14,8 +14,15 @@ rbias_held ibias_held 0 10meg
 ibias_free ibias_free 0 10u
 rbias_free ibias_free 0 10meg
 
-* tail bias of the shaper otas that load each output, at mid-code
-itail vdd vtn 8u
+* tail bias of the shaper otas that load each output, from the bias block and the dac at code 16
+ireference 0 iref 10u
+rreference iref 0 10meg
+xbias iref ib_csa ib_dac ib_buf vdd 0 bias
+xcsa_load ib_csa ib_csa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xbuf_load ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xbuffer_high code_high vdd vdd 0 sg13g2_buf_1
+xbuffer_low code_low 0 vdd 0 sg13g2_buf_1
+xdac ib_dac vtn code_high code_low code_low code_low code_low vdd 0 dac
 xdiode vtn vtn 0 0 sg13_lv_nmos w=16u l=4u ng=2
 cwire_vtn vtn 0 20f
 

@@ -192,14 +192,17 @@ the bench or row that now covers it.
      - The OTA mirror length was chosen for tracking (8u/1.2u), the replica bench prints the
        tracking at the code found, and the calibration ratio is 30/5 for the drawn core, whose plate
        wiring adds about 3.5 % of C_rep. The replica still reads about 2.6 % low at ss_hot, where
-       the code reaches 30 to 31.
+       the code reaches 30 to 31. The calibrated cutoff spans 0.996 to 1.042 MHz over the corners
+       and 0.959 to 1.003 MHz over the eight samples, so the design margin of 4 % is missed by
+       0.2 % at ss_hot and by 0.1 % in one sample.
      - ``cutoff`` bench, rows ``cutoff`` and ``cutoff_mismatch``; ``replica`` bench
    * - R8
      - Block benches took tail and bias currents from ideal sources.
      - minor
-     - The stability and replica benches take the OTA tails from the bias block and the DAC through
-       kit buffers. The csa, dac, comparator and replica_buffer benches still feed their 10 uA
-       reference from a current source with 10 Mohm, which stands for the pixel's reference input.
+     - The stability, replica and csa benches take the OTA tails from the bias block and the DAC
+       through kit buffers, and the startup bench ramps the bias block and the DAC themselves.
+       Every bench still feeds its 10 uA reference from a current source with 10 Mohm, as the
+       specification has the reference come from the bench.
      - the block benches
    * - R9
      - The review's block benches printed at tt only and had no rows.
