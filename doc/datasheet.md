@@ -52,8 +52,10 @@ so the cutoff follows temperature and supply drift only through the OTA's own tr
 
 ![Power-up, calibration and a 4 fC hit at tt](channel_tt.png)
 
-The plot is made by `doc/plots.py` from the calibration deck of `signoff sim channel --corner tt`
-(generated, not edited by hand).
+The plot is made by `doc/plots.py` from the channel bench's calibration deck at tt in the sign-off
+run above (generated, not edited by hand). The search keeps the MSB, drops each of the four lower
+bits in turn, and ends at code 16. The 4 fC hit peaks at 38.1 mV 441 ns after the charge
+arrives, and the pulse returns to its baseline without undershoot.
 
 ## Characteristics
 
