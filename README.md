@@ -24,10 +24,11 @@ netlist in every bench that holds it. The other blocks are simulated from their 
 ## Results
 
 Figures from the sign-off run of `.ci/run` on a clean clone of commit 04eb147 (2026-12-25),
-with the core extracted from its layout and the other blocks from their schematics. The drawn
-core's own configuration ended SIGNOFF PASS. The channel's ended SIGNOFF FAIL there on the csa
-bench, which stopped at ss_cold before its convergence was mended (commit 88b20b4); every other
-miss is listed in `signoff/pending`. `doc/datasheet.md` gives every corner.
+with the core extracted from its layout and the other blocks from their schematics. The same run
+on a clean clone of commit 88b20b4, whose csa bench completes at every corner, gave the same
+channel, cutoff and psrr figures and ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for
+the channel, every miss listed in `signoff/pending`, in 1399 s. `doc/datasheet.md` gives every
+corner.
 
 | figure | tt | worst corner | limit | bench | met |
 |---|---|---|---|---|---|
