@@ -27,22 +27,32 @@ COUNTER_HITS = 4
 COUNTER_WINDOW = (0.9e-6, 5e-6)
 
 
-def charge_run(setting, code, charge):
-    body = static_channel(setting, code, hit(charge * 1e-15, 1e-6)) + """
+def charge_run(setting, code, charge, name=None, table=False):
+    """Peak above the baseline and peaking time of one hit at 1 us; `table` writes out as name.txt."""
+    name = name or f"charge_{charge:g}fc"
+    pulse = f"set wr_singlescale\nset wr_vecnames\nwrdata {setting.folder / name}.txt v(out)" if table else ""
+    body = static_channel(setting, code, hit(charge * 1e-15, 1e-6)) + f"""
 .control
+save v(out)
 tran 2n 3u
 meas tran baseline avg v(out) from=0.8u to=1u
 meas tran top max v(out) from=1u to=3u
+meas tran t_top max_at v(out) from=1u to=3u
+{pulse}
 .endc
 """
-    baseline, top = require(figures(simulate(setting, f"charge_{charge:g}fc", body)), "baseline", "top")
-    return top - baseline
+    baseline, top, t_top = require(figures(simulate(setting, name, body)), "baseline", "top", "t_top")
+    return top - baseline, t_top - 1e-6
 
 
 def output_noise(setting, code):
-    body = static_channel(setting, code, "inoise in 0 dc 0 ac 1") + """
+    body = static_channel(setting, code, "inoise in 0 dc 0 ac 1") + f"""
 .control
 noise v(out) inoise dec 20 1k 100meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata {setting.folder / 'noise_density.txt'} onoise_spectrum
 setplot noise2
 let noise_out = onoise_total
 print noise_out
@@ -100,7 +110,7 @@ def counter_disturbance(setting, code):
 
 def main():
     setting = Setting()
-    found = calibrate(setting, hits=[RELEASE_HIT, FUNCTION_HIT])
+    found = calibrate(setting, hits=[RELEASE_HIT, FUNCTION_HIT], sequence="sequence.txt")
     code = found["code"]
     (released_8fc, _), (peak_4fc, t_peak) = found["peaks"]
     print(f"code = {code}")
@@ -114,8 +124,10 @@ def main():
     print(f"fc_mhz = {cutoff_hz(frequencies, gains) / 1e6:.4f}")
     print(f"lowpass_peaking_db = {peaking_db(gains):.3f}")
     print(f"fc_raw_mhz = {cutoff_hz(*lowpass_response(setting, MID_CODE, 'lowpass_mid')) / 1e6:.4f}")
+    _, t_raw = charge_run(setting, MID_CODE, 4, name="charge_4fc_mid")
+    print(f"peaking_raw_ns = {(t_raw - 1e-9) * 1e9:.1f}")
 
-    peaks = [charge_run(setting, code, charge) for charge in CHARGES_FC]
+    peaks = [charge_run(setting, code, charge, table=charge == 4)[0] for charge in CHARGES_FC]
     for charge, peak in zip(CHARGES_FC, peaks):
         print(f"gain_{charge:g}fc_mv_per_fc".replace(".", "p") + f" = {peak * 1e3 / charge:.4f}")
     print(f"inl_pct = {inl_percent(CHARGES_FC, peaks):.3f}")

@@ -14,6 +14,10 @@ CHANNEL = ("xchannel in out vmid iref clk rst_n done code4 code3 code2 code1 cod
            "hold_l compare_l strobe_l rep_reset_l chop_l c4_l c3_l c2_l c1_l c0_l {vdd} {vss} channel")
 CSA_OUT = "xchannel.csa_out"
 PLATE_B = "xchannel.plate_b"
+# the power-up and calibration sequence as the datasheet shows it
+SEQUENCE = ["v(vdd)", "v(rst_n)", "v(xchannel.rep_reset)", "v(xchannel.chop)", "v(xchannel.strobe)",
+            f"v({PLATE_B})", "v(xchannel.v_thl)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)",
+            "v(code0)"]
 RELEASE = 6e-6
 PERIOD = 100e-9
 # done rises 97.5 periods after the release at every corner, since the logic counts clocks.
@@ -73,11 +77,12 @@ def simulate(setting, name, body, levels=LEVELS):
     return log
 
 
-def calibrate(setting, hits=()):
+def calibrate(setting, hits=(), sequence=None):
     """Power-up and a whole calibration with the logic under d_cosim; returns the code and its facts.
 
     `hits` are (time, charge) pairs after done; the run then goes on past them, the clock stopped,
     and returns each peak above its baseline and its peaking time, and the supply power before them.
+    A `sequence` file name gets the SEQUENCE signals as a table on the print step.
     """
     # d_cosim only warns about a module that it can't load, and the run goes on without the logic.
     # ngspice lowercases the module's path, so the module is copied into the run folder and named
@@ -103,6 +108,10 @@ def calibrate(setting, hits=()):
     if hits:
         power = (f"meas tran supply_current avg i(vsupply) from={POWER_WINDOW[0]} to={POWER_WINDOW[1]}\n"
                  f"meas tran supply_volts avg v(vdd) from={POWER_WINDOW[0]} to={POWER_WINDOW[1]}")
+    table = ""
+    if sequence:
+        table = ("set wr_singlescale\nset wr_vecnames\n"
+                 f"linearize {' '.join(SEQUENCE)}\nwrdata {setting.folder / sequence} {' '.join(SEQUENCE)}")
     newline = "\n"
     plate_a = core_node(setting, "xchannel.xcore", "xreplica.plate_a")
     body = f"""
@@ -113,7 +122,7 @@ cdetector in 0 2p
 cload out 0 100f
 {newline.join(sources)}
 .control
-save v(out) v(done) v(rst_n) v(code4) v(code3) v(code2) v(code1) v(code0) v(xchannel.rep_reset) v({plate_a}) v({PLATE_B}) i(vsupply) v(vdd)
+save v(out) {' '.join(SEQUENCE)} v({plate_a}) i(vsupply)
 * the clock edges bound the time step; against 1 ns, a 10 ns print step moved no plate voltage at a strobe by more than 0.01 mV (tt)
 tran 10n {stop}
 let crep = v({plate_a}) - v({PLATE_B})
@@ -126,6 +135,7 @@ meas tran level0 find v(code0) at={CALIBRATED - 0.1e-6}
 {strobes}
 {power}
 {newline.join(pulses)}
+{table}
 .endc
 """
     found = figures(simulate(setting, "calibration", body))
