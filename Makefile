@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := signoff/heightshaper_core.toml signoff/heightshaper.toml
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all rtl layout picture channel crossings test signoff clean
+.PHONY: all rtl layout picture plots channel crossings test signoff clean
 
 all: rtl
 
@@ -28,6 +28,10 @@ picture: doc/core_layout.png
 
 doc/core_layout.png: build/gds/core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds $@
+
+# the datasheet's plots from the folder of the last `make signoff`
+plots: picture
+	$(PYTHON) doc/plots.py build/signoff/heightshaper
 
 # the main job: the whole channel at the typical corner
 channel: rtl
