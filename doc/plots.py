@@ -3,8 +3,8 @@
     python3 doc/plots.py build/signoff/heightshaper
     python3 doc/plots.py build/signoff/heightshaper.sim.channel sequence noise --corners tt
 
-Every plot whose input is missing or unreadable is named on stderr and the script exits with 1;
-the other plots are still drawn. The core's picture comes from layout/picture.py.
+A plot whose input is missing or unreadable is named on stderr and makes the script exit with 1,
+after the other plots are drawn. The core's picture comes from layout/picture.py.
 """
 
 import argparse
@@ -90,6 +90,10 @@ def read_parameters(folder):
         raise MissingInput(f"{path}: {error}") from error
 
 
+def color(corner):
+    return f"C{CORNERS.index(corner)}"
+
+
 def channel_folder(build, corner):
     return build / "spec" / "channel" / corner
 
@@ -155,7 +159,7 @@ def pulses(build, corners, out):
     figure = new_figure((6, 3.6))
     axis = figure.subplots()
     for corner, (time, level) in shapes.items():
-        axis.plot(time, level, linewidth=1, label=corner)
+        axis.plot(time, level, linewidth=1, color=color(corner), label=corner)
     axis.set_xlim(-0.2, 2)
     axis.set_xlabel("time after the hit (us)")
     axis.set_ylabel("out above baseline (mV)")
@@ -180,8 +184,8 @@ def linearity(build, corners, out):
     figure = new_figure((8, 3.4))
     gain, error = figure.subplots(1, 2)
     for corner, (gains, deviation) in curves.items():
-        gain.plot(CHARGES_FC, gains, marker="o", markersize=3, linewidth=1, label=corner)
-        error.plot(CHARGES_FC, deviation, marker="o", markersize=3, linewidth=1, label=corner)
+        gain.plot(CHARGES_FC, gains, marker="o", markersize=3, linewidth=1, color=color(corner), label=corner)
+        error.plot(CHARGES_FC, deviation, marker="o", markersize=3, linewidth=1, color=color(corner), label=corner)
     gain.set_xlabel("charge (fC)")
     gain.set_ylabel("peak over charge (mV/fC)")
     gain.set_title("charge gain")
@@ -223,8 +227,8 @@ def cutoff(build, corners, out):
     figure = new_figure((6, 3.6))
     axis = figure.subplots()
     for corner, (curve, code, fc_mhz) in curves.items():
-        line, = axis.plot(range(CODES), curve, linewidth=1, label=corner)
-        axis.plot(code, fc_mhz, marker="o", color=line.get_color())
+        axis.plot(range(CODES), curve, linewidth=1, color=color(corner), label=corner)
+        axis.plot(code, fc_mhz, marker="o", color=color(corner))
     axis.axhspan(TARGET_MHZ * (1 - TOLERANCE), TARGET_MHZ * (1 + TOLERANCE), color="0.85")
     axis.set_xlabel("DAC code")
     axis.set_ylabel("low-pass cutoff (MHz)")
