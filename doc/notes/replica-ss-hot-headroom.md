@@ -13,5 +13,28 @@ cascode leaves saturation once the replica's output passes about 0.65 V, and it 
 conductance, and the offset no longer cancels exactly. A wider cascode bias diode brought the
 tracking from 2.6 to 2.2 % but cost 5 % of Gm, which the DAC cannot make up at that corner.
 
-The fix is a cascode bias that tracks the sources over the tail range, so that the output keeps
-its headroom at the top codes. Until then the row `replica_offset` stays in `signoff/pending`.
+## Attempts
+
+Each attempt changed the ota's cascode bias in spice/ota.sp alone (the shaper's six units and the
+replica's together) and ran `signoff sim signoff/heightshaper.toml replica --corner ss_hot` on the
+schematic, from commit 5afa29e.
+
+| attempt | change | fc_shift_pct | code | cutoff at the code | tracking_pct |
+|---|---|---|---|---|---|
+| none | xbias_p and xbias_mirror 0.6u/4u, xbias_n 2u/4u | 0.836 | 27 | 0.968 MHz | -2.06 |
+| 1 | wider bias diode (earlier run) | not kept | | Gm 5 % lower | -2.2 against -2.6 |
+| 2 | xbias_p and xbias_mirror 0.9u/4u | 0.620 | 27 | 0.948 MHz | -3.38 |
+| 3 | xbias_n 1.2u/4u (0.6 times the bias current) | 0.582 | 28 | 0.954 MHz | -4.17 |
+| 4 | attempts 2 and 3 together | 0.586 | 31 | 0.953 MHz | -4.10 |
+
+A higher vcp gives the output cascode its headroom back (out_max 0.78 to 0.79 V in every run),
+and the shift falls from 0.84 % to about 0.58 %, but no further when both changes are combined.
+The rest is not the output cascode. The attenuator's tail sits at 97 to 99 mV at ss_hot, at the
+edge of saturation, which is the next suspect. Each higher vcp also leaves the output sources with
+less drain voltage than their diodes, so the mirror ratio and with it Gm fall by 2 to 3 %, and the
+search ends at code 28 to 31 with the calibrated cutoff 1.3 to 2 % lower. None of the attempts was
+kept, because each trades the offset row for the top of the DAC's range at ss_hot.
+
+The row `replica_offset` stays in `signoff/pending` with its best figure of 0.836 % in the
+design as built (0.58 % in attempt 3). A fix needs a tail and cascode bias that track the sources
+over the tail range, which changes the drawn ota.
