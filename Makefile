@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := signoff/heightshaper_core.toml signoff/heightshaper.toml
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all rtl layout picture channel crossings test signoff clean
+.PHONY: all rtl layout picture channel logic flow crossings test signoff clean
 
 all: rtl
 
@@ -13,10 +13,6 @@ rtl: build/cal_sar.vvp
 build/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
-
-build/cal_sar_tb.vvp: rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
-	mkdir -p build
-	iverilog -g2012 -o $@ $^
 
 layout: build/gds/core.gds
 
@@ -32,6 +28,18 @@ doc/core_layout.png: build/gds/core.gds layout/picture.py
 # the main job: the whole channel at the typical corner
 channel: rtl
 	signoff sim $(SIGNOFF_CONFIG) channel --corner tt
+
+# the logic's testbench around the model and its reset test, without the sign-off command
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py > build/logic/figures.txt
+	cat build/logic/figures.txt
+	grep -q '^failures = 0$$' build/logic/figures.txt
+	grep -q '^unknown_outputs = 0$$' build/logic/figures.txt
+
+# the logic through the stock OpenROAD flow, timed at slow and fast
+flow:
+	signoff sim $(SIGNOFF_CONFIG) flow --corner tt
 
 # each block's shortest bench at the crossings of the specification's ranges that the locked
 # corners do not hold; results in build/crossings, recorded in doc/crossings.md
@@ -51,9 +59,7 @@ build/crossings/%.log: crossings/crossings.toml
 signoff: rtl build/gds/core.gds
 	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: rtl build/cal_sar_tb.vvp build/gds/core.gds
-	vvp -n build/cal_sar_tb.vvp | tee build/cal_sar_tb.log
-	grep -q '^failures = 0$$' build/cal_sar_tb.log
+test: rtl logic build/gds/core.gds
 	$(PYTHON_EXE) -m pytest -q tests
 	$(PYTHON_EXE) layout/rules.py build/gds/core.gds
 	$(MAKE) signoff
