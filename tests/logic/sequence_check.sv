@@ -9,7 +9,7 @@ module sequence_check (
 
     localparam logic [4:0] MID_CODE = 5'b10000;
 
-    // rising edges from the release of rst_n to done, and the bits of each trial
+    // the sequence in rising edges after the release of rst_n, and in periods within a trial
     localparam int FIRST_INTEGRATION = 4;
     localparam int TRIAL = 19;
     localparam int INTEGRATION = 16;
