@@ -1,0 +1,35 @@
+`timescale 1ns / 1ps
+
+module shaper (
+    input  logic tick,
+    input  real  time_step,
+    input  real  in,
+    input  real  units,
+    input  real  gm,
+    input  real  gm2,
+    input  real  gm3,
+    input  real  c_hp,
+    input  real  c_lp1,
+    input  real  c_out,
+    output real  out
+);
+
+    real hp = 0.0, lp1 = 0.0, in_last = 0.0;
+
+    initial out = 0.0;
+
+    // output current of one section: units OTAs in parallel, each gm v + gm2 v^2 + gm3 v^3
+    function automatic real section(input real v);
+        return units * v * (gm + v * (gm2 + v * gm3));
+    endfunction
+
+    // high-pass: c_hp from in to hp, ota0 from hp to vmid
+    // low-pass: ota1 drives c_lp1 from hp - out, ota2 drives c_out from lp1 - out
+    always @(posedge tick) begin
+        hp <= hp + (in - in_last) + time_step * section(-hp) / c_hp;
+        in_last <= in;
+        lp1 <= lp1 + time_step * section(hp - out) / c_lp1;
+        out <= out + time_step * section(lp1 - out) / c_out;
+    end
+
+endmodule
