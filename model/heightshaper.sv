@@ -52,7 +52,7 @@ module heightshaper_model #(
     endtask
 
     real time_step, csa_gain, csa_rise, csa_decay;
-    real shaper_units, c_hp, c_lp1, c_out, c_rep;
+    real shaper_units, c_hp, c_hp_node, c_lp1, c_out, c_rep;
     real replica_gain, replica_offset, divider_step, divider_threshold;
     real comparator_kick, comparator_offset;
     real gm_table [0:31], gm2_table [0:31], gm3_table [0:31];
@@ -68,6 +68,7 @@ module heightshaper_model #(
         csa_decay = value("csa_decay");
         shaper_units = value("shaper_units");
         c_hp = value("c_hp");
+        c_hp_node = value("c_hp_node");
         c_lp1 = value("c_lp1");
         c_out = value("c_out");
         c_rep = value("c_rep");
@@ -148,6 +149,7 @@ module heightshaper_model #(
         .gm2         (gm2),
         .gm3         (gm3),
         .c_hp        (c_hp),
+        .c_hp_node   (c_hp_node),
         .c_lp1       (c_lp1),
         .c_out       (c_out),
         .out         (out)

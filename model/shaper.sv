@@ -9,6 +9,7 @@ module shaper (
     input  real  gm2,
     input  real  gm3,
     input  real  c_hp,
+    input  real  c_hp_node,
     input  real  c_lp1,
     input  real  c_out,
     output real  out
@@ -23,10 +24,10 @@ module shaper (
         return units * v * (gm + v * (gm2 + v * gm3));
     endfunction
 
-    // high-pass: c_hp from in to hp, ota0 from hp to vmid
+    // high-pass: c_hp from in to hp, c_hp_node from hp to ground, ota0 from hp to vmid
     // low-pass: ota1 drives c_lp1 from hp - out, ota2 drives c_out from lp1 - out
     always @(posedge tick) begin
-        hp <= hp + (in - in_last) + time_step * section(-hp) / c_hp;
+        hp <= hp + (c_hp * (in - in_last) + time_step * section(-hp)) / (c_hp + c_hp_node);
         in_last <= in;
         lp1 <= lp1 + time_step * section(hp - out) / c_lp1;
         out <= out + time_step * section(lp1 - out) / c_out;
