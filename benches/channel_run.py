@@ -145,19 +145,22 @@ meas tran level0 find v(code0) at={CALIBRATED - 0.1e-6}
     return result
 
 
-def static_channel(setting, code, stimulus, vdd="vdd", vss="0"):
-    """The channel held at a code through its buffers, with the clock stopped and the replica in reset."""
-    bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
-    levels = "\n".join(f"vcode{bit} c{bit}_l {vss} {value * setting.vdd}" for bit, value in zip((4, 3, 2, 1, 0), bits))
+def static_channel(setting, code, stimulus, vdd="vdd", vss="0", controls=None):
+    """The channel held at a code through its buffers, with the clock stopped and the replica in reset.
+
+    `controls` maps a logic net (rep_reset_l, chop_l, ...) to a source value of its own, such as a pwl.
+    """
+    levels = {"hold": ("hold_l", 0), "compare": ("compare_l", 0), "strobe": ("strobe_l", 0),
+              "rep_reset": ("rep_reset_l", setting.vdd), "chop": ("chop_l", 0), "done": ("done_l", setting.vdd)}
+    for bit in (4, 3, 2, 1, 0):
+        levels[f"code{bit}"] = (f"c{bit}_l", ((code >> bit) & 1) * setting.vdd)
+    for net, level in (controls or {}).items():
+        name = next(name for name, (known, _) in levels.items() if known == net)
+        levels[name] = (net, level)
+    sources = "\n".join(f"v{name} {net} {vss} {level}" for name, (net, level) in levels.items())
     return f"""
 .param powered=1 clocked=0 clock_cycles=1 t_release=1n
-vhold hold_l {vss} 0
-vcompare compare_l {vss} 0
-vstrobe strobe_l {vss} 0
-vrep_reset rep_reset_l {vss} {setting.vdd}
-vchop chop_l {vss} 0
-vdone done_l {vss} {setting.vdd}
-{levels}
+{sources}
 {CHANNEL.format(vdd=vdd, vss=vss)}
 cdetector in 0 2p
 cload out 0 100f

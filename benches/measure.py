@@ -140,3 +140,110 @@ def disturbance_rms(active, quiet, start, stop):
     differences = [(time, value - quiet_at(time, index)) for time, value in points]
     energy = sum((t2 - t1) * (d1 * d1 + d2 * d2) / 2 for (t1, d1), (t2, d2) in zip(differences, differences[1:]))
     return math.sqrt(energy / (differences[-1][0] - differences[0][0]))
+
+
+
+def least_squares(rows, targets):
+    """Coefficients x that minimise |A x - b|, A given as rows, from the normal equations."""
+    if not rows or len(rows) != len(targets) or len({len(row) for row in rows}) != 1 or len(rows) < len(rows[0]):
+        raise MeasureError("a fit needs as many rows of equal length as targets, and no fewer than unknowns")
+    if not all(math.isfinite(value) for row in rows for value in row) or not all(math.isfinite(value) for value in targets):
+        raise MeasureError("a fit needs finite values")
+    size = len(rows[0])
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
+    vector = [sum(row[i] * target for row, target in zip(rows, targets)) for i in range(size)]
+    scale = max(abs(matrix[i][i]) for i in range(size))
+    for pivot in range(size):
+        best = max(range(pivot, size), key=lambda row: abs(matrix[row][pivot]))
+        if not abs(matrix[best][pivot]) > 1e-13 * scale:
+            raise MeasureError("the fit is singular: the data do not determine every coefficient")
+        matrix[pivot], matrix[best] = matrix[best], matrix[pivot]
+        vector[pivot], vector[best] = vector[best], vector[pivot]
+        for row in range(pivot + 1, size):
+            share = matrix[row][pivot] / matrix[pivot][pivot]
+            for column in range(pivot, size):
+                matrix[row][column] -= share * matrix[pivot][column]
+            vector[row] -= share * vector[pivot]
+    solution = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(matrix[row][column] * solution[column] for column in range(row + 1, size))
+        solution[row] = (vector[row] - known) / matrix[row][row]
+    return solution
+
+
+def polynomial_fit(xs, ys, degree):
+    """Least-squares polynomial coefficients, constant term first."""
+    if len(xs) != len(ys) or len(xs) <= degree or degree < 0:
+        raise MeasureError(f"a degree-{degree} fit needs matching lists of more than {degree} points")
+    return least_squares([[x ** power for power in range(degree + 1)] for x in xs], list(ys))
+
+def decay_fit(rows, start, stop):
+    """Amplitude at time 0 and time constant of an exponential decay, fitted to (time, value) rows
+    in [start, stop] as a straight line through the logarithm."""
+    points = [(time, value) for time, value in rows if start <= time <= stop]
+    if len(points) < 3:
+        raise MeasureError(f"fewer than three points between {start:g} and {stop:g} s")
+    if any(not value > 0 for _, value in points):
+        raise MeasureError("a decay fit needs positive values")
+    intercept, slope = polynomial_fit([time for time, _ in points], [math.log(value) for _, value in points], 1)
+    if not slope < 0:
+        raise MeasureError("the waveform does not decay")
+    return math.exp(intercept), -1 / slope
+
+
+def rising_crossing(rows, level):
+    """First time at which a (time, value) waveform rises through level, interpolated."""
+    for (t1, v1), (t2, v2) in zip(rows, rows[1:]):
+        if t2 < t1:
+            raise MeasureError("waveform times must not fall")
+        if v1 < level <= v2:
+            return t1 + (t2 - t1) * (level - v1) / (v2 - v1)
+    raise MeasureError(f"the waveform never rises through {level:g}")
+
+
+
+
+
+def _rational_fit(frequencies, responses, columns, denominator, name, passes=6):
+    """Linear fit of a rational response H = N/D with D(0) = 1, written as N - (D - 1) H = H.
+
+    s is taken in units of the highest frequency's radian frequency, so the columns stay of one
+    order. Each pass weights the equations by 1/|D| of the pass before (Sanathanan and Koerner),
+    which brings the result close to a least-squares fit of H itself.
+    """
+    if len(frequencies) != len(responses) or len(frequencies) < 4:
+        raise MeasureError(f"a {name} fit needs matching lists of 4 or more points")
+    if any(not f > 0 for f in frequencies) or any(not math.isfinite(abs(h)) or h == 0 for h in responses):
+        raise MeasureError(f"a {name} fit needs positive frequencies and finite, non-zero responses")
+    reference = 2 * math.pi * max(frequencies)
+    points = [(2j * math.pi * f / reference, h) for f, h in zip(frequencies, responses)]
+    weights = [1.0] * len(points)
+    for _ in range(passes):
+        rows, targets = [], []
+        for (s, h), weight in zip(points, weights):
+            terms = [weight * term for term in columns(s, h)]
+            rows += [[term.real for term in terms], [term.imag for term in terms]]
+            targets += [(weight * h).real, (weight * h).imag]
+        solution = least_squares(rows, targets)
+        weights = [1 / abs(denominator(solution, s)) for s, _ in points]
+    return solution, reference
+
+
+def highpass_fit(frequencies, responses):
+    """Pass-band gain k and time constant tau of a first-order high-pass k s tau / (1 + s tau),
+    fitted to its complex response."""
+    (gain_tau, tau), reference = _rational_fit(frequencies, responses, lambda s, h: [s, -s * h],
+                                               lambda x, s: 1 + x[1] * s, "high-pass")
+    if not (tau > 0 and gain_tau > 0):
+        raise MeasureError("the response is not a first-order high-pass")
+    return gain_tau / tau, tau / reference
+
+
+def lowpass_fit(frequencies, responses):
+    """Gain, natural frequency (rad/s) and quality factor of a second-order low-pass
+    g / (1 + s/(w0 Q) + s^2/w0^2), fitted to its complex response."""
+    (gain, first, second), reference = _rational_fit(frequencies, responses, lambda s, h: [1, -s * h, -s * s * h],
+                                                     lambda x, s: 1 + x[1] * s + x[2] * s * s, "low-pass")
+    if not (gain > 0 and first > 0 and second > 0):
+        raise MeasureError("the response is not a second-order low-pass")
+    return gain, reference / math.sqrt(second), math.sqrt(second) / first

@@ -1,0 +1,342 @@
+"""Block runs at one corner, the real-number model built from them, and the transistor channel at the model's code."""
+
+import math
+import re
+import subprocess
+import sys
+
+from channel_run import CSA_OUT, PERIOD, PLATE_B, ROOT, Setting, core_node, hit, simulate, static_channel
+from measure import (MeasureError, decay_fit, figures, highpass_fit, lowpass_fit, polynomial_fit, read_table,
+                     require, rising_crossing)
+
+CHARGE_FC = 4
+CODES = range(32)
+SWEEP_V = 0.15
+SWEEP_STEP = 0.005
+UNIT = "w=20u l=20u"
+SHAPER_UNITS = 2
+TIME_STEP = 0.25e-9
+MODEL_SOURCES = ["rtl/cal_sar.sv", "model/charge_amplifier.sv", "model/shaper.sv", "model/replica.sv",
+                 "model/comparator.sv", "model/heightshaper.sv", "benches/model_run.sv"]
+
+# one replica trial timed as cal_sar times it: 16 periods of integration with the chop after 8,
+# then the strobe, with the comparator clocked half a period into it
+TRIAL_START = 0.3e-6
+CHOP = TRIAL_START + 8 * PERIOD
+STROBE = TRIAL_START + 16 * PERIOD
+COMPARE = STROBE + PERIOD / 2
+TRIAL_END = STROBE + PERIOD
+WINDOW = 16 * PERIOD
+EDGE = 0.2e-9
+# the comparator's latch has resolved this long after its clock
+DECIDED = 5e-9
+
+CSA_HIT = 2.3e-6
+DECAY_WINDOW = (0.15e-6, 1.5e-6)
+
+AC_POINTS = 20
+AC_RANGE = (1e4, 2e6)
+
+PULSE_START = 1e-6
+PULSE_STOP = 3e-6
+
+
+def capacitor_units(path):
+    """Unit capacitors of a schematic, counted by the pair of nodes that they join."""
+    units = {}
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[3] == "cap_cmim" and " ".join(words[4:6]) == UNIT:
+            units[tuple(words[1:3])] = units.get(tuple(words[1:3]), 0) + 1
+    return units
+
+
+def code_bits(code, vdd):
+    return {f"c{bit}_l": ((code >> bit) & 1) * vdd for bit in (4, 3, 2, 1, 0)}
+
+
+def ota_characterisation(setting):
+    """One ota unit's output current against its input at every code, through the bias block, the
+    dac and the core's tail diode; the capacitance of one cap_cmim unit; the divider's taps."""
+    table = setting.folder / "ota_sweep.txt"
+    buffers = "\n".join(f"vbit{bit} bit{bit} 0 0\nxbuffer{bit} d{bit} bit{bit} vdd 0 sg13g2_buf_1"
+                        for bit in (4, 3, 2, 1, 0))
+    bits = "\n".join(f"  let b{bit} = floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})\n"
+                     f"  alter vbit{bit} dc = b{bit} * {setting.vdd}" for bit in (4, 3, 2, 1, 0))
+    body = f"""
+vsupply vdd 0 {setting.vdd}
+ireference 0 iref 10u
+rreference iref 0 10meg
+xbias iref ib_csa ib_dac ib_buf vdd 0 bias
+xcsa_diode ib_csa ib_csa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xbuf_diode ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+{buffers}
+xdac ib_dac itail d4 d3 d2 d1 d0 vdd 0 dac
+xdiode itail itail 0 0 sg13_lv_nmos w=16u l=4u ng=2
+vmid mid 0 {setting.vdd / 2}
+vin inp mid dc 0
+xota inp mid out itail vdd 0 ota
+vout out mid 0
+xunit top 0 cap_cmim {UNIT}
+vunit top 0 dc 0 ac 1
+xdivider v_hi v_lo v_int v_thl vdd 0 divider
+.control
+op
+let tap_step = v(v_hi) - v(v_lo)
+let tap_threshold = v(v_int) - v(v_thl)
+print tap_step tap_threshold
+set appendwrite
+let code = 0
+while code lt {len(CODES)}
+{bits}
+  dc vin {-SWEEP_V} {SWEEP_V} {SWEEP_STEP}
+  wrdata {table} i(vout)
+  destroy dc1
+  let code = code + 1
+end
+ac lin 1 1meg 1meg
+let unit_farad = mag(i(vunit)) / (2 * pi * 1e6)
+print unit_farad
+.endc
+"""
+    table.unlink(missing_ok=True)
+    unit, step, threshold = require(figures(simulate(setting, "ota", body, levels=[])),
+                                    "unit_farad", "tap_step", "tap_threshold")
+    rows = read_table(table, 2)
+    points = round(2 * SWEEP_V / SWEEP_STEP) + 1
+    if len(rows) != points * len(CODES):
+        raise MeasureError(f"ota sweep: {len(rows)} rows, expected {points * len(CODES)}")
+    coefficients = []
+    for code in CODES:
+        sweep = rows[code * points:(code + 1) * points]
+        _, gm, gm2, gm3 = polynomial_fit([row[0] for row in sweep], [row[1] for row in sweep], 3)
+        if not gm > 0:
+            raise MeasureError(f"ota: no transconductance at code {code}")
+        coefficients.append((gm, gm2, gm3))
+    return unit, threshold / step, coefficients
+
+
+def predicted_code(gm, ratio_per_siemens, target):
+    """The code that the search stops at: each bit is kept while the integrated ratio falls short."""
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if gm[code + bit] * ratio_per_siemens < target:
+            code += bit
+    return code
+
+
+def trial_controls(vdd):
+    """Sources for the replica's logic nets that run one trial as cal_sar times it."""
+    def pulse(start, stop):
+        return f"pwl(0 0 {start} 0 {start + EDGE} {vdd} {stop} {vdd} {stop + EDGE} 0)"
+
+    return {
+        "rep_reset_l": f"pwl(0 {vdd} {TRIAL_START} {vdd} {TRIAL_START + EDGE} 0 {TRIAL_END} 0 {TRIAL_END + EDGE} {vdd})",
+        "chop_l": pulse(CHOP, STROBE),
+        "strobe_l": pulse(STROBE, TRIAL_END),
+        "compare_l": pulse(COMPARE, COMPARE + PERIOD),
+    }
+
+
+def trial_saves(setting):
+    plate_a = core_node(setting, "xchannel.xcore", "xreplica.plate_a")
+    return f"save v({PLATE_B}) v({plate_a}) v(xchannel.v_int) v(xchannel.v_thl) v(xchannel.v_hi) v(xchannel.v_lo)"
+
+
+def trial_measures(setting):
+    plate_a = core_node(setting, "xchannel.xcore", "xreplica.plate_a")
+    before = COMPARE - 1e-9
+    return f"""meas tran step_hi avg v(xchannel.v_hi) from={TRIAL_START} to={STROBE}
+meas tran step_lo avg v(xchannel.v_lo) from={TRIAL_START} to={STROBE}
+meas tran start_a find v({plate_a}) at={TRIAL_START - 1e-9}
+meas tran start_b find v({PLATE_B}) at={TRIAL_START - 1e-9}
+meas tran int_tap find v(xchannel.v_int) at={before}
+meas tran thl_tap find v(xchannel.v_thl) at={before}
+meas tran plate_end find v({PLATE_B}) at={before}
+meas tran thl_decided find v(xchannel.v_thl) at={COMPARE + DECIDED}
+meas tran plate_decided find v({PLATE_B}) at={COMPARE + DECIDED}"""
+
+
+def trial_result(found, name):
+    """The replica's integrated voltage at the comparator's clock, the taps, and the comparator's
+    own kick on plate b against v_thl before it decides."""
+    (step_hi, step_lo, start_a, start_b, int_tap, thl_tap, plate_end, thl_decided, plate_decided) = require(
+        found, "step_hi", "step_lo", "start_a", "start_b", "int_tap", "thl_tap", "plate_end", "thl_decided",
+        "plate_decided")
+    if not step_hi > step_lo:
+        raise MeasureError(f"{name}: v_hi is not above v_lo")
+    if abs(start_a - start_b) > 1e-3:
+        raise MeasureError(f"{name}: C_rep starts its trial at {1e3 * (start_a - start_b):.2f} mV")
+    return {
+        "step": step_hi - step_lo,
+        "threshold": int_tap - thl_tap,
+        "integrated": int_tap - plate_end,
+        "kick": (plate_decided - thl_decided) - (plate_end - thl_tap),
+    }
+
+
+def amplifier_characterisation(setting, code):
+    """The static channel at one code: a replica trial, then a 4 fC hit whose step and decay at
+    csa_out give the charge amplifier's gain and reset with its real load."""
+    table = setting.folder / "csa_step.txt"
+    stimulus = hit(CHARGE_FC * 1e-15, CSA_HIT)
+    body = static_channel(setting, code, stimulus, controls=trial_controls(setting.vdd)) + f"""
+.control
+{trial_saves(setting)} v({CSA_OUT})
+tran 1n {CSA_HIT + DECAY_WINDOW[1] + 0.05e-6}
+{trial_measures(setting)}
+meas tran csa_base avg v({CSA_OUT}) from={CSA_HIT - 0.2e-6} to={CSA_HIT}
+wrdata {table} v({CSA_OUT})
+.endc
+"""
+    found = figures(simulate(setting, "amplifier", body))
+    result = trial_result(found, "amplifier")
+    csa_base = require(found, "csa_base")[0]
+    trace = [(time - CSA_HIT, value - csa_base) for time, value in read_table(table, 2) if time >= CSA_HIT]
+    amplitude, decay = decay_fit(trace, *DECAY_WINDOW)
+    result.update(csa_gain=amplitude / (CHARGE_FC * 1e-15), csa_decay=decay,
+                  csa_rise=rising_crossing(trace, amplitude * (1 - math.exp(-1))))
+    return result
+
+
+def shaper_characterisation(setting, code):
+    """The shaper's high-pass (csa_out to hp) and low-pass (hp to out) at one code, each fitted by
+    its ideal section, and a replica trial at the same code."""
+    table = setting.folder / "shaper_ac.txt"
+    hp = core_node(setting, "xchannel.xcore", "xshaper.hp")
+    body = static_channel(setting, code, "iac in 0 dc 0 ac 1", controls=trial_controls(setting.vdd)) + f"""
+.control
+ac dec {AC_POINTS} {AC_RANGE[0]} {AC_RANGE[1]}
+let highpass = v({hp}) / v({CSA_OUT})
+let lowpass = v(out) / v({hp})
+let highpass_re = real(highpass)
+let highpass_im = imag(highpass)
+let lowpass_re = real(lowpass)
+let lowpass_im = imag(lowpass)
+wrdata {table} highpass_re highpass_im lowpass_re lowpass_im
+destroy ac1
+{trial_saves(setting)}
+tran 1n {TRIAL_END + 0.1e-6}
+{trial_measures(setting)}
+.endc
+"""
+    result = trial_result(figures(simulate(setting, "shaper", body)), "shaper")
+    rows = read_table(table, 8)
+    frequencies = [row[0] for row in rows]
+    result["coupling"], result["tau_hp"] = highpass_fit(frequencies, [complex(row[1], row[3]) for row in rows])
+    _, result["omega0"], result["quality"] = lowpass_fit(frequencies, [complex(row[5], row[7]) for row in rows])
+    return result
+
+
+def write_parameters(path, corner, values, coefficients):
+    lines = [f"# heightshaper model parameters at {corner}"]
+    lines += [f"{name} {value:.6e}" for name, value in values.items()]
+    for code, (gm, gm2, gm3) in enumerate(coefficients):
+        lines += [f"gm_{code} {gm:.6e}", f"gm2_{code} {gm2:.6e}", f"gm3_{code} {gm3:.6e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(setting):
+    """The model under Icarus in the signoff folder: power-up, calibration by cal_sar, then a hit."""
+    program = setting.folder / "model.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *(str(ROOT / source) for source in MODEL_SOURCES)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasureError("the model does not compile:\n" + compiled.stdout + compiled.stderr)
+    result = subprocess.run(["vvp", "-n", program.name, f"+charge={CHARGE_FC}", "+pulse=pulse_model.txt"],
+                            cwd=setting.folder, capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    (setting.folder / "model.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR)", log):
+        raise MeasureError(f"the model failed at {setting.corner}, see {setting.folder / 'model.log'}")
+    code, cycles, peak_mv = require(figures(log), "code", "cal_cycles", "peak_mv")
+    return int(code), cycles, peak_mv * 1e-3
+
+
+def transistor_pulse(setting, code):
+    """The static channel at a code with a 4 fC hit; its pulse above the baseline, timed from the hit."""
+    table = setting.folder / "pulse_raw.txt"
+    body = static_channel(setting, code, hit(CHARGE_FC * 1e-15, PULSE_START)) + f"""
+.control
+save v(out)
+tran 2n {PULSE_STOP}
+meas tran baseline avg v(out) from={PULSE_START - 0.2e-6} to={PULSE_START}
+meas tran top max v(out) from={PULSE_START} to={PULSE_STOP}
+wrdata {table} v(out)
+.endc
+"""
+    baseline, top = require(figures(simulate(setting, "pulse", body)), "baseline", "top")
+    rows = [(time - PULSE_START, value - baseline) for time, value in read_table(table, 2) if time >= PULSE_START]
+    (setting.folder / "pulse_transistor.txt").write_text("".join(f"{time:.5e} {value:.6e}\n" for time, value in rows))
+    return top - baseline
+
+
+def main():
+    setting = Setting()
+    shaper_units = capacitor_units("spice/shaper.sp")
+    replica_units = capacitor_units("spice/replica.sp")
+    unit, divider_ratio, coefficients = ota_characterisation(setting)
+    gm = [row[0] for row in coefficients]
+    c_rep = replica_units[("plate_a", "plate_b")] * unit
+
+    # a first replica trial at the code an ideal replica would reach gives the replica's gain, and
+    # the shaper and a second trial are measured at the code that this gain predicts
+    first_code = predicted_code(gm, WINDOW / c_rep, divider_ratio)
+    amplifier = amplifier_characterisation(setting, first_code)
+    first_gain = amplifier["integrated"] * c_rep / (gm[first_code] * amplifier["step"] * WINDOW)
+    shaper_code = predicted_code(gm, first_gain * WINDOW * amplifier["step"] / c_rep,
+                                 amplifier["threshold"] + amplifier["kick"])
+    shaper = shaper_characterisation(setting, shaper_code)
+    replica_gain = shaper["integrated"] * c_rep / (gm[shaper_code] * shaper["step"] * WINDOW)
+
+    # capacitances referred to the ota units' gm at that code: tau_hp = (c_hp + c_hp_node)/G,
+    # w0 = G/sqrt(c_lp1 c_out) and Q = sqrt(c_out/c_lp1)
+    section = SHAPER_UNITS * gm[shaper_code]
+    omega0, quality, tau_hp, coupling = shaper["omega0"], shaper["quality"], shaper["tau_hp"], shaper["coupling"]
+    values = {
+        "time_step": TIME_STEP,
+        "csa_gain": amplifier["csa_gain"],
+        "csa_rise": amplifier["csa_rise"],
+        "csa_decay": amplifier["csa_decay"],
+        "shaper_units": SHAPER_UNITS,
+        "c_hp": coupling * tau_hp * section,
+        "c_hp_node": (1 - coupling) * tau_hp * section,
+        "c_lp1": section / (omega0 * quality),
+        "c_out": section * quality / omega0,
+        "c_rep": c_rep,
+        "replica_gain": replica_gain,
+        "replica_offset": 0.0,
+        "divider_step": shaper["step"],
+        "divider_threshold": shaper["threshold"],
+        "comparator_kick": shaper["kick"],
+        "comparator_offset": 0.0,
+    }
+    write_parameters(setting.folder / "model.txt", setting.corner, values, coefficients)
+    code, cycles, model_peak = run_model(setting)
+    transistor_peak = transistor_pulse(setting, code)
+
+    print(f"unit_ff = {unit * 1e15:.2f}")
+    print(f"csa_gain_mv_per_fc = {amplifier['csa_gain'] * 1e-12:.4f}")
+    print(f"csa_rise_ns = {amplifier['csa_rise'] * 1e9:.2f}")
+    print(f"csa_decay_us = {amplifier['csa_decay'] * 1e6:.2f}")
+    print(f"first_code = {first_code}")
+    print(f"first_replica_gain = {first_gain:.4f}")
+    print(f"shaper_code = {shaper_code}")
+    print(f"replica_gain = {replica_gain:.4f}")
+    print(f"kick_mv = {shaper['kick'] * 1e3:.3f}")
+    print(f"f0_mhz = {omega0 / (2 * math.pi) / 1e6:.4f}")
+    print(f"quality = {quality:.4f}")
+    print(f"coupling = {coupling:.4f}")
+    print(f"tau_hp_ns = {tau_hp * 1e9:.1f}")
+    print(f"code = {code}")
+    print(f"cal_cycles = {cycles:.1f}")
+    print(f"peak_mv = {model_peak * 1e3:.3f}")
+    print(f"transistor_peak_mv = {transistor_peak * 1e3:.3f}")
+    print(f"peak_error_pct = {100 * abs(model_peak - transistor_peak) / transistor_peak:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"model: {error}")

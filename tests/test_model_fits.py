@@ -1,0 +1,150 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model  # noqa: E402
+from measure import (MeasureError, decay_fit, highpass_fit, least_squares, lowpass_fit, polynomial_fit,  # noqa: E402
+                     rising_crossing)
+
+
+def decades(start, stop, per_decade=20):
+    count = int(per_decade * math.log10(stop / start))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+def test_least_squares_solves_an_exact_system():
+    assert least_squares([[1, 0], [0, 2], [1, 1]], [3, -4, 1]) == pytest.approx([3, -2])
+
+
+def test_least_squares_rejects_singular_or_garbled():
+    with pytest.raises(MeasureError):
+        least_squares([[1, 2], [2, 4], [3, 6]], [1, 2, 3])
+    with pytest.raises(MeasureError):
+        least_squares([[1, 2], [3]], [1, 2])
+    with pytest.raises(MeasureError):
+        least_squares([[1, float("nan")], [0, 1]], [1, 2])
+    with pytest.raises(MeasureError):
+        least_squares([[1, 2, 3]], [1])
+
+
+def test_polynomial_fit_recovers_an_ota_characteristic():
+    # 26 uS with the curvature of one ota unit at code 16
+    inputs = [-0.15 + 0.005 * k for k in range(61)]
+    currents = [-1.3e-8 + 26.3e-6 * v - 0.9e-6 * v ** 2 - 11e-6 * v ** 3 for v in inputs]
+    offset, gm, gm2, gm3 = polynomial_fit(inputs, currents, 3)
+    assert offset == pytest.approx(-1.3e-8, rel=1e-6)
+    assert gm == pytest.approx(26.3e-6, rel=1e-9)
+    assert gm2 == pytest.approx(-0.9e-6, rel=1e-6)
+    assert gm3 == pytest.approx(-11e-6, rel=1e-6)
+
+
+def test_polynomial_fit_rejects_too_few_points():
+    with pytest.raises(MeasureError):
+        polynomial_fit([0, 1, 2], [0, 1, 4], 3)
+    with pytest.raises(MeasureError):
+        polynomial_fit([0, 1, 2, 3], [0, 1, 4], 2)
+    with pytest.raises(MeasureError):
+        polynomial_fit([1, 1, 1, 1], [0, 1, 4, 9], 2)
+
+
+def test_decay_fit_of_a_slow_reset():
+    rows = [(k * 1e-8, 0.0752 * math.exp(-k * 1e-8 / 111e-6)) for k in range(200)]
+    amplitude, tau = decay_fit(rows, 0.15e-6, 1.5e-6)
+    assert amplitude == pytest.approx(0.0752, rel=1e-9)
+    assert tau == pytest.approx(111e-6, rel=1e-9)
+
+
+def test_decay_fit_ignores_points_outside_its_window():
+    rows = [(0.0, 0.0), (5e-9, 0.03)] + [(k * 1e-8, 0.05 * math.exp(-k * 1e-8 / 20e-6)) for k in range(10, 200)]
+    assert decay_fit(rows, 0.15e-6, 1.5e-6) == pytest.approx((0.05, 20e-6), rel=1e-9)
+
+
+def test_decay_fit_rejects_growth_negative_values_and_empty_windows():
+    growing = [(k * 1e-8, 0.05 * math.exp(k * 1e-8 / 20e-6)) for k in range(200)]
+    with pytest.raises(MeasureError):
+        decay_fit(growing, 0.15e-6, 1.5e-6)
+    with pytest.raises(MeasureError):
+        decay_fit([(k * 1e-8, -0.01) for k in range(200)], 0.15e-6, 1.5e-6)
+    with pytest.raises(MeasureError):
+        decay_fit([(k * 1e-8, 0.01) for k in range(10)], 0.15e-6, 1.5e-6)
+
+
+def test_rising_crossing_interpolates_the_first_rise():
+    rows = [(0, 0), (1e-9, 0.2), (2e-9, 0.6), (3e-9, 0.4), (4e-9, 0.8)]
+    assert rising_crossing(rows, 0.4) == pytest.approx(1.5e-9)
+    assert rising_crossing(rows, 0.7) == pytest.approx(3.75e-9)
+
+
+def test_rising_crossing_fails_without_a_crossing_or_with_time_going_back():
+    with pytest.raises(MeasureError):
+        rising_crossing([(0, 0), (1e-9, 0.2)], 0.5)
+    with pytest.raises(MeasureError):
+        rising_crossing([(0, 0), (2e-9, 0.2), (1e-9, 0.6)], 0.5)
+
+
+def highpass(frequencies, gain, tau):
+    return [gain * s * tau / (1 + s * tau) for s in (2j * math.pi * f for f in frequencies)]
+
+
+def lowpass(frequencies, gain, omega0, quality):
+    return [gain / (1 + s / (omega0 * quality) + (s / omega0) ** 2) for s in (2j * math.pi * f for f in frequencies)]
+
+
+def test_highpass_fit_known_section():
+    frequencies = decades(1e4, 2e6)
+    gain, tau = highpass_fit(frequencies, highpass(frequencies, 0.995, 337e-9))
+    assert gain == pytest.approx(0.995, rel=1e-9)
+    assert tau == pytest.approx(337e-9, rel=1e-9)
+
+
+def test_highpass_fit_rejects_a_lowpass_and_garbled_input():
+    frequencies = decades(1e4, 2e6)
+    with pytest.raises(MeasureError):
+        highpass_fit(frequencies, [-h for h in highpass(frequencies, 1, 337e-9)])
+    with pytest.raises(MeasureError):
+        highpass_fit(frequencies[:3], highpass(frequencies[:3], 1, 337e-9))
+    with pytest.raises(MeasureError):
+        highpass_fit(frequencies, highpass(frequencies, 1, 337e-9)[:-1])
+    with pytest.raises(MeasureError):
+        highpass_fit(frequencies, [0j] * len(frequencies))
+
+
+@pytest.mark.parametrize("quality", [0.5, 1 / math.sqrt(2), 0.79, 1.2])
+def test_lowpass_fit_known_section(quality):
+    frequencies = decades(1e4, 2e6)
+    omega0 = 2 * math.pi * 0.85e6
+    gain, natural, found = lowpass_fit(frequencies, lowpass(frequencies, 0.997, omega0, quality))
+    assert gain == pytest.approx(0.997, rel=1e-9)
+    assert natural == pytest.approx(omega0, rel=1e-9)
+    assert found == pytest.approx(quality, rel=1e-9)
+
+
+def test_lowpass_fit_rejects_a_highpass_and_garbled_input():
+    frequencies = decades(1e4, 2e6)
+    with pytest.raises(MeasureError):
+        lowpass_fit(frequencies, highpass(frequencies, 1, 337e-9))
+    with pytest.raises(MeasureError):
+        lowpass_fit([-f for f in frequencies], lowpass(frequencies, 1, 6e6, 0.7))
+    with pytest.raises(MeasureError):
+        lowpass_fit(frequencies, [float("nan")] * len(frequencies))
+
+
+def test_predicted_code_follows_the_search():
+    gm = [20e-6 * 1.027 ** code for code in range(32)]
+    # the highest code whose integrated ratio stays under the target
+    target = 30e-6 * 2e5
+    expected = max(code for code in range(32) if gm[code] * 2e5 < target)
+    assert model.predicted_code(gm, 2e5, target) == expected
+    assert model.predicted_code(gm, 2e5, 1.0) == 0
+    assert model.predicted_code(gm, 2e5, 100.0) == 31
+
+
+def test_capacitor_units_of_the_shaper():
+    units = model.capacitor_units("spice/shaper.sp")
+    assert units[("csa_out", "hp")] == 28
+    assert units[("lp1", "vss")] == 20
+    assert units[("out", "vss")] == 10
