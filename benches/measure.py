@@ -247,3 +247,15 @@ def lowpass_fit(frequencies, responses):
     if not (gain > 0 and first > 0 and second > 0):
         raise MeasureError("the response is not a second-order low-pass")
     return gain, reference / math.sqrt(second), math.sqrt(second) / first
+
+
+def lowpass_cutoff_hz(omega0, quality):
+    """-3 dB frequency of a second-order low-pass with natural frequency omega0 (rad/s) and quality Q.
+
+    |H|^2 = 1/((1 - u)^2 + u/Q^2) = 1/2 with u = (w/w0)^2.
+    """
+    if not (omega0 > 0 and quality > 0):
+        raise MeasureError("a low-pass needs a positive natural frequency and quality factor")
+    damping = 1 / quality ** 2 - 2
+    share = (-damping + math.sqrt(damping ** 2 + 4)) / 2
+    return omega0 * math.sqrt(share) / (2 * math.pi)

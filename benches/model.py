@@ -6,8 +6,8 @@ import subprocess
 import sys
 
 from channel_run import CSA_OUT, PERIOD, PLATE_B, ROOT, Setting, core_node, hit, simulate, static_channel
-from measure import (MeasureError, decay_fit, figures, highpass_fit, lowpass_fit, polynomial_fit, read_table,
-                     require, rising_crossing)
+from measure import (MeasureError, decay_fit, figures, highpass_fit, lowpass_cutoff_hz, lowpass_fit,
+                     polynomial_fit, read_table, require, rising_crossing)
 
 CHARGE_FC = 4
 CODES = range(32)
@@ -315,6 +315,10 @@ def main():
     code, cycles, model_peak = run_model(setting)
     transistor_peak = transistor_pulse(setting, code)
 
+    # the model's own low-pass at its code: w0 = G/sqrt(c_lp1 c_out), Q = sqrt(c_out/c_lp1)
+    model_omega0 = SHAPER_UNITS * gm[code] / math.sqrt(values["c_lp1"] * values["c_out"])
+    model_cutoff = lowpass_cutoff_hz(model_omega0, math.sqrt(values["c_out"] / values["c_lp1"]))
+
     print(f"unit_ff = {unit * 1e15:.2f}")
     print(f"csa_gain_mv_per_fc = {amplifier['csa_gain'] * 1e-12:.4f}")
     print(f"csa_rise_ns = {amplifier['csa_rise'] * 1e9:.2f}")
@@ -330,6 +334,7 @@ def main():
     print(f"tau_hp_ns = {tau_hp * 1e9:.1f}")
     print(f"code = {code}")
     print(f"cal_cycles = {cycles:.1f}")
+    print(f"fc_mhz = {model_cutoff / 1e6:.4f}")
     print(f"peak_mv = {model_peak * 1e3:.3f}")
     print(f"transistor_peak_mv = {transistor_peak * 1e3:.3f}")
     print(f"peak_error_pct = {100 * abs(model_peak - transistor_peak) / transistor_peak:.3f}")

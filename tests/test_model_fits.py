@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import model  # noqa: E402
-from measure import (MeasureError, decay_fit, highpass_fit, least_squares, lowpass_fit, polynomial_fit,  # noqa: E402
-                     rising_crossing)
+from measure import (MeasureError, cutoff_hz, decay_fit, highpass_fit, least_squares, lowpass_cutoff_hz,  # noqa: E402
+                     lowpass_fit, polynomial_fit, rising_crossing)
 
 
 def decades(start, stop, per_decade=20):
@@ -148,3 +148,25 @@ def test_capacitor_units_of_the_shaper():
     assert units[("csa_out", "hp")] == 28
     assert units[("lp1", "vss")] == 20
     assert units[("out", "vss")] == 10
+
+
+def test_lowpass_cutoff_of_known_sections():
+    omega0 = 2 * math.pi * 1e6
+    assert lowpass_cutoff_hz(omega0, 1 / math.sqrt(2)) == pytest.approx(1e6, rel=1e-12)
+    # critically damped: two poles at w0, -3 dB where 1 + u = sqrt(2)
+    assert lowpass_cutoff_hz(omega0, 0.5) == pytest.approx(1e6 * math.sqrt(math.sqrt(2) - 1), rel=1e-12)
+    assert lowpass_cutoff_hz(omega0, 0.79) > 1.05e6
+
+
+def test_lowpass_cutoff_matches_the_fitted_response():
+    frequencies = decades(1e4, 2e7, 400)
+    omega0, quality = 2 * math.pi * 0.85e6, 0.79
+    magnitudes = [abs(h) for h in lowpass(frequencies, 1, omega0, quality)]
+    assert lowpass_cutoff_hz(omega0, quality) == pytest.approx(cutoff_hz(frequencies, magnitudes), rel=1e-3)
+
+
+def test_lowpass_cutoff_rejects_bad_sections():
+    with pytest.raises(MeasureError):
+        lowpass_cutoff_hz(-1e6, 0.7)
+    with pytest.raises(MeasureError):
+        lowpass_cutoff_hz(1e6, 0)
