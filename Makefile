@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := signoff/heightshaper_core.toml signoff/heightshaper.toml
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all rtl layout picture channel crossings test signoff clean
+.PHONY: all rtl layout picture channel crossings model-records model-inl model-temperature model-mismatch test signoff clean
 
 all: rtl
 
@@ -46,6 +46,42 @@ build/crossings/%.log: crossings/crossings.toml
 	    signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 || echo "$* $$corner: FAILED"; \
 	done > $@.part 2>&1
 	mv $@.part $@
+
+# records on the real-number model, recorded in doc/model.md. every parameter file comes from the
+# model bench's own run at its corner, in build/records
+RECORDS := build/records
+JOBS ?= 2
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+TEMPERATURES := temp_m20 temp_0 temp_27 temp_55 temp_85
+
+model-records: model-inl model-temperature model-mismatch
+
+model-inl: rtl
+	mkdir -p $(RECORDS)
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --out $(RECORDS)/model_$$corner && \
+	    $(PYTHON) benches/model_records.py inl $(RECORDS)/model_$$corner/spec/model/$$corner/model.txt \
+	        $(RECORDS)/inl_$$corner > $(RECORDS)/inl_$$corner.log || echo "inl $$corner: FAILED"; \
+	done > $(RECORDS)/inl.log 2>&1
+	cat $(RECORDS)/inl.log $(RECORDS)/inl_*.log
+
+model-temperature: rtl
+	mkdir -p $(RECORDS)
+	for corner in $(TEMPERATURES); do \
+	    signoff sim records/temperature.toml model --corner $$corner --out $(RECORDS)/temperature_$$corner || \
+	    echo "model $$corner: FAILED"; \
+	done > $(RECORDS)/temperature_runs.log 2>&1
+	$(PYTHON) benches/model_records.py temperature --reference temp_27 \
+	    $(foreach corner,$(TEMPERATURES),$(RECORDS)/temperature_$(corner)/spec/model/$(corner)) | tee $(RECORDS)/temperature.log
+
+# the comparator's and the cutoff bench's fixed-seed mismatch samples at tt set the spread
+model-mismatch: rtl
+	mkdir -p $(RECORDS)
+	signoff sim $(SIGNOFF_CONFIG) comparator --corner tt -j $(JOBS) --out $(RECORDS)/comparator > $(RECORDS)/comparator.log 2>&1
+	signoff sim $(SIGNOFF_CONFIG) cutoff --corner tt -j $(JOBS) --out $(RECORDS)/cutoff > $(RECORDS)/cutoff.log 2>&1
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --out $(RECORDS)/model_tt > $(RECORDS)/model_tt.log 2>&1
+	$(PYTHON) benches/model_records.py mismatch $(RECORDS)/model_tt/spec/model/tt/model.txt $(RECORDS)/mismatch \
+	    --comparator $(RECORDS)/comparator --cutoff $(RECORDS)/cutoff | tee $(RECORDS)/mismatch.log
 
 # every configuration, every bench at every corner, as the sign-off does it
 signoff: rtl build/gds/core.gds
