@@ -14,7 +14,6 @@ CODES = range(32)
 SWEEP_V = 0.15
 SWEEP_STEP = 0.005
 UNIT = "w=20u l=20u"
-SHAPER_UNITS = 2
 TIME_STEP = 0.25e-9
 MODEL_SOURCES = ["rtl/cal_sar.sv", "model/charge_amplifier.sv", "model/shaper.sv", "model/replica.sv",
                  "model/comparator.sv", "model/heightshaper.sv", "benches/model_run.sv"]
@@ -51,8 +50,10 @@ def capacitor_units(path):
     return units
 
 
-def code_bits(code, vdd):
-    return {f"c{bit}_l": ((code >> bit) & 1) * vdd for bit in (4, 3, 2, 1, 0)}
+def section_units(path, section="xota1_"):
+    """OTA units in parallel in one section of a schematic."""
+    lines = (ROOT / path).read_text().splitlines()
+    return sum(1 for line in lines if line.startswith(section) and line.split()[-1] == "ota")
 
 
 def ota_characterisation(setting):
@@ -273,7 +274,9 @@ wrdata {table} v(out)
 
 def main():
     setting = Setting()
-    shaper_units = capacitor_units("spice/shaper.sp")
+    shaper_units = section_units("spice/shaper.sp")
+    if not shaper_units:
+        raise MeasureError("spice/shaper.sp has no ota units in its first integrator")
     replica_units = capacitor_units("spice/replica.sp")
     unit, divider_ratio, coefficients = ota_characterisation(setting)
     gm = [row[0] for row in coefficients]
@@ -291,14 +294,14 @@ def main():
 
     # capacitances referred to the ota units' gm at that code: tau_hp = (c_hp + c_hp_node)/G,
     # w0 = G/sqrt(c_lp1 c_out) and Q = sqrt(c_out/c_lp1)
-    section = SHAPER_UNITS * gm[shaper_code]
+    section = shaper_units * gm[shaper_code]
     omega0, quality, tau_hp, coupling = shaper["omega0"], shaper["quality"], shaper["tau_hp"], shaper["coupling"]
     values = {
         "time_step": TIME_STEP,
         "csa_gain": amplifier["csa_gain"],
         "csa_rise": amplifier["csa_rise"],
         "csa_decay": amplifier["csa_decay"],
-        "shaper_units": SHAPER_UNITS,
+        "shaper_units": shaper_units,
         "c_hp": coupling * tau_hp * section,
         "c_hp_node": (1 - coupling) * tau_hp * section,
         "c_lp1": section / (omega0 * quality),
@@ -316,7 +319,7 @@ def main():
     transistor_peak = transistor_pulse(setting, code)
 
     # the model's own low-pass at its code: w0 = G/sqrt(c_lp1 c_out), Q = sqrt(c_out/c_lp1)
-    model_omega0 = SHAPER_UNITS * gm[code] / math.sqrt(values["c_lp1"] * values["c_out"])
+    model_omega0 = shaper_units * gm[code] / math.sqrt(values["c_lp1"] * values["c_out"])
     model_cutoff = lowpass_cutoff_hz(model_omega0, math.sqrt(values["c_out"] / values["c_lp1"]))
 
     print(f"unit_ff = {unit * 1e15:.2f}")

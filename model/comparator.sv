@@ -1,6 +1,5 @@
 `timescale 1ns / 1ps
 
-// plate b ends at v_int - integrated, against v_thl = v_int - threshold
 module comparator (
     input  logic compare,
     input  real  integrated,
@@ -12,6 +11,7 @@ module comparator (
 
     initial cmp = 1'b0;
 
+    // plate b ends at v_int - integrated, against v_thl = v_int - threshold
     always @(posedge compare)
         cmp <= threshold - integrated + kick > offset;
 

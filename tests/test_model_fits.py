@@ -170,3 +170,8 @@ def test_lowpass_cutoff_rejects_bad_sections():
         lowpass_cutoff_hz(-1e6, 0.7)
     with pytest.raises(MeasureError):
         lowpass_cutoff_hz(1e6, 0)
+
+
+def test_section_units_of_the_shaper():
+    assert model.section_units("spice/shaper.sp") == 2
+    assert model.section_units("spice/shaper.sp", "xota9_") == 0
