@@ -197,6 +197,8 @@ def mismatch(arguments):
     cutoffs = [model_cutoff_hz(channel, code) for channel, code in zip(channels, codes)]
     gains = [float(peak) / CHARGE_FC * 1e3 for _, _, peak in rows]
     outside = sum(not CUTOFF_LIMITS[0] <= cutoff <= CUTOFF_LIMITS[1] for cutoff in cutoffs)
+    (folder / "channels.txt").write_text("".join(f"{k} {code} {cutoff:.6e} {gain:.6f}\n" for k, (code, cutoff, gain)
+                                                 in enumerate(zip(codes, cutoffs, gains))))
     print(f"channels = {len(channels)}")
     print(f"samples_comparator = {sigmas['samples'][0]}")
     print(f"samples_cutoff = {sigmas['samples'][1]}")

@@ -195,3 +195,37 @@ kelvin, and leaves the 0.94 to 1.06 MHz window below about -3 C and above about 
 | 27 C | 26.24 µS | 0.968 MHz | 16 | 0.968 MHz | 1.133 % |
 | 55 C | 24.02 µS | 0.887 MHz | 19 | 0.956 MHz | 1.100 % |
 | 85 C | 21.84 µS | 0.809 MHz | 23 | 0.959 MHz | 1.165 % |
+
+### Many channels with mismatch
+
+Each of 1000 channels takes the tt parameter file with its own draw of mismatch, and all
+calibrate side by side and take a 4 fC hit. The spreads come from fixed-seed samples at tt. The
+comparator's offset sigma is that of the comparator bench's eight samples. The cutoff bench
+measures each of its eight samples at code 16 (the low-pass f0 and Q, τ_hp f0, and the
+replica's integrated ratio), and their relative sigmas set the draws of the shaper's Gm/C, its
+Q, its τ_hp ω0, and the replica's Gm/C against the shaper's. The comparator and cutoff benches
+ran at commit f821a31 and the model bench at commit 3cd97cf, with the same commands as
+`make model-mismatch`, and the model used a 1 ns step.
+
+| spread drawn | sigma |
+|---|---|
+| comparator offset | 0.660 mV |
+| shaper Gm/C (f0 at code 16) | 0.712 % |
+| low-pass Q | 0.679 % |
+| τ_hp ω0 | 0.777 % |
+| replica Gm/C against the shaper's | 0.968 % |
+
+| result, 1000 channels | value |
+|---|---|
+| calibrated code | 14 to 17 (6, 353, 612 and 29 channels) |
+| model cutoff, mean and sigma | 0.960 MHz, 1.34 % |
+| model cutoff, range | 0.914 to 0.999 MHz |
+| model cutoff outside 0.94 to 1.06 MHz | 56 channels, all low |
+| gain at 4 fC, mean and sigma | 9.450 mV/fC, 0.54 % |
+| gain at 4 fC, range | 9.267 to 9.602 mV/fC |
+
+The model's cutoff runs 2.9 % below the transistors' at the same code (see the model bench's
+results), and the 56 channels below 0.94 MHz come from that offset together with the spread.
+Scaled by that factor, one channel of the 1000 falls outside the window, at 0.9399 MHz. The
+eight samples bound each sigma only to about a quarter of its value, and the charge amplifier's
+feedback capacitor is drawn without mismatch, so the gain spread holds the shaper's alone.
