@@ -23,11 +23,11 @@ netlist in every bench that holds it. The other blocks are simulated from their 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 5afa29e. It ended SIGNOFF
-PASS for the drawn core and SIGNOFF OPEN for the channel, every miss listed in `signoff/pending`,
-in 1395 s. In the view column, core means the core from its extracted layout with the other blocks
-from their schematics, and schematic means every block from its schematic. `doc/datasheet.md`
-gives every corner and the figures that no limit bounds.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 1338d26. It ended SIGNOFF
+PASS for the drawn core and SIGNOFF OPEN for the channel, with the one miss listed in
+`signoff/pending`, in 1408 s. In the view column, core means the core from its extracted layout
+with the other blocks from their schematics, and schematic means every block from its schematic.
+`doc/datasheet.md` gives every corner and the figures that no limit bounds.
 
 | figure | tt | worst corner | limit | bench, view | met |
 |---|---|---|---|---|---|
@@ -42,8 +42,8 @@ gives every corner and the figures that no limit bounds.
 | charge amplifier phase margin | 78.1 deg | 76.4 deg (ss_cold) | at least 60 deg | stability, schematic | yes |
 | worst OTA phase margin, codes 0 and 31 | 86.3 deg | 84.8 deg (ff_hot) | at least 60 deg | stability, schematic | yes |
 | OTA bias after supply ramps | 100 % | 100 % | 97 to 103 % | startup, schematic | yes |
-| model peak against the transistors | from a run to be named | from a run to be named | within 3 % | model, model | pending |
-| logic testbench failures | 0 | | none | logic, RTL and netlist | yes |
+| model peak against the transistors | 1.13 % | 1.54 % (ff_cold) | within 3 % | model, model and core | yes |
+| logic testbench failures | 0 | | none | logic, RTL | yes |
 | unknown logic outputs after reset, RTL and netlist | 0 | | none | logic, RTL and netlist | yes |
 | logic slack with a 5 % derate, setup and hold | 18.08 ns, 0.21 ns | slow for setup, fast for hold | at least 0 | flow, routed netlist | yes |
 | logic route violations | 0 | | none | flow, routed netlist | yes |
@@ -51,8 +51,9 @@ gives every corner and the figures that no limit bounds.
 The stretch goals are missed. ENC is above 180 e at tt, ss_hot and ff_hot, and the core's supply
 rejection is below 45 dB at every corner.
 
-The logic and flow rows come from single runs of those benches (`signoff sim`) on commit 3efe427,
-the logic bench with the model from commit 05bf841, and `doc/logic.md` gives them in full.
+The replica's own offset row (cutoff shift for 5 mV at the chopped OTA, at most 0.5 %) is missed
+at ss_hot with 0.84 %, after three recorded attempts (design note "Replica offset and tracking at
+ss_hot").
 
 ## Use
 

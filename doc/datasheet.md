@@ -18,13 +18,12 @@ calibration logic (`rtl/cal_sar.sv`) runs in Icarus through d_cosim behind kit s
 ## Sources of the figures
 
 Unless a row says otherwise, every figure comes from the sign-off run of `.ci/run` on a clean
-clone of commit 5afa29e. That run ended SIGNOFF PASS for the drawn core
+clone of commit 1338d26. That run ended SIGNOFF PASS for the drawn core
 (`signoff/heightshaper_core.toml`) and SIGNOFF OPEN for the channel (`signoff/heightshaper.toml`),
-with every miss listed in `signoff/pending`, in 1395 s. The channel testbench writes the
-waveform tables for the plots and prints the peaking time before calibration from commit 8b5b0d9
-on. Those figures come from `signoff sim signoff/heightshaper.toml channel --corner tt` and
-`--corner ss_hot` on that commit, which printed every other channel figure exactly as the
-sign-off run did at both corners.
+with the one miss listed in `signoff/pending`, in 1408 s. Every plot is drawn by `doc/plots.py`
+from the tables that the testbenches wrote in that run (`make plots`). The channel's figures
+are the same as in the earlier sign-off run of commit 5afa29e, since no circuit changed between
+the two.
 
 The view column names what was simulated.
 
@@ -82,7 +81,7 @@ holds until the next reset. The clock can be stopped once done is high.
 
 ![Power-up and calibration at tt](calibration_tt.png)
 
-The plot shows `sequence.txt` of the tt run on commit 8b5b0d9 (core view). vdd ramps up in 1 us
+The plot shows `sequence.txt` of the channel testbench at tt (core view). vdd ramps up in 1 us
 and rst_n is released at 6 us. Plate b falls from its reset level during each integration and is
 compared with v_thl at each strobe. The search keeps the MSB, drops the four lower bits in turn
 and ends at code 16, and done rises at 15.75 us.
@@ -119,7 +118,7 @@ specification's.
 | supply rejection, core | 1 MHz, at the trimmed code | 44.8 dB | 38.6 (ss_hot) to 44.8 dB (tt) | at least 35 dB, stretch 45 dB | psrr and core_psrr, core |
 | supply rejection, whole channel | 1 MHz, at the calibrated code | 23.1 dB | 20.7 (ss_hot) to 26.0 dB (ss_cold) | at least 20 dB (own row) | channel, core |
 | power | after calibration | 0.504 mW | 0.457 (ss_cold) to 0.610 mW (ss_hot) | at most 0.6 mW at tt | channel, core |
-| model peak against the transistors | 4 fC, model_match | from a run to be named | from a run to be named | within 3 % | model, model |
+| model peak against the transistors | 4 fC, at the model's code | 1.13 % | 1.13 (tt) to 1.54 % (ff_cold) | within 3 % | model, model and core |
 
 ENC is the output noise from .noise over 1 kHz to 100 MHz, divided by the charge gain at 1 fC.
 ngspice's devices are silent in a transient, so the pixel counter's share is the rms difference
@@ -136,20 +135,27 @@ the charge amplifier, whose output follows vdd by 0.046 to 0.082 V/V at 1 MHz.
 
 ![4 fC pulses after calibration](pulse_4fc.png)
 
-The pulses are `charge_4fc.txt` of the static 4 fC runs at tt and ss_hot on commit 8b5b0d9 (core
-view). The other three corners are drawn from the next sign-off run. The baseline is the mean
-of out over the 0.2 us before the hit.
+The pulses are `charge_4fc.txt` of the channel testbench's static 4 fC run at the calibrated
+code of each corner (core view). The baseline is the mean of out over the 0.2 us before the hit.
+
+The 4 fC peak in the table above is the hit of the calibration run, which comes 4 us after an
+8 fC hit. At ss_cold it reads 28.2 mV, against 34.4 mV for the same hit alone at the same code
+(the pulse plot), because the reset has hardly drained the 8 fC step by then and the charge
+amplifier compresses near the top of its output range. A static run of the channel at ss_cold
+and code 19 with 8 fC at 1 us and 4 fC at 5 us gave 26.6 mV, with csa_out reaching 0.528 V from
+its 0.341 V baseline (design note "Pile-up at the charge amplifier's output at ss_cold"). At ss_hot
+the calibration run's hit reads 2.4 % below the hit alone (33.2 against 34.0 mV), and at the
+other corners the two agree within 0.2 %.
 
 ![Charge gain and INL](inl.png)
 
-The gains are those that the channel testbench printed at each corner in the sign-off run of
-5afa29e (core view). The INL is each peak's distance from the least-squares line through the six
+The gains are those that the channel testbench printed at each corner (core view). The INL is each peak's distance from the least-squares line through the six
 charges, in percent of the line's value at 8 fC. The gain falls with charge at the slow corners
 and rises at tt and the fast ones. It changes most at ss_cold, which has the largest INL.
 
 ![Output noise density at tt](noise_tt.png)
 
-The density is `noise_density.txt` of the tt run on commit 8b5b0d9 (core view), at the calibrated
+The density is `noise_density.txt` of the channel testbench at tt (core view), at the calibrated
 code with 2 pF at the input.
 
 ## Before calibration
@@ -160,17 +166,19 @@ that code shows what the calibration corrects.
 | parameter | condition | tt | over the corners | bench, view |
 |---|---|---|---|---|
 | low-pass cutoff | code 16 | 0.998 MHz | 0.707 (ss_hot) to 1.393 MHz (ff_cold), 1.97:1 | channel, core |
-| peaking time | 4 fC, code 16 | 438.6 ns | 611.1 ns at ss_hot, the other corners from a run to be named | channel, core, commit 8b5b0d9 |
+| peaking time | 4 fC, code 16 | 438.6 ns | 321.9 (ff_cold) to 611.1 ns (ss_hot), 1.90:1 | channel, core |
 
 The static run gives 438.6 ns at tt, where the calibrated code is 16 as well, against 441 ns for
 the 4 fC hit of the calibration run, which follows an 8 fC hit by 4 us and is printed on a
 coarser time step. At ss_hot the search ends at the top code, 31, where the cutoff is 1.042 MHz,
 inside the limit.
 
-The cutoff against code at every corner is drawn by `doc/plots.py` (`cutoff_code.png`) from the
-model bench's Gm at every code, scaled by the cutoff at code 16 that the channel testbench
-measures at the same corner. It is drawn from a run to be named, once the model bench is in the
-sign-off run.
+![Low-pass cutoff against code](cutoff_code.png)
+
+The curves are the model bench's Gm of one OTA unit at every code through the real bias and DAC,
+scaled to the cutoff at code 16 that the channel testbench measures at the same corner. The dots
+mark the calibrated codes. The cutoff grows about 2.6 % a code, and the DAC's range covers the
+spread of the corners with one code left at ss_hot.
 
 ## Recovery from an over-range hit
 
@@ -233,14 +241,35 @@ shaper and the search ends at the top code (design note "Replica offset and trac
 
 | figure | result | limit | bench |
 |---|---|---|---|
-| failures of the self-checking testbench around the model | from a run to be named | 0 | logic |
-| unknown outputs after reset in Icarus | from a run to be named | 0 | logic |
-| setup slack, slow and fast corners with 5 % derate | from a run to be named | at least 0 ns | flow |
-| hold slack, slow and fast corners with 5 % derate | from a run to be named | at least 0 ns | flow |
-| routing violations | from a run to be named | 0 | flow |
+| failures of the self-checking testbench around the model | 0 | 0 | logic |
+| unknown outputs after reset in Icarus, RTL and synthesised netlist | 0 | 0 | logic |
+| setup slack, slow and fast corners with 5 % derate | 18.08 ns (slow), 19.08 ns (fast) | at least 0 ns | flow |
+| hold slack, slow and fast corners with 5 % derate | 0.80 ns (slow), 0.21 ns (fast) | at least 0 ns | flow |
+| routing violations | 0 | 0 | flow |
 
-The logic testbench and the flow through Yosys and OpenROAD with sg13g2_stdcell are not in the
-sign-off run of 5afa29e, and these rows stand in `signoff/pending` until they are.
+The logic is `rtl/cal_sar.sv`, taken through Yosys and the stock OpenROAD flow with sg13g2_stdcell
+at a 10 MHz clock. Its registers, the testbench's cases and the flow are described in
+`doc/logic.md`.
+
+## Real-number model
+
+`model/heightshaper.sv` models the channel by its state equations, with cal_sar running inside
+it, for simulations of many pixels. Its parameters come from the model bench, which
+characterises the blocks at the corner that the sign-off gives, and the model is compared with
+the transistors on the 4 fC peak at the code that its own calibration finds.
+
+| corner | model code | channel code | model peak | transistor peak | error | model cutoff |
+|---|---|---|---|---|---|---|
+| tt | 16 | 16 | 37.71 mV | 38.14 mV | 1.13 % | 0.968 MHz |
+| ss_cold | 19 | 19 | 33.89 mV | 34.35 mV | 1.34 % | 1.005 MHz |
+| ss_hot | 30 | 31 | 33.53 mV | 34.02 mV | 1.43 % | 0.992 MHz |
+| ff_cold | 4 | 4 | 42.22 mV | 42.89 mV | 1.54 % | 0.979 MHz |
+| ff_hot | 17 | 16 | 41.45 mV | 42.05 mV | 1.44 % | 0.981 MHz |
+
+The model's cutoff reads about 3 % below the transistors' at the same code, because the
+extracted low-pass has excess phase that a second-order section cannot hold. The records on the
+model (INL in 0.1 fC steps, the cutoff over temperature at a fixed code, and 1000 channels with
+mismatch) are make targets, and their results are in `doc/model.md`.
 
 ## Layout
 

@@ -90,7 +90,8 @@ code, at code 14.5, −3.5 and 34.5, so the search must end exactly at code 14, 
 
 The figures come from `signoff sim signoff/heightshaper.toml logic --corner tt` on commit 3efe427
 with `model/` taken from commit 05bf841, in 19 s. The fault was caught by `signoff run --only
-faults` with the same bench, commit and model.
+faults` with the same bench, commit and model. The sign-off run of `.ci/run` on a clean clone of
+commit 1338d26, with the model merged, printed the same figures and caught the planted fault.
 
 ## Flow
 
@@ -134,4 +135,5 @@ names (`doc/notes/flow-spef-bracket-names.md`).
 The worst setup path runs from cmp into code[0], and the worst hold path from state[0] to state[3]
 at the fast corner. The routed block holds 191 cells (30 flip-flops) in 3346 µm² of cell area on a
 die of 14990 µm². The figures come from `signoff sim signoff/heightshaper.toml flow --corner tt` on
-commit 3efe427, which took 58 s on one core.
+commit 3efe427, which took 58 s on one core, and the sign-off run on a clean clone of 1338d26
+printed the same slacks and violations.

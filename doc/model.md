@@ -125,7 +125,8 @@ changed taps, calibrates to code 0 and gives 0.641 MHz at tt, so model_cutoff fa
 ### Results
 
 `signoff sim signoff/heightshaper.toml model --corner C`, extracted core, commit f821a31. The
-channel bench's calibrated codes are those of the datasheet.
+sign-off run of `.ci/run` on a clean clone of commit 1338d26 printed the same figures at every
+corner, and its channel bench found the channel codes below.
 
 | corner | model code | channel code | model peak | transistor peak | peak error | model cutoff |
 |---|---|---|---|---|---|---|
