@@ -26,14 +26,23 @@ schematic, from commit 5afa29e.
 | 2 | xbias_p and xbias_mirror 0.9u/4u | 0.620 | 27 | 0.948 MHz | -3.38 |
 | 3 | xbias_n 1.2u/4u (0.6 times the bias current) | 0.582 | 28 | 0.954 MHz | -4.17 |
 | 4 | attempts 2 and 3 together | 0.586 | 31 | 0.953 MHz | -4.10 |
+| 5 | xtail_att, xtail_core and the bench's tail diode 32u/4u ng=4 | 0.561 | 29 | 0.951 MHz | -4.08 |
 
 A higher vcp gives the output cascode its headroom back (out_max 0.78 to 0.79 V in every run),
 and the shift falls from 0.84 % to about 0.58 %, but no further when both changes are combined.
 The rest is not the output cascode. The attenuator's tail sits at 97 to 99 mV at ss_hot, at the
 edge of saturation, which is the next suspect. Each higher vcp also leaves the output sources with
 less drain voltage than their diodes, so the mirror ratio and with it Gm fall by 2 to 3 %, and the
-search ends at code 28 to 31 with the calibrated cutoff 1.3 to 2 % lower. None of the attempts was
+search ends at code 28 to 31 with the calibrated cutoff 1.3 to 2 % lower. Doubling the tails
+(attempt 5, run on the schematic at commit 91b8db2) gave 0.561 % with its tail node at 86 mV,
+so the tail's own headroom is not the whole cause either. None of the attempts was
 kept, because each trades the offset row for the top of the DAC's range at ss_hot.
+
+The chop cancels the offset to first order only. With an output current i(v) = gm v + gm3 v³,
+the two halves integrate i(V_step + V_os) and i(V_step − V_os) with their signs restored, and
+the cubic term leaves a relative error of about 3 (gm3/gm) V_os², which is 0.84 % for 5 mV when
+the OTA's linear range is about 55 mV. That estimate has not been checked against the model
+bench's fitted gm3 at ss_hot, and it points at the attenuation, not the cascode, as the lever.
 
 The row `replica_offset` stays in `signoff/pending` with its best figure of 0.836 % in the
 design as built (0.58 % in attempt 3). A fix needs a tail and cascode bias that track the sources
