@@ -38,11 +38,11 @@ search ends at code 28 to 31 with the calibrated cutoff 1.3 to 2 % lower. Doubli
 so the tail's own headroom is not the whole cause either. None of the attempts was
 kept, because each trades the offset row for the top of the DAC's range at ss_hot.
 
-The chop cancels the offset to first order only. With an output current i(v) = gm v + gm3 v³,
-the two halves integrate i(V_step + V_os) and i(V_step − V_os) with their signs restored, and
-the cubic term leaves a relative error of about 3 (gm3/gm) V_os², which is 0.84 % for 5 mV when
-the OTA's linear range is about 55 mV. That estimate has not been checked against the model
-bench's fitted gm3 at ss_hot, and it points at the attenuation, not the cascode, as the lever.
+The chop cancels the offset to first order only, and a cubic term in the OTA's output current
+(i = gm v + gm3 v³) would leave a relative error of about 3 (gm3/gm) V_os². The model bench's fit
+at ss_hot and code 27 gives gm3/gm = 0.27 V⁻² (sign-off run of a clean clone of 1338d26), so that
+term is about 0.002 % for 5 mV and is ruled out. The residual comes from a difference between
+the two halves themselves, such as the output voltage that each half integrates at.
 
 The row `replica_offset` stays in `signoff/pending` with its best figure of 0.836 % in the
 design as built (0.58 % in attempt 3). A fix needs a tail and cascode bias that track the sources
