@@ -29,8 +29,9 @@ doc/core_layout.png: build/gds/core.gds layout/picture.py
 plots: picture
 	$(PYTHON) doc/plots.py build/signoff/heightshaper
 
-# the main job: the whole channel at the typical corner
-channel: rtl
+# the main job: the whole channel at the typical corner, every block from its schematic. signoff
+# wants the core's layout to exist even though sim does not extract it
+channel: rtl build/gds/core.gds
 	signoff sim $(SIGNOFF_CONFIG) channel --corner tt
 
 # the logic's testbench around the model and its reset test, without the sign-off command

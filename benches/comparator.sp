@@ -1,6 +1,7 @@
 comparator decisions at 3 mV and offset from a slow ramp
 .options method=gear reltol=1e-4
-.param cm={0.358*vdd}
+* common mode at v_thl, 61 of the divider's 151 units
+.param cm={61/151*vdd}
 
 * supply: 1 us ramp, package and grid as 0.5 ohm and 1 nH, 200 pF of matrix decoupling
 vsupply supply 0 pwl(0 0 1u {vdd})

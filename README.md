@@ -2,7 +2,7 @@
 
 heightshaper is a pulse-height readout channel for the pixels of a photon-counting X-ray sensor,
 in IHP SG13G2 at 1.2 V. A folded-cascode charge-sensitive amplifier (CSA) integrates the charge
-from a 2 pF detector on a 60 fF cap_cmim, and a CR-RC² shaper of attenuated gm-C sections turns
+from a 2 pF detector on a 50 fF cap_cmim, and a CR-RC² shaper of attenuated gm-C sections turns
 the step into a semi-Gaussian pulse whose height above vmid gives the charge. One 5-bit current DAC
 biases every OTA of the shaper. At every power-up a successive-approximation state machine sets
 its code so that a chopped replica OTA matches a time constant derived from the 10 MHz clock, which
@@ -61,6 +61,10 @@ The main job, the whole channel at the typical corner (power-up, calibration, hi
 figures at the code found):
 
     make channel
+
+It builds the logic and the core's layout first. It runs under `signoff sim`, which simulates every
+block from its schematic, the core too. Only `make signoff` simulates the core from its extracted
+layout.
 
 The drawn core, its picture, and the tests:
 

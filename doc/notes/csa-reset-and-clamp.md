@@ -1,10 +1,11 @@
 # CSA reset, hold release and start-up clamp
 
-The charge amplifier's feedback network (csa_feedback in spice/csa.sp) holds the 60 fF feedback
-capacitor, a weak-inversion NMOS reset (1 x 3 um) whose gate comes from a replica loop
-(reset_gate), a start-up clamp that acts only while hold is high, and a PMOS recovery diode. In
-normal operation the reset sets the output's operating point and discharges the capacitor with
-R_f Cf of about 17 us at tt. During calibration, hold raises the replica current forty times, so
+The charge amplifier's feedback network (csa_feedback in spice/csa.sp) held a 60 fF feedback
+capacitor when this note was written, a weak-inversion NMOS reset (1 x 3 um) whose gate comes from a
+replica loop (reset_gate), a start-up clamp that acts only while hold is high, and a PMOS recovery
+diode. In normal operation the reset sets the output's operating point and discharges the capacitor
+with R_f Cf of about 17 us at tt. The capacitor was later reduced to 50 fF for the ENC at ss_hot
+(note "ENC at ss_hot and the feedback capacitor"), which puts R_f Cf near 14 us at tt. During calibration, hold raises the replica current forty times, so
 the output reaches its operating point within the hold and the gate ramps back after it.
 
 ## What was seen
