@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 ACTIV, PSD = (1, 0), (14, 0)
-METAL1, METAL2, METAL3, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (134, 0)
+METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (134, 0)
 
 
 def box(cell, layout, layer, x1, y1, x2, y2):
@@ -54,6 +54,15 @@ CASES = {
     "metal2_close": [(METAL2, 0, 20, 3, 20.4), (METAL2, 0, 20.63, 3, 20.83)],
     "metal3_plate_close": [(METAL3, 0, 30, 12, 42), (METAL3, 12.5, 30, 13, 42)],
     "topmetal2_close": [(TOPMETAL2, 20, 0, 26, 60), (TOPMETAL2, 30.9, 0, 33, 60)],
+    # 0.5 um beside a 12 um plate breaks only the 0.6 um rule
+    "metal1_plate_close": [(METAL1, 0, 30, 12, 42), (METAL1, 12.5, 30, 13, 42)],
+    "metal2_plate_close": [(METAL2, 0, 30, 12, 42), (METAL2, 12.5, 30, 13, 42)],
+    "metal4_plate_close": [(METAL4, 0, 30, 12, 42), (METAL4, 12.5, 30, 13, 42)],
+    "metal5_plate_close": [(METAL5, 0, 30, 12, 42), (METAL5, 12.5, 30, 13, 42)],
+    # 0.23 um beside a 0.4 um line breaks only the 0.24 um rule
+    "metal3_close": [(METAL3, 0, 20, 3, 20.4), (METAL3, 0, 20.63, 3, 20.83)],
+    "metal4_close": [(METAL4, 0, 20, 3, 20.4), (METAL4, 0, 20.63, 3, 20.83)],
+    "metal5_close": [(METAL5, 0, 20, 3, 20.4), (METAL5, 0, 20.63, 3, 20.83)],
 }
 
 
