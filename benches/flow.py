@@ -1,4 +1,5 @@
-"""cal_sar through the stock OpenROAD flow, timed at the slow and fast corners."""
+"""cal_sar through the stock OpenROAD flow, timed at the slow and fast corners, and the reset test on the
+routed netlist."""
 
 import json
 import os
@@ -6,11 +7,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from logic import TESTS, reset_unknowns, simulate
 from measure import MeasureError, figures, require
 
 CORNERS = ("slow", "fast")
 PERIOD_NS = 100.0
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
+ROUTED = "results/ihp-sg13g2/cal_sar/base/6_final.v"
 
 
 def worst_slacks(text):
@@ -59,6 +62,11 @@ def main():
     metrics = json.loads((logs / "5_2_route.json").read_text())
     violations = route_violations(metrics, antenna_nets)
 
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    reset = simulate(folder, "reset_routed", [TESTS / "reset_tb.sv", work / ROUTED, cells / "sg13g2_stdcell.v",
+                                              cells / "sg13g2_udp.v"])
+    unknown_routed = reset_unknowns(reset)
+
     for corner in CORNERS:
         print(f"setup_slack_ns_{corner} = {found[f'setup_slack_ns_{corner}']:.4f}")
         print(f"hold_slack_ns_{corner} = {found[f'hold_slack_ns_{corner}']:.4f}")
@@ -66,11 +74,12 @@ def main():
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
     print(f"drv_violations = {drv:g}")
+    print(f"unknown_outputs_routed = {unknown_routed}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, OSError, ValueError) as error:
+    except (MeasureError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

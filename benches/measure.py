@@ -259,3 +259,34 @@ def lowpass_cutoff_hz(omega0, quality):
     damping = 1 / quality ** 2 - 2
     share = (-damping + math.sqrt(damping ** 2 + 4)) / 2
     return omega0 * math.sqrt(share) / (2 * math.pi)
+
+
+def local_peaks(rows, starts, before, window):
+    """Height of each pulse above out just before it, from one (time, value) waveform.
+
+    The baseline is the time-weighted mean over `before` seconds up to the pulse's start, and the
+    top the largest value within `window` after it.
+    """
+    if len(rows) < 2 or any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise MeasureError("a waveform needs two or more points in rising time")
+    if not (before > 0 and window > 0):
+        raise MeasureError("baseline and peak windows must have positive lengths")
+    peaks = []
+    for start in starts:
+        if rows[0][0] > start - before or rows[-1][0] < start + window:
+            raise MeasureError(f"the waveform does not cover the pulse at {start:g} s")
+        level = [(time, value) for time, value in rows if start - before <= time <= start]
+        if len(level) < 2:
+            raise MeasureError(f"fewer than two points before the pulse at {start:g} s")
+        area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(level, level[1:]))
+        baseline = area / (level[-1][0] - level[0][0])
+        top = max(value for time, value in rows if start < time <= start + window)
+        peaks.append(top - baseline)
+    return peaks
+
+
+def worst_error_pct(peaks, reference):
+    """Largest deviation of the peaks from a reference peak, in percent of the reference."""
+    if not peaks or not reference > 0:
+        raise MeasureError("an error needs peaks and a positive reference")
+    return max(100 * abs(peak - reference) / reference for peak in peaks)

@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import channel_run  # noqa: E402
 from measure import (ELECTRON, MeasureError, code_from_levels, cutoff_hz, disturbance_rms,  # noqa: E402
-                     enc_electrons, figures, inl_percent, peaking_db, read_table, require)
+                     enc_electrons, figures, inl_percent, local_peaks, peaking_db, read_table,
+                     require, worst_error_pct)
 
 
 def butterworth(frequencies, corner):
@@ -219,3 +220,59 @@ def test_disturbance_rms_rejects_short_or_garbled_traces():
         disturbance_rms(list(reversed(active)), active, 1e-6, 4e-6)
     with pytest.raises(MeasureError):
         disturbance_rms(active, active, 3e-6, 2e-6)
+
+
+def pulse_train(starts, heights, slope=0.0, step=5e-9, stop=None):
+    """CR-RC-like pulses of known heights on a sloped baseline, peaking 0.5 us after each start."""
+    stop = stop or starts[-1] + 3e-6
+    rows = []
+    for k in range(int(stop / step) + 1):
+        time = k * step
+        value = 0.6 + slope * time
+        for start, height in zip(starts, heights):
+            if time > start:
+                x = (time - start) / 0.5e-6
+                value += height * x * math.exp(1 - x)
+        rows.append([time, value])
+    return rows
+
+
+def test_local_peaks_of_known_pulses():
+    rows = pulse_train([1e-6, 4e-6], [0.040, 0.020], stop=7e-6)
+    peaks = local_peaks(rows, [1e-6, 4e-6], 0.2e-6, 2e-6)
+    assert peaks[0] == pytest.approx(0.040, rel=1e-3)
+    # the first pulse's tail, 1.9 mV just before the second and 0.7 mV at its top, is taken off
+    assert 0.0185 < peaks[1] < 0.0190
+
+
+def test_local_peaks_take_the_baseline_just_before_each_pulse():
+    rows = pulse_train([1e-6, 4e-6], [0.040, 0.040], slope=-2e3, stop=7e-6)
+    peaks = local_peaks(rows, [1e-6, 4e-6], 0.2e-6, 2e-6)
+    # a falling baseline of 2 mV/us takes about 1 mV off each top within its 0.5 us rise
+    assert all(0.036 < peak < 0.040 for peak in peaks)
+    shifted = local_peaks([[time, value - 0.1] for time, value in rows], [1e-6, 4e-6], 0.2e-6, 2e-6)
+    assert shifted == pytest.approx(peaks)
+
+
+def test_local_peaks_fail_outside_the_waveform_or_on_bad_input():
+    rows = pulse_train([1e-6], [0.04], stop=3e-6)
+    with pytest.raises(MeasureError):
+        local_peaks(rows, [2e-6], 0.2e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        local_peaks(rows, [0.1e-6], 0.2e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        local_peaks(list(reversed(rows)), [1e-6], 0.2e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        local_peaks(rows[:1], [1e-6], 0.2e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        local_peaks(rows, [1e-6], 0, 2e-6)
+
+
+def test_worst_error_in_both_orders_and_both_signs():
+    assert worst_error_pct([0.0396, 0.0408], 0.040) == pytest.approx(2.0)
+    assert worst_error_pct([0.0408, 0.0396], 0.040) == pytest.approx(2.0)
+    assert worst_error_pct([0.0380], 0.040) == pytest.approx(5.0)
+    with pytest.raises(MeasureError):
+        worst_error_pct([], 0.040)
+    with pytest.raises(MeasureError):
+        worst_error_pct([0.04], 0)
