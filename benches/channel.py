@@ -81,6 +81,23 @@ print shaper_gain
                    "channel_supply_gain", "csa_supply_gain", "shaper_gain")
 
 
+def ground_gains(setting, code, detector):
+    """Gains at 1 MHz from the pixel's rails, bouncing together against the board's ground, to out and
+    csa_out. The detector's far plate returns to `detector`: the pixel's vss, or the board's ground (0).
+    """
+    bounce = "vbounce vss_pixel 0 dc 0 ac 1\nvlift vdd_pixel vdd dc 0 ac 1"
+    body = static_channel(setting, code, bounce, vdd="vdd_pixel", vss="vss_pixel", detector=detector) + """
+.control
+ac lin 1 1meg 1meg
+let channel_ground_gain = mag(v(out) / v(vss_pixel))
+let csa_ground_gain = mag(v(xchannel.csa_out) / v(vss_pixel))
+print channel_ground_gain csa_ground_gain
+.endc
+"""
+    return require(figures(simulate(setting, f"ground_{'pixel' if detector != '0' else 'board'}", body)),
+                   "channel_ground_gain", "csa_ground_gain")
+
+
 def counter_output(setting, code, name, amplitude):
     table = setting.folder / f"{name}.txt"
     vdd = setting.vdd
@@ -150,6 +167,12 @@ def main():
     print(f"csa_supply_gain = {csa_supply:.4f}")
     print(f"channel_supply_gain = {channel_supply:.4f}")
     print(f"channel_rejection_db = {20 * math.log10(shaper / channel_supply):.2f}")
+
+    for return_path, detector in (("pixel", "vss_pixel"), ("board", "0")):
+        channel_ground, csa_ground = ground_gains(setting, code, detector)
+        print(f"csa_vss_gain_{return_path} = {csa_ground:.4f}")
+        print(f"channel_vss_gain_{return_path} = {channel_ground:.4f}")
+        print(f"vss_rejection_{return_path}_db = {20 * math.log10(shaper / channel_ground):.2f}")
 
 
 if __name__ == "__main__":

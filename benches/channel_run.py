@@ -155,10 +155,11 @@ meas tran level0 find v(code0) at={CALIBRATED - 0.1e-6}
     return result
 
 
-def static_channel(setting, code, stimulus, vdd="vdd", vss="0", controls=None):
+def static_channel(setting, code, stimulus, vdd="vdd", vss="0", controls=None, detector="0"):
     """The channel held at a code through its buffers, with the clock stopped and the replica in reset.
 
     `controls` maps a logic net (rep_reset_l, chop_l, ...) to a source value of its own, such as a pwl.
+    `detector` is the node that the detector's far plate returns to.
     """
     levels = {"hold": ("hold_l", 0), "compare": ("compare_l", 0), "strobe": ("strobe_l", 0),
               "rep_reset": ("rep_reset_l", setting.vdd), "chop": ("chop_l", 0), "done": ("done_l", setting.vdd)}
@@ -172,7 +173,7 @@ def static_channel(setting, code, stimulus, vdd="vdd", vss="0", controls=None):
 .param powered=1 clocked=0 clock_cycles=1 t_release=1n
 {sources}
 {CHANNEL.format(vdd=vdd, vss=vss)}
-cdetector in 0 2p
+cdetector in {detector} 2p
 cload out 0 100f
 {stimulus}
 """

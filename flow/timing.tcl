@@ -15,7 +15,10 @@ foreach inst [[ord::get_db_block] getInsts] {
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
 write_spef $::env(RESULTS_DIR)/timing.spef
-read_spef $::env(RESULTS_DIR)/timing.spef
+
+# the kit's one interconnect description is typical, and it goes to the slow corner alone. the fast
+# corner keeps only pin loads, which bounds the fastest wire for its hold check
+read_spef -corner slow $::env(RESULTS_DIR)/timing.spef
 set_propagated_clock [all_clocks]
 
 check_setup -verbose

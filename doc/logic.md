@@ -74,7 +74,7 @@ the sign-off command.
 | test | files | checks |
 |---|---|---|
 | logic testbench | `tests/logic/logic_tb.sv`, `tests/logic/sequence_check.sv` | cal_sar inside the real-number model, on three parameter files. Every output at every clock edge against the sequence above, including the code after each decision, and the reset state at every assertion. The code found with the model's comparator, with the comparator forced stuck low and stuck high, and forced ideal for targets 0 to 32. Two clock stops during a search, and rst_n asserted during an integration and during a strobe |
-| reset test | `tests/logic/reset_tb.sv` | every output bit 1 ns after every clock edge and after every assertion of rst_n, from its first assertion on, through power-up, two searches, an assertion during a search, an assertion with the clock stopped and an assertion on a rising edge. It runs on the RTL and on the netlist of the flow's own synthesis with the kit's sg13g2_stdcell Verilog |
+| reset test | `tests/logic/reset_tb.sv` | every output bit 1 ns after every clock edge and after every assertion of rst_n, from its first assertion on, through power-up, two searches, an assertion during a search, an assertion with the clock stopped and an assertion on a rising edge. It runs on the RTL and on the netlist of the flow's own synthesis with the kit's sg13g2_stdcell Verilog in the logic bench, and on the routed netlist (6_final.v) in the flow bench |
 | planted fault | `tests/faults/cal_sar_kept_bit.patch` | a rejected bit kept by a later assignment to code, which the logic_bench row must catch |
 
 The parameter files in `tests/cases/` are written by `tests/cases/logic_cases.py`. Their Gm tables
@@ -119,7 +119,10 @@ after synthesis, for the reset test.
 | derate | 0.95 early, 1.05 late, on cells and wires |
 
 The timing script extracts the routed design with OpenRCX and times it with both corners loaded.
-Setup and hold slack include the recovery and removal checks of the asynchronous resets. Route
+The kit describes its interconnect at one typical point only, so the extraction goes to the slow
+corner, and the fast corner is timed with pin loads and no wire parasitics. That bounds the fastest
+wire for the hold check there. With the extraction on both corners, as the flow first ran, the fast
+corner's hold slack was 0.21 ns. Setup and hold slack include the recovery and removal checks of the asynchronous resets. Route
 violations are the detailed router's DRC errors and antenna nets, with the antenna nets that
 check_antennas finds in the final database. Before extraction the clock buffers that the tree
 builder names after in_vector[2] are renamed, because read_spef can't find their pins under those
@@ -128,12 +131,15 @@ names (`doc/notes/flow-spef-bracket-names.md`).
 | figure | slow | fast | row |
 |---|---|---|---|
 | setup slack | 18.08 ns | 19.08 ns | logic_setup, at least 0 |
-| hold slack | 0.80 ns | 0.21 ns | logic_hold, at least 0 |
+| hold slack | 0.80 ns | 0.20 ns | logic_hold, at least 0 |
 | route violations | 0 | | logic_route, at most 0 |
+| unknown outputs of the reset test on the routed netlist | 0 | | logic_reset_routed, at most 0 |
 | slew, capacitance and fanout violations | 0 | 0 | |
 
 The worst setup path runs from cmp into code[0], and the worst hold path from state[0] to state[3]
 at the fast corner. The routed block holds 191 cells (30 flip-flops) in 3346 µm² of cell area on a
 die of 14990 µm². The figures come from `signoff sim signoff/heightshaper.toml flow --corner tt` on
 commit 3efe427, which took 58 s on one core, and the sign-off run on a clean clone of 1338d26
-printed the same slacks and violations.
+printed the same slacks and violations. The fast hold slack of 0.20 ns without wire parasitics comes
+from the timing script run by hand on the same routed database (`flow/run.sh`, then the flow's
+`run` target with the changed script).
