@@ -26,7 +26,7 @@ def pulses(setting, code, name, hits, stop, extra=""):
     body = static_channel(setting, code, sources + "\n" + extra) + f"""
 .control
 save v(out)
-tran 5n {stop}
+tran 5n {stop + 0.1e-6}
 set wr_singlescale
 wrdata {table} v(out)
 .endc
