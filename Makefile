@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := signoff/heightshaper_core.toml signoff/heightshaper.toml
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all rtl layout picture plots channel logic flow crossings model-records model-inl model-temperature model-mismatch test signoff clean
+.PHONY: all rtl layout picture plots channel logic flow crossings counting-records model-records model-inl model-temperature model-mismatch test signoff clean
 
 all: rtl
 
@@ -59,6 +59,15 @@ build/crossings/%.log: crossings/crossings.toml
 	    signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 || echo "$* $$corner: FAILED"; \
 	done > $@.part 2>&1
 	mv $@.part $@
+
+# records of the counting channel at the typical and the slow cold corner, recorded in the datasheet
+COUNTING_CORNERS ?= tt,ss_cold
+
+counting-records: rtl build/gds/core.gds
+	mkdir -p $(RECORDS)
+	signoff sim records/counting.toml counting_records --corner $(COUNTING_CORNERS) -j $(JOBS) \
+	    --out $(RECORDS)/counting > $(RECORDS)/counting.log 2>&1 || echo "counting records: FAILED" >> $(RECORDS)/counting.log
+	cat $(RECORDS)/counting.log
 
 # records on the real-number model, recorded in doc/model.md. every parameter file comes from the
 # model bench's own run at its corner, in build/records
