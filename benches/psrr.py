@@ -19,7 +19,7 @@ def core_at(setting, code):
 .param powered=1 clocked=0 clock_cycles=1 t_release=1n
 
 * core with its tuning, the replica in reset as after calibration
-xcore csa_out out vmid itail v_hi v_lo v_int ib_buf rep_reset chop strobe plate_b vdd 0 core
+xcore csa_out pz out vmid itail v_hi v_lo v_int ib_buf rep_reset chop strobe plate_b vdd 0 core
 xbias iref ib_csa ib_dac ib_buf vdd 0 bias
 xdac ib_dac itail code4 code3 code2 code1 code0 vdd 0 dac
 xdivider v_hi v_lo v_int v_thl vdd 0 divider

@@ -58,7 +58,7 @@ rmid vmid_s vmid 10k
 xc_mid vmid 0 cap_cmim w=82u l=82u
 vdrive drive 0 dc {vdd/2} ac 1
 xr_drive drive csa_out 0 rppd w=1u l=6u b=0
-xshaper csa_out out vmid vtn vdd 0 shaper
+xshaper csa_out hp out vmid vtn vdd 0 shaper
 cload out 0 100f
 
 .control

@@ -22,7 +22,7 @@ xbuffer_code0 code0 c0_l vdd vss sg13g2_buf_1
 
 * signal path
 xcsa in csa_out hold ib_csa vdd vss csa
-xcore csa_out out vmid itail v_hi v_lo v_int ib_buf rep_reset chop strobe plate_b vdd vss core
+xcore csa_out pz out vmid itail v_hi v_lo v_int ib_buf rep_reset chop strobe plate_b vdd vss core
 
 * tuning and calibration
 xbias iref ib_csa ib_dac ib_buf vdd vss bias

@@ -1,4 +1,4 @@
-.subckt shaper csa_out out vmid vtn vdd vss
+.subckt shaper csa_out hp out vmid vtn vdd vss
 
 * each section is two ota units in parallel on twice the capacitor units, which halves the
 * noise power at out; the replica keeps one unit on C_rep, so the calibration ratio holds
