@@ -563,14 +563,16 @@ def core(layout):
 
     # ports
     for net in PORTS:
-        draw.label(4, net, min(reach[net]), track[net][0])
+        draw.label(4, PORT_NAMES.get(net, net), min(reach[net]), track[net][0])
     return top
 
 
 CHANNEL = ["vss", "vmid", "hp", "lp1", "out", "csa_out", "vss", "itail", "vdd", "ibuf", "v_hi", "v_lo", "v_int", "rep_reset",
            "chop", "strobe", "chopped_p", "chopped_n", "ota_out", "v_ret", "buf_out1", "miller", "plate_a", "plate_b"]
+# the high-pass node leaves the core as pz, for the charge amplifier's pole-zero current
+PORT_NAMES = {"hp": "pz"}
 UNIT_GROUPS = [["buf_out1", "miller", "v_ret"], ["plate_a", "plate_b"], ["csa_out", "hp"], ["lp1"], ["out"]]
-PORTS = ["csa_out", "out", "vmid", "itail", "v_hi", "v_lo", "v_int", "ibuf", "rep_reset", "chop", "strobe", "plate_b", "vdd", "vss"]
+PORTS = ["csa_out", "hp", "out", "vmid", "itail", "v_hi", "v_lo", "v_int", "ibuf", "rep_reset", "chop", "strobe", "plate_b", "vdd", "vss"]
 
 
 def main():
