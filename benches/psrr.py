@@ -3,7 +3,7 @@
 import math
 import sys
 
-from channel_run import Setting, core_node, simulate
+from channel_run import Setting, simulate
 from measure import MeasureError, cutoff_hz, figures, read_table, require
 
 LEVELS = ["spice/csa.sp", "spice/ota.sp", "spice/bias.sp", "spice/dac.sp", "spice/divider.sp",
@@ -57,7 +57,7 @@ def cutoff_at(setting, code, cache):
 .control
 alter isignal acmag=1
 ac dec 40 10k 20meg
-let lowpass = mag(v(out) / v({core_node(setting, "xcore", "xshaper.hp")}))
+let lowpass = mag(v(out) / v(pz))
 wrdata {table} lowpass
 .endc
 """
