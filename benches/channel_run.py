@@ -192,7 +192,7 @@ def lowpass_response(setting, code, name):
     body = static_channel(setting, code, "iac in 0 dc 0 ac 1") + f"""
 .control
 ac dec 40 10k 20meg
-let lowpass = mag(v(out) / v({core_node(setting, "xchannel.xcore", "xshaper.hp")}))
+let lowpass = mag(v(out) / v(xchannel.pz))
 wrdata {table} lowpass
 .endc
 """

@@ -204,7 +204,7 @@ def shaper_characterisation(setting, code):
     """The shaper's high-pass (csa_out to hp) and low-pass (hp to out) at one code, each fitted by
     its ideal section, and a replica trial at the same code."""
     table = setting.folder / "shaper_ac.txt"
-    hp = core_node(setting, "xchannel.xcore", "xshaper.hp")
+    hp = "xchannel.pz"
     body = static_channel(setting, code, "iac in 0 dc 0 ac 1", controls=trial_controls(setting.vdd)) + f"""
 .control
 ac dec {AC_POINTS} {AC_RANGE[0]} {AC_RANGE[1]}

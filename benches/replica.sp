@@ -62,7 +62,7 @@ xshaper csa_out hp out vmid vtn vdd 0 shaper
 cload out 0 100f
 
 .control
-save v(vdd) v(out) v(xshaper.hp) v(plate_b) v(v_int) v(v_hi) v(v_lo) v(xreplica.plate_a) v(xreplica.v_ret) v(xreplica.ota_out) v(xreplica.xota3.tail_att) v(vtn)
+save v(vdd) v(out) v(hp) v(plate_b) v(v_int) v(v_hi) v(v_lo) v(xreplica.plate_a) v(xreplica.v_ret) v(xreplica.ota_out) v(xreplica.xota3.tail_att) v(vtn)
 op
 let level = v(vdd)
 set last = $curplot
@@ -166,7 +166,7 @@ alter @n.xreplica.xota3.xatt_p.nsg13_lv_nmos[delvto] = 0
 
 * shaper low-pass at the code found
 ac dec 100 100k 10meg
-let gain_db = db(mag(v(out)/v(xshaper.hp)))
+let gain_db = db(mag(v(out)/v(hp)))
 meas ac gain_dc find gain_db at=100k
 let gain_cut = gain_dc - 3.0103
 meas ac cutoff when gain_db=gain_cut fall=1
