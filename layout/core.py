@@ -12,12 +12,12 @@ OTA = {
     "tail_core": (16, 4, 2),
     "diode": (8, 1.2, 2),
     "source": (8, 1.2, 2),
-    "casc_p": (16, 1, 2),
+    "casc_p": (32, 1, 4),
     "casc_n": (32, 2, 4),
     "sink": (2.4, 2.4, 1),
     "bias_n": (2, 4, 1),
-    "bias_p": (0.6, 4, 1),
-    "bias_diode": (0.5, 8, 1),
+    "bias_p": (2.6, 4, 1),
+    "bias_diode": (1, 8, 1),
 }
 REPLICA = {
     "inv_n": (0.5, 0.13, 1),
@@ -53,12 +53,16 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
 
 PITCH = 0.6
+SPACE = 0.3
+SUPPLY_SPINE = 1.2
+STRAP = 5.0
 WIDE_PITCH = 1.2
 CHANNEL_PITCH = 1.5
 TRACK = 0.3
 MARGIN = 1.0
 GAP = 1.0
 TAP_SPACING = 25.0
+SUPPLIES = ("vdd", "vss")
 
 
 def load_kit():
@@ -97,6 +101,20 @@ class Drawing:
         self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         for metal in (level, level + 1):
             self.box(METAL[metal], x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def vias(self, level, x1, y1, x2, y2):
+        """an array of cuts filling the overlap of two straps, with both metals over it"""
+        pitch, inset = 0.48, 0.15
+        columns = max(1, int((x2 - x1 - 2 * inset - 0.19) / pitch) + 1)
+        rows = max(1, int((y2 - y1 - 2 * inset - 0.19) / pitch) + 1)
+        left = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+        bottom = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+        for metal in (level, level + 1):
+            self.box(METAL[metal], x1, y1, x2, y2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     def stack(self, low, high, x, y):
         for level in range(low, high):
@@ -165,9 +183,10 @@ class Device:
 class Block:
     """rows of devices, each with its source and drain tracks below and gate tracks above, joined by spines at the left"""
 
-    def __init__(self, layout, name, ports, quiet=None):
+    def __init__(self, layout, name, ports, quiet=None, shield=None):
         self.layout = layout
         self.quiet = quiet or {}
+        self.shield = shield
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
         self.ports = ports
@@ -175,17 +194,20 @@ class Block:
         self.tracks = {}
         self.track_ends = {}
 
-    def row(self, devices):
-        """taps at both ends and often enough that no device lies 20 um from one"""
+    def row(self, items):
+        """taps at both ends and often enough that no device lies 20 um from one, never inside a matched group"""
+        groups = [item if isinstance(item, list) else [item] for item in items]
+        devices = [device for group in groups for device in group]
         tap = "ntap1" if any(device.kind == "pmos" for device in devices) else "ptap1"
         net = "vdd" if tap == "ntap1" else "vss"
         placed, run = [Device(tap, d=net)], 0.0
-        for device in devices:
-            if run + device.width > TAP_SPACING and device.kind != "rppd":
+        for group in groups:
+            width = sum(device.width + GAP for device in group)
+            if run > 0 and run + width > TAP_SPACING and group[0].kind != "rppd":
                 placed.append(Device(tap, d=net))
                 run = 0.0
-            placed.append(device)
-            run += device.width + GAP
+            placed += group
+            run += width
         self.rows.append(placed + [Device(tap, d=net)])
 
     def build(self):
@@ -211,13 +233,30 @@ class Block:
                 if net in self.quiet.values():
                     self.reach(net, track, x - GAP)
 
-        # spines at the left, one a net, with ground spines beside the quiet ones
+        # spines at the left, one a net, the supplies wide and outermost, with ground spines beside the quiet ones
         internal = [net for net in self.tracks if net not in self.ports and (len(self.tracks[net]) > 1 or net in self.quiet)]
-        order = list(self.ports) + self.guarded(internal)
-        self.spines = [(-1.0 - PITCH * i, net) for i, net in enumerate(reversed(order))]
-        self.spine = {net: x for x, net in reversed(self.spines)}
+        supplies = [net for net in self.ports if net in SUPPLIES]
+        signals = [net for net in self.ports if net not in SUPPLIES]
+        if self.shield:
+            signals = [one for net in signals for one in (net, self.shield)]
+        order = supplies + signals
+        for net in self.guarded(internal):
+            if net != order[-1]:
+                order.append(net)
+        self.spines, self.widths, self.spine = [], {}, {}
+        x, previous = -1.0, None
+        for i, net in reversed(list(enumerate(order))):
+            width = SUPPLY_SPINE if i < len(supplies) else TRACK
+            if previous is not None:
+                x -= previous / 2 + SPACE + width / 2
+            self.spines.append((x, net))
+            self.widths[x] = width
+            previous = width
+        self.spines.reverse()
+        for x, net in reversed(self.spines):
+            self.spine[net] = x
         self.top = y
-        self.left = min(self.spine.values()) - 1.0
+        self.left = min(self.spine.values()) - SUPPLY_SPINE
         self.right = max(end for *_, end in spans) + 1.0
         for devices, base, top, end in spans:
             if any(device.kind in ("pmos", "ntap1") for device in devices):
@@ -225,10 +264,14 @@ class Block:
 
         for x, net in self.spines:
             tracks = self.tracks[net]
+            half = self.widths[x] / 2
             high = self.top if net in self.ports else max(tracks) + TRACK / 2
-            draw.box(METAL[3], x - TRACK / 2, min(tracks) - TRACK / 2, x + TRACK / 2, max(high, min(tracks) + 0.5))
+            draw.box(METAL[3], x - half, min(tracks) - TRACK / 2, x + half, max(high, min(tracks) + 0.5))
             for track in tracks:
-                draw.via(2, x, track)
+                if half > TRACK:
+                    draw.vias(2, x - half, track - TRACK / 2, x + half, track + TRACK / 2)
+                else:
+                    draw.via(2, x, track)
         for net, ends in self.track_ends.items():
             spines = [x for x, one in self.spines if one == net]
             for track, (start, end) in ends.items():
@@ -297,14 +340,14 @@ class Block:
 
 
 def centred(*devices):
-    """matched devices split in halves and mirrored about one centre (ABBA)"""
-    return [make() for make in devices] + [make() for make in reversed(devices)]
+    """matched devices split in halves and mirrored about one centre (ABBA), kept together as one group"""
+    return [[make() for make in devices] + [make() for make in reversed(devices)]]
 
 
 def ota_block(layout):
-    block = Block(layout, "ota", ["vdd", "vss", "vtn", "out", "inn", "inp"],
+    block = Block(layout, "ota", ["vdd", "vss", "vtn", "out", "inn", "inp"], shield="vss",
                   quiet={"inp": "vss", "inn": "vss", "out": "vss", "a1": "vdd", "a2": "vdd", "left": "vdd", "right": "vdd",
-                         "source_out": "vdd", "source_mirror": "vdd", "sink_diode": "vss", "sink_out": "vss", "mirror": "vss",
+                         "source_out": "vdd", "source_mirror": "vdd", "left_top": "vdd", "right_top": "vdd", "sink_diode": "vss", "sink_out": "vss", "mirror": "vss",
                          "vcp": "vdd", "vcn": "vss"})
 
     def half(kind, key, d, g, s):
@@ -327,11 +370,12 @@ def ota_block(layout):
 
     # attenuator loads, core diodes and output sources
     block.row(centred(half("pmos", "load", "a1", "a1", "vdd"), half("pmos", "load", "a2", "a2", "vdd"))
-              + centred(half("pmos", "diode", "left", "left", "vdd"), half("pmos", "diode", "right", "right", "vdd"),
+              + centred(half("pmos", "diode", "left_top", "left", "vdd"), half("pmos", "diode", "right_top", "right", "vdd"),
                         half("pmos", "source", "source_out", "right", "vdd"), half("pmos", "source", "source_mirror", "left", "vdd")))
 
-    # output cascodes and cascode bias
-    block.row(centred(half("pmos", "casc_p", "out", "vcp", "source_out"), half("pmos", "casc_p", "mirror", "vcp", "source_mirror"))
+    # cascodes and cascode bias
+    block.row(centred(half("pmos", "casc_p", "out", "vcp", "source_out"), half("pmos", "casc_p", "mirror", "vcp", "source_mirror"),
+                      half("pmos", "casc_p", "left", "vcp", "left_top"), half("pmos", "casc_p", "right", "vcp", "right_top"))
               + [whole("pmos", "bias_p", "vcp", "vcp", "vdd"), whole("pmos", "bias_p", "vcn", "vcp", "vdd")])
     return block.build()
 
@@ -465,7 +509,7 @@ class Array:
 
 def unit_grid(names):
     """the units of the named capacitors spread over one array, each capacitor's centroid near the middle, dummies around"""
-    nets = {"c_hp": ("csa_out", "hp"), "c_lp1": ("lp1", "vss"), "c_out": ("out", "vss"), "c_rep": ("plate_a", "plate_b")}
+    nets = {"c_hp": ("csa_out", "pz"), "c_lp1": ("lp1", "vss"), "c_out": ("out", "vss"), "c_rep": ("plate_a", "plate_b")}
     units = {name: UNITS[name] for name in names}
     count = sum(units.values())
     rows = max(1, round((count / 2) ** 0.5))
@@ -477,6 +521,16 @@ def unit_grid(names):
     left = dict(units)
     given = {}
     done = set()
+
+    # C_rep first, on the two middle rows about the centre, so that its plate tracks stay short and
+    # its centroid is the shaper's
+    if "c_rep" in units and rows > 1:
+        row = (rows - 1) // 2
+        for column in sorted(range(columns), key=lambda column: (abs(column - middle[1]), column))[:units["c_rep"] // 2]:
+            for place in ((row, column), (rows - 1 - row, columns - 1 - column)):
+                given[place] = "c_rep"
+                done.add(place)
+        left["c_rep"] -= 2 * (units["c_rep"] // 2)
     for place in places:
         if place in done:
             continue
@@ -504,17 +558,16 @@ def core(layout):
     top = layout.create_cell("core")
     draw = Drawing(layout, top)
     ota = ota_block(layout)
-    sections = [{"inp": "vmid", "inn": "hp", "out": "hp"}, {"inp": "hp", "inn": "out", "out": "lp1"},
+    sections = [{"inp": "vmid", "inn": "pz", "out": "pz"}, {"inp": "pz", "inn": "out", "out": "lp1"},
                 {"inp": "lp1", "inn": "out", "out": "out"}]
-    blocks = [(tail_block(layout), {})]
-    blocks += [(ota, dict(nets, vtn="itail")) for nets in sections for _ in range(SECTION_UNITS)]
-    blocks += [(ota, {"inp": "chopped_p", "inn": "chopped_n", "out": "ota_out", "vtn": "itail"}),
-               (switch_block(layout), {}),
-               (buffer_block(layout), {})]
-    # C_rep in an array of its own: spread through the shaper's array, its plate tracks ran the
-    # whole width of every row and the plates picked up about 4 % of C_rep to ground
-    main_array = Array(layout, "units", UNIT, unit_grid(["c_hp", "c_lp1", "c_out"]))
-    replica_array = Array(layout, "replica_units", UNIT, unit_grid(["c_rep"]))
+    units = [(ota, dict(nets, vtn="itail")) for nets in sections for _ in range(SECTION_UNITS)]
+    # the tail diode and the replica in the middle of the ota row, so that the supply drop and the
+    # gradients seen by the shaper's tails are the same on both sides
+    blocks = units[:3] + [(tail_block(layout), {}),
+                          (ota, {"inp": "chopped_p", "inn": "chopped_n", "out": "ota_out", "vtn": "itail"}),
+                          (switch_block(layout), {}),
+                          (buffer_block(layout), {})] + units[3:]
+    main_array = Array(layout, "units", UNIT, unit_grid(["c_hp", "c_lp1", "c_out", "c_rep"]))
     miller_array = Array(layout, "miller_cap", MILLER_CAP, [[("buf_out1", "miller")]], shields=False)
     return_array = Array(layout, "return_cap", RETURN_CAP, [[("v_ret", "vss")]], shields=False)
 
@@ -524,53 +577,64 @@ def core(layout):
     for block, nets in blocks:
         x -= block.left
         draw.place(block.cell, x, -block.top)
-        below.append([(x + block.spine[port], nets.get(port, port)) for port in block.ports])
+        below.append([(x + block.spine[port], nets.get(port, port), block.widths[block.spine[port]]) for port in block.ports])
         x += block.right + 4.0
-    width = x
+    middle = {net: at for at, net, _ in below[3]}
+    middle["vdd"] = dict((net, at) for at, net, _ in below[4])["vdd"]
 
-    # arrays over the channel, their spines clear of the blocks' spines
-    taken = [at for group in below for at, _ in group]
+    # arrays over the channel, the shaper's centred on the row, their spines clear of the blocks' spines
+    taken = [at for group in below for at, _, _ in group]
     above = []
-    x = 0.0
-    for array in (main_array, replica_array, miller_array, return_array):
+    x = middle["vss"] - (main_array.right - main_array.left) / 2
+    for array in (main_array, miller_array, return_array):
         x -= array.left
         while any(x + array.left - 1.0 < at < x + array.spines[0][0] + 1.0 for at in taken):
             x += 1.0
-        above.append((array, x, [(x + at, net) for at, net in array.spines]))
+        above.append((array, x, [(x + at, net, TRACK) for at, net in array.spines]))
         x += array.right + 6.0
 
-    # channel, the shaper's nets kept between ground tracks and away from the supply
-    track = {}
-    for i, net in enumerate(CHANNEL):
-        track.setdefault(net, []).append(2.0 + CHANNEL_PITCH * i)
-    height = 2.0 + CHANNEL_PITCH * len(CHANNEL) + 2.0
+    # channel, the shaper's nets kept between ground tracks, the supplies as wide straps
+    track, width = {}, {}
+    y = 2.0
+    for net in CHANNEL:
+        width[net] = STRAP if net in SUPPLIES else TRACK
+        track.setdefault(net, []).append(y + width[net] / 2)
+        y += width[net] + CHANNEL_PITCH - TRACK
+    height = y + 2.0 - (CHANNEL_PITCH - TRACK)
     for array, x, _ in above:
         draw.place(array.cell, x, height - array.bottom)
     reach = {}
     for group in below:
-        for at, net in group:
-            draw.box(METAL[3], at - TRACK / 2, 0.0, at + TRACK / 2, max(track[net]) + TRACK / 2)
-            reach.setdefault(net, []).append(at)
+        for at, net, wide in group:
+            draw.box(METAL[3], at - wide / 2, 0.0, at + wide / 2, max(track[net]) + width[net] / 2)
+            reach.setdefault(net, []).append((at, wide))
     for _, _, group in above:
-        for at, net in group:
-            draw.box(METAL[3], at - TRACK / 2, min(track[net]) - TRACK / 2, at + TRACK / 2, height)
-            reach.setdefault(net, []).append(at)
-    for net, ats in reach.items():
+        for at, net, wide in group:
+            draw.box(METAL[3], at - wide / 2, min(track[net]) - width[net] / 2, at + wide / 2, height)
+            reach.setdefault(net, []).append((at, wide))
+    for net, spines in reach.items():
+        low = min(at - wide / 2 for at, wide in spines)
+        high = max(at + wide / 2 for at, wide in spines)
         for y in track[net]:
-            draw.box(METAL[4], min(ats) - TRACK / 2, y - TRACK / 2, max(max(ats), min(ats) + 1.0) + TRACK / 2, y + TRACK / 2)
-            for at in ats:
-                draw.via(3, at, y)
+            half = width[net] / 2
+            draw.box(METAL[4], low, y - half, max(high, low + 1.0), y + half)
+            for at, wide in spines:
+                if net in SUPPLIES:
+                    draw.vias(3, at - wide / 2, y - half, at + wide / 2, y + half)
+                else:
+                    draw.via(3, at, y)
 
-    # ports
+    # ports, the supplies' in the middle of the row
     for net in PORTS:
-        draw.label(4, net, min(reach[net]), track[net][0])
+        at = middle[net] if net in SUPPLIES else min(at for at, _ in reach[net])
+        draw.label(4, net, at, track[net][0])
     return top
 
 
-CHANNEL = ["vss", "vmid", "hp", "lp1", "out", "csa_out", "vss", "itail", "vdd", "ibuf", "v_hi", "v_lo", "v_int", "rep_reset",
+CHANNEL = ["vss", "vmid", "pz", "lp1", "out", "csa_out", "vss", "itail", "vdd", "ibuf", "v_hi", "v_lo", "v_int", "rep_reset",
            "chop", "strobe", "chopped_p", "chopped_n", "ota_out", "v_ret", "buf_out1", "miller", "plate_a", "plate_b"]
-UNIT_GROUPS = [["buf_out1", "miller", "v_ret"], ["plate_a", "plate_b"], ["csa_out", "hp"], ["lp1"], ["out"]]
-PORTS = ["csa_out", "out", "vmid", "itail", "v_hi", "v_lo", "v_int", "ibuf", "rep_reset", "chop", "strobe", "plate_b", "vdd", "vss"]
+UNIT_GROUPS = [["buf_out1", "miller", "v_ret"], ["plate_a", "plate_b"], ["csa_out", "pz"], ["lp1"], ["out"]]
+PORTS = ["csa_out", "pz", "out", "vmid", "itail", "v_hi", "v_lo", "v_int", "ibuf", "rep_reset", "chop", "strobe", "plate_b", "vdd", "vss"]
 
 
 def main():
