@@ -522,15 +522,18 @@ def unit_grid(names):
     given = {}
     done = set()
 
-    # C_rep first, on the two middle rows about the centre, so that its plate tracks stay short and
-    # its centroid is the shaper's
+    # C_rep first and C_out (C2) beside it, on the two middle rows about the centre, so that C_rep's
+    # plate tracks stay short and it matches C2 over the same area
     if "c_rep" in units and rows > 1:
         row = (rows - 1) // 2
-        for column in sorted(range(columns), key=lambda column: (abs(column - middle[1]), column))[:units["c_rep"] // 2]:
-            for place in ((row, column), (rows - 1 - row, columns - 1 - column)):
-                given[place] = "c_rep"
-                done.add(place)
-        left["c_rep"] -= 2 * (units["c_rep"] // 2)
+        columns_out = sorted(range(columns), key=lambda column: (abs(column - middle[1]), column))
+        for name in ("c_rep", "c_out"):
+            for column in columns_out[:units[name] // 2]:
+                for place in ((row, column), (rows - 1 - row, columns - 1 - column)):
+                    given[place] = name
+                    done.add(place)
+            columns_out = columns_out[units[name] // 2:]
+            left[name] -= 2 * (units[name] // 2)
     for place in places:
         if place in done:
             continue
