@@ -454,14 +454,20 @@ def shielded(present):
 class Array:
     """capacitor units in a grid, both plates of each brought up into the channel above its row"""
 
-    def __init__(self, layout, name, side, grid, shields=True):
+    def __init__(self, layout, name, side, grid, shields=True, inner=()):
         self.layout, self.side, self.grid = layout, side, grid
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
         unit = layout.create_cell("cmim", "SG13_dev", {"w": text_um(side), "l": text_um(side)})
         draw = self.draw
         pitch_x = side + 1.2 + 3.0
-        tracks, ends, ground = [], {}, []
+        tracks, starts, ends, ground = [], {}, {}, []
+
+        # the inner nets come down in the column gap left of their first unit, not at the array's side,
+        # to keep their tracks as short as in an array of their own
+        first = min([k for row in grid for k, pair in enumerate(row) if set(pair) & set(inner)], default=1)
+        gap = (first - 1) * pitch_x + side + 1.0
+        self.inner = {net: gap + 1.4 * i for i, net in enumerate(inner)}
         y = 0.0
         for row in grid:
             channel = [(net, y + side + 1.6 + WIDE_PITCH * i) for i, net in enumerate(shielded({net for pair in row for net in pair}))]
@@ -479,6 +485,7 @@ class Array:
                 draw.via(4, bottom_x, landing[bottom])
                 for net, at in ((top, top_x), (bottom, bottom_x)):
                     ends[landing[net]] = max(ends.get(landing[net], at), at)
+                    starts[landing[net]] = min(starts.get(landing[net], at), at)
             tracks += channel
             if "vss" in landing:
                 ground.append(landing["vss"])
@@ -494,9 +501,13 @@ class Array:
                 draw.via(4, x, track)
                 ends[track] = max(ends.get(track, x), x)
         self.bottom = -2.0
-        self.spines = [(-2.0 - WIDE_PITCH * i, net) for i, net in enumerate(shielded({net for net, _ in tracks}))]
+        self.spines = [(-2.0 - WIDE_PITCH * i, net) for i, net in enumerate(shielded({net for net, _ in tracks if net not in inner}))]
+        self.spines += [(x, net) for net, x in self.inner.items()]
         for net, track in tracks:
             spines = [x for x, one in self.spines if one == net]
+            if net in inner:
+                draw.box(METAL[4], min(spines) - TRACK / 2, track - TRACK / 2, ends[track] + 0.3, track + TRACK / 2)
+                continue
             draw.box(METAL[4], min(spines) - TRACK / 2, track - TRACK / 2, ends.get(track, max(spines) + 1.0) + 0.3, track + TRACK / 2)
         for x, net in self.spines:
             found = [track for one, track in tracks if one == net]
@@ -504,6 +515,7 @@ class Array:
             for track in found:
                 draw.via(3, x, track)
         self.left = min(x for x, _ in self.spines) - 1.0
+        self.first_spine = max(x for x, net in self.spines if net not in inner)
         self.right = (len(grid[0]) - 1) * pitch_x + side + 0.6
 
 
@@ -570,7 +582,7 @@ def core(layout):
                           (ota, {"inp": "chopped_p", "inn": "chopped_n", "out": "ota_out", "vtn": "itail"}),
                           (switch_block(layout), {}),
                           (buffer_block(layout), {})] + units[3:]
-    main_array = Array(layout, "units", UNIT, unit_grid(["c_hp", "c_lp1", "c_out", "c_rep"]))
+    main_array = Array(layout, "units", UNIT, unit_grid(["c_hp", "c_lp1", "c_out", "c_rep"]), inner=("plate_a", "plate_b"))
     miller_array = Array(layout, "miller_cap", MILLER_CAP, [[("buf_out1", "miller")]], shields=False)
     return_array = Array(layout, "return_cap", RETURN_CAP, [[("v_ret", "vss")]], shields=False)
 
@@ -585,14 +597,24 @@ def core(layout):
     middle = {net: at for at, net, _ in below[3]}
     middle["vdd"] = dict((net, at) for at, net, _ in below[4])["vdd"]
 
-    # arrays over the channel, the shaper's centred on the row, their spines clear of the blocks' spines
+    # arrays over the channel, C_rep's plates straight above the replica's switches, every spine clear
+    # of the blocks' spines. the plates' wiring counts in the calibration (design note "Replica plate
+    # wiring in the drawn core")
     taken = [at for group in below for at, _, _ in group]
+    switches = dict((net, at) for at, net, _ in below[5])
     above = []
-    x = middle["vss"] - (main_array.right - main_array.left) / 2
+    x = switches["plate_a"] - main_array.inner["plate_a"]
+
+    def clear(array, x):
+        inner = [x + at for at in array.inner.values()]
+        return not any(x + array.left - 1.0 < at < x + array.first_spine + 1.0 or
+                       any(abs(at - one) < 1.0 for one in inner) for at in taken)
+
     for array in (main_array, miller_array, return_array):
-        x -= array.left
-        while any(x + array.left - 1.0 < at < x + array.spines[0][0] + 1.0 for at in taken):
-            x += 1.0
+        if array is not main_array:
+            x -= array.left
+        while not clear(array, x):
+            x += 0.5
         above.append((array, x, [(x + at, net, TRACK) for at, net in array.spines]))
         x += array.right + 6.0
 
