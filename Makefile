@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := signoff/heightshaper_core.toml signoff/heightshaper.toml
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all rtl layout picture plots channel logic flow crossings counting-records model-records model-inl model-temperature model-mismatch test signoff clean
+.PHONY: all rtl layout picture plots channel logic flow crossings counting-records core-rc model-records model-inl model-temperature model-mismatch test signoff clean
 
 all: rtl
 
@@ -68,6 +68,13 @@ counting-records: rtl build/gds/core.gds
 	signoff sim records/counting.toml counting_records --corner $(COUNTING_CORNERS) -j $(JOBS) \
 	    --out $(RECORDS)/counting > $(RECORDS)/counting.log 2>&1 || echo "counting records: FAILED" >> $(RECORDS)/counting.log
 	cat $(RECORDS)/counting.log
+
+# the core's supply rejection at every corner on an extraction with wire resistance, recorded in
+# doc/datasheet.md. the sign-off extracts capacitance only
+core-rc: build/gds/core.gds
+	mkdir -p build
+	signoff run records/core_rc.toml -j 2 > build/core_rc.log 2>&1 || echo "core-rc: FAILED" >> build/core_rc.log
+	grep -E 'core_psrr|tail|SIGNOFF' build/core_rc.log
 
 # records on the real-number model, recorded in doc/model.md. every parameter file comes from the
 # model bench's own run at its corner, in build/records

@@ -1,9 +1,11 @@
 """Trim search on the core's own .ac, then its supply rejection at 1 MHz at the code found."""
 
 import math
+import re
 import sys
+from pathlib import Path
 
-from channel_run import Setting, core_node, simulate
+from channel_run import Setting, simulate
 from measure import MeasureError, cutoff_hz, figures, read_table, require
 
 LEVELS = ["spice/csa.sp", "spice/ota.sp", "spice/bias.sp", "spice/dac.sp", "spice/divider.sp",
@@ -57,7 +59,7 @@ def cutoff_at(setting, code, cache):
 .control
 alter isignal acmag=1
 ac dec 40 10k 20meg
-let lowpass = mag(v(out) / v({core_node(setting, "xcore", "xshaper.hp")}))
+let lowpass = mag(v(out) / v(pz))
 wrdata {table} lowpass
 .endc
 """
@@ -99,10 +101,57 @@ print signal_gain
     return require(figures(simulate(setting, "psrr_rejection", body, LEVELS)), "signal_gain", "supply_gain")
 
 
+def tails(setting):
+    """(kind, device names) of every ota's tails along the row, the replica's last, from the core's
+    drawn or schematic netlist; kind is att or core by the pair that the tail feeds"""
+    text = Path(setting.netlist).read_text()
+    body = re.search(r"(?ims)^\s*\.subckt\s+core\s.*?^\s*\.ends", text)
+    devices = []
+    for line in (body[0].splitlines() if body else []):
+        # a node split by wire resistance keeps its net's name before the double underscore
+        parts = line.split()
+        if len(parts) > 5 and parts[5] == "sg13_lv_nmos":
+            devices.append(([part.split("__")[0] for part in parts[1:5]], parts))
+    if not devices:
+        units = [f"xshaper.xota{section}_{unit}" for section in range(3) for unit in (1, 2)] + ["xreplica.xota3"]
+        return [(kind, [f"xcore.{unit}.xtail_{kind}"]) for kind in ("att", "core") for unit in units]
+
+    drains = {}
+    for nets, parts in devices:
+        if nets[1:3] == ["itail", "vss"] and nets[0] != "itail" and "w=8u" in parts and "l=4u" in parts:
+            drains.setdefault(nets[0], []).append(f"xcore.{parts[0].lower()}")
+    found = []
+    for drain, names in drains.items():
+        pairs = [parts for nets, parts in devices if nets[2] == drain and nets[1] != "itail"]
+        kind = "att" if any("l=2u" in parts for parts in pairs) else "core"
+        position = re.match(r"net_(\d+)_(\d+)_", drain)
+        x = float(f"{position[1]}.{position[2]}") if position else math.inf
+        found.append((kind, x, names))
+    return [(kind, names) for kind, x, names in sorted(found)]
+
+
+def tail_currents(setting, code):
+    """each tail's drain current at the trim code"""
+    groups = tails(setting)
+    lines = []
+    for k, (_, devices) in enumerate(groups):
+        total = " + ".join(f"@n.{device}.nsg13_lv_nmos[ids]" for device in devices)
+        lines.append(f"let tail_{k} = ({total}) * 1e6\nprint tail_{k}")
+    body = core_at(setting, code) + ".control\nop\n" + "\n".join(lines) + "\n.endc\n"
+    found = figures(simulate(setting, "psrr_tails", body, LEVELS))
+    return [(kind, found[f"tail_{k}"]) for k, (kind, _) in enumerate(groups)]
+
+
 def main():
     setting = Setting()
     code, cutoff = trim(setting)
     signal_gain, supply_gain = rejection(setting, code)
+    currents = tail_currents(setting, code)
+    for kind in ("att", "core"):
+        values = [current for one, current in currents if one == kind]
+        for k, current in enumerate(values):
+            print(f"tail_{kind}_{k}_ua = {current:.3f}")
+        print(f"tail_{kind}_spread_pct = {100 * (max(values) - min(values)) / (sum(values) / len(values)):.2f}")
     print(f"code = {code}")
     print(f"fc_mhz = {cutoff / 1e6:.4f}")
     print(f"signal_gain = {signal_gain:.4f}")

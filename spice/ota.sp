@@ -28,7 +28,7 @@ xsink_out sink_out mirror vss vss sg13_lv_nmos w=2.4u l=2.4u ng=1 $ 1:1 of xsink
 
 * cascode bias
 xbias_n vcp vtn vss vss sg13_lv_nmos w=2u l=4u ng=1 $ about 1 uA, tracks the tail code
-xbias_p vcp vcp vdd vdd sg13_lv_pmos w=2.6u l=4u ng=1 $ vcp about 0.5 V below vdd, so the cascodes keep saturation at the top of the replica's swing
+xbias_p vcp vcp vdd vdd sg13_lv_pmos w=2.6u l=4u ng=1 $ vcp 0.61 V below vdd at ss_hot, so the cascodes keep saturation near the top of the replica's swing
 xbias_mirror vcn vcp vdd vdd sg13_lv_pmos w=2.6u l=4u ng=1 $ 1:1 of xbias_p
-xbias_diode vcn vcn vss vss sg13_lv_nmos w=1u l=8u ng=1 $ vcn 0.54 V at ss_hot and code 31, so the sink cascode holds down to 0.4 V of output
+xbias_diode vcn vcn vss vss sg13_lv_nmos w=1u l=8u ng=1 $ vcn 0.52 V at ss_hot and code 31, so the sink cascode holds down to about 0.4 V of output
 .ends

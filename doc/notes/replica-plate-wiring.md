@@ -20,3 +20,20 @@ code 17 and 1.020 MHz with the one-unit shaper, and with the two-unit shaper sec
 extracted core, ratio 31/5). The remaining offset comes from wiring that the schematic cannot see,
 so the calibration ratio was moved from 31/5 to 30/5 (the threshold tap one unit higher in the
 divider), which centres the calibrated cutoff of the extracted core at about 1.0 MHz at tt.
+
+## C_rep back in the shaper's array
+
+C_rep was later moved into the shaper's array again, so that it shares the array's common
+centroid with C_out (C2), to which its ratio is set. Its ten units sit in the middle of the two
+middle rows with C_out's units on either side. In the first cut its plates still came down at the
+array's left side, 250 um from the replica's switches, and the capacitance-only extraction
+(`signoff extract signoff/heightshaper_core.toml core`, commit c13063b) gave 192 fF on plate_a
+and 219 fF on plate_b, against 155 and 180 fF with C_rep in its own array. The channel bench at
+ss_cold then calibrated to code 19 and 1.067 MHz, over the cutoff limit of 1.06 MHz
+(`signoff sim signoff/heightshaper.toml channel --corner ss_cold --samples 0`, core view).
+
+The plates now come down on two Metal3 spines in the column gap just left of C_rep's first unit,
+and the array is placed so that these spines stand straight above the replica's switches. The
+plate tracks in the array are then as long as in an array of its own, and the wiring channel
+carries the plates for a few micrometres only. The extraction of commit 169dfa1 gives 151 fF on
+plate_a and 173 fF on plate_b.
