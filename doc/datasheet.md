@@ -10,7 +10,7 @@ every OTA, so one code tunes every time constant. At each power-up a successive-
 search sets that code so that a chopped replica of one OTA unit, integrating a fixed step on a
 cap_cmim capacitor for 16 clock periods, reaches a threshold taken from the same rppd divider.
 
-The core (the shaper with its replica, 0.219 mm²) is drawn by `layout/core.py`, passes DRC and
+The core (the shaper with its replica, 0.275 mm²) is drawn by `layout/core.py`, passes DRC and
 LVS, and is simulated from its extracted netlist in the channel, cutoff and psrr testbenches. The
 charge amplifier, bias, DAC, divider and comparator are simulated from their schematics, and the
 calibration logic (`rtl/cal_sar.sv`) runs in Icarus through d_cosim behind kit stdcell buffers.
@@ -132,6 +132,23 @@ specification gives it.
 The core's supply rejection comes from a trim search on the core's own .ac, which lands on
 codes 3 to 29, close to the channel's calibrated codes. The whole channel's rejection includes
 the charge amplifier, whose output follows vdd by 0.046 to 0.082 V/V at 1 MHz.
+
+The sign-off extracts the core with capacitance only. `make core-rc` runs the same trim search
+and rejection on an extraction with wire resistance as well (`records/core_rc.toml`), and prints
+the current of every OTA tail at the trim code. The table is from that run on commit 169dfa1
+(R+C extraction). Every corner meets the limit of 35 dB, and the stretch goal of 45 dB is missed
+at ss_cold, ss_hot and ff_hot.
+
+| corner | trim code | cutoff at the code | attenuator tails along the row | core tails along the row | rejection at 1 MHz |
+|---|---|---|---|---|---|
+| tt | 16 | 1.008 MHz | 6.946 to 7.019 uA (1.04 %) | 7.560 to 7.634 uA (0.98 %) | 45.55 dB |
+| ss_cold | 17 | 1.000 MHz | 6.488 to 6.563 uA (1.15 %) | 6.987 to 7.070 uA (1.18 %) | 44.31 dB |
+| ss_hot | 30 | 1.003 MHz | 10.446 to 10.526 uA (0.77 %) | 14.165 to 14.329 uA (1.15 %) | 38.93 dB |
+| ff_cold | 1 | 0.998 MHz | 3.494 to 3.523 uA (0.83 %) | 3.981 to 4.011 uA (0.76 %) | 46.96 dB |
+| ff_hot | 17 | 1.010 MHz | 7.942 to 8.016 uA (0.92 %) | 8.739 to 8.814 uA (0.85 %) | 44.49 dB |
+
+The percentage is the spread of the seven tails of a kind (six shaper units and the replica)
+against their mean.
 
 ![4 fC pulses after calibration](pulse_4fc.png)
 
@@ -275,10 +292,25 @@ mismatch) are make targets, and their results are in `doc/model.md`.
 
 ![The drawn core](core_layout.png)
 
-The picture is drawn by `layout/picture.py` from the core's GDS (`make picture`). The shaper's
-capacitor units (top left), C_rep's own array (top right) and the return buffer's capacitors sit
-above the wiring channel, with the seven OTA units, the replica's switches and its return buffer
-below it.
+The picture is drawn by `layout/picture.py` from the core's GDS (`make picture`). The OTA units
+sit in one row under the wiring channel. The tail diode and the replica's OTA are placed in the
+middle of that row, with the replica's switches and return buffer beside them and three of the
+shaper's OTA units on each side, so that no tail is far from the diode that it mirrors.
+
+The capacitor array above the channel holds the units of C_hp, the first integrator's capacitor,
+C_out and C_rep about one common centroid. C_rep's ten units sit in the middle of the two middle
+rows with C_out's ten on either side, so C_rep is matched to C_out, to which its ratio is set.
+C_rep's plates come down on two spines in the column gap beside its first unit, straight above
+the replica's switches, which keeps their wiring as small as in an array of its own (design note
+"Replica plate wiring in the drawn core"). The return buffer's capacitors sit to the right of the
+array.
+
+The supplies run along the channel as 5 um Metal4 straps (vss twice, vdd once), joined to each
+block's 1.2 um Metal3 supply spine by via arrays, and the vdd and vss pins are placed on the
+straps in the middle of the row. Inside each OTA a ground spine runs between every two of its
+port spines (vtn, out, inn, inp) and between the ports and the attenuator's tail, and the
+substrate and well taps are placed between matched groups, never inside one. The core measures
+0.275 mm². It passes DRC, LVS and the project's own rule script (`layout/rules.py`).
 
 ## Plots
 

@@ -36,4 +36,5 @@ The plates now come down on two Metal3 spines in the column gap just left of C_r
 and the array is placed so that these spines stand straight above the replica's switches. The
 plate tracks in the array are then as long as in an array of its own, and the wiring channel
 carries the plates for a few micrometres only. The extraction of commit 169dfa1 gives 151 fF on
-plate_a and 173 fF on plate_b.
+plate_a and 173 fF on plate_b, and the channel bench calibrates to codes 3 to 29 and 0.990 to
+1.059 MHz over the five corners (design note "Replica offset and tracking at ss_hot").

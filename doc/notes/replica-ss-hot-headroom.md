@@ -87,6 +87,26 @@ about 0.1 V, and a wider
 or weaker attenuator pair that raises the tail node moves the pair and its loads toward weak
 inversion and gives the attenuation away (attempt 5 and the earlier trials below).
 
+## Channel after calibration
+
+The channel bench ran on the drawn core of commit 169dfa1 (core view, the core extracted with
+capacitance only, `signoff sim signoff/heightshaper.toml channel --corner C --samples 0`).
+
+| corner | code | cutoff | ENC | power |
+|---|---|---|---|---|
+| tt | 16 | 1.019 MHz | 176.5 e | 0.488 mW |
+| ss_cold | 18 | 1.039 MHz | 159.5 e | 0.436 mW |
+| ss_hot | 29 | 0.990 MHz | 223.2 e | 0.568 mW |
+| ff_cold | 3 | 1.059 MHz | 146.3 e | 0.446 mW |
+| ff_hot | 17 | 1.019 MHz | 209.4 e | 0.569 mW |
+
+Every row of the channel bench is met at these five corners except the ENC stretch goal at ss_hot
+and ff_hot. The calibrated codes span 3 to 29, inside the 2 to 29 of `code_margin`, with no code
+to spare at ss_hot, and the cutoff at ff_cold sits 1 kHz under its limit of 1.06 MHz. With the
+first placement of C_rep in the shaper's array the same bench gave code 30 at ss_hot (commit
+4808a21) and 1.067 MHz at ss_cold (commit c13063b), because of C_rep's plate wiring (design note
+"Replica plate wiring in the drawn core").
+
 ## Attempts before the fix
 
 Each changed the ota in spice/ota.sp alone and ran the replica bench at ss_hot on the schematic.
