@@ -74,7 +74,8 @@ counting-records: rtl build/gds/core.gds
 core-rc: build/gds/core.gds
 	mkdir -p build
 	signoff run records/core_rc.toml -j 2 > build/core_rc.log 2>&1 || echo "core-rc: FAILED" >> build/core_rc.log
-	grep -E 'core_psrr|tail|SIGNOFF' build/core_rc.log
+	grep -E 'core_psrr|SIGNOFF' build/core_rc.log
+	for log in build/signoff/core_rc/spec/core_psrr/*/command.log; do echo "$$log"; cat "$$log"; done
 
 # records on the real-number model, recorded in doc/model.md. every parameter file comes from the
 # model bench's own run at its corner, in build/records
