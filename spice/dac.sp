@@ -7,7 +7,7 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for a centred threshol
 
 * I(itail) = ibias * 4/7 * (1 + 1.380 d4) / (1 + 0.5428 !d3) * 0.96 * 5/9 * 17/9 * (1 + (2 d1 + d0)/17) / (1 + 0.2421 !d2)
 * so each coarse bit is an exact power of 1.0557 and d1 d0 add units of 1/17 (steps of 5.3 to 5.9 %)
-* 5.4:1 over the range: the OTA's Gm goes as I^0.45 with its wide-swing mirror, against an
+* about 5.2:1 over the range (5.0 at ss_hot): the OTA's Gm goes as I^0.45 with its wide-swing mirror, against an
 * uncalibrated f_c spread of about 2:1 between ss_hot and ff_cold (doc/notes/ota_gm_exponent.md)
 * every mirror is a self-biased cascode made of columns (a unit finger under its own cascode finger),
 * and a segment switches the common gate of its columns, so no switch carries mirror current
