@@ -1,4 +1,4 @@
-csa: hold release, start-up in hold, recovery from 80 fC, and the loop margins of the feedback network
+csa: hold release, start-up in hold, recovery from 80 fC, and the amplifier's loop during hold
 .param t_release=2u t_hit=6u charge=8f
 .options method=gear reltol=1e-4
 
@@ -8,21 +8,38 @@ vsense_held vdd vdd_held 0
 vsense_free vdd vdd_free 0
 vmid_source vmid 0 {vdd/2}
 
-* 10 uA bias sinks with 10 Mohm parallel
-ibias_held ibias_held 0 10u
-rbias_held ibias_held 0 10meg
-ibias_free ibias_free 0 10u
-rbias_free ibias_free 0 10meg
+* charge amplifier fed from its own bias block, with the shaper's c_hp (16.8 pF) and the two ota
+* units of its high-pass on pz
+.subckt loaded_csa in out pz hold iref vdd_csa vdd vmid vtn
+rreference iref 0 10meg
+xbias iref ib_csa ib_dac ib_buf vdd_csa 0 bias
+xdac_load ib_dac ib_dac vdd_csa vdd_csa sg13_lv_pmos w=16u l=0.5u ng=2
+xbuf_load ib_buf ib_buf vdd_csa vdd_csa sg13_lv_pmos w=4u l=2u ng=1
+xcsa in out pz hold ib_csa vdd_csa 0 csa
+cdetector in 0 2p
+xchp_1 out pz cap_cmim w=74.8u l=74.8u
+xchp_2 out pz cap_cmim w=74.8u l=74.8u
+xota_1 vmid pz pz vtn vdd 0 ota
+xota_2 vmid pz pz vtn vdd 0 ota
+.ends
 
-* tail bias of the shaper otas that load each output, from the bias block and the dac at code 16
+* tail bias of the shaper otas, from the bias block and the dac, at code 16 for the transients
 ireference 0 iref 10u
 rreference iref 0 10meg
 xbias iref ib_csa ib_dac ib_buf vdd 0 bias
 xcsa_load ib_csa ib_csa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xbuf_load ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xbuffer_high code_high vdd vdd 0 sg13g2_buf_1
-xbuffer_low code_low 0 vdd 0 sg13g2_buf_1
-xdac ib_dac vtn code_high code_low code_low code_low code_low vdd 0 dac
+vbit4 bit4 0 {vdd}
+vbit3 bit3 0 0
+vbit2 bit2 0 0
+vbit1 bit1 0 0
+vbit0 bit0 0 0
+xbuffer4 code4 bit4 vdd 0 sg13g2_buf_1
+xbuffer3 code3 bit3 vdd 0 sg13g2_buf_1
+xbuffer2 code2 bit2 vdd 0 sg13g2_buf_1
+xbuffer1 code1 bit1 vdd 0 sg13g2_buf_1
+xbuffer0 code0 bit0 vdd 0 sg13g2_buf_1
+xdac ib_dac vtn code4 code3 code2 code1 code0 vdd 0 dac
 xdiode vtn vtn 0 0 sg13_lv_nmos w=16u l=4u ng=2
 cwire_vtn vtn 0 20f
 
@@ -32,91 +49,60 @@ rhold hold_s hold_a 50
 xbuffer_held hold_held hold_a vdd 0 sg13g2_buf_1
 xbuffer_free hold_free 0 vdd 0 sg13g2_buf_1
 
-* held channel, loaded by the shaper's c_hp (16.8 pF) and the two ota units of its high-pass
-xcsa_held in_held out_held hold_held ibias_held vdd_held 0 csa
-cdetector_held in_held 0 2p
+* held channel
+iref_held 0 iref_held 10u
+xheld in_held out_held pz_held hold_held iref_held vdd_held vdd vmid vtn loaded_csa
 idetector_held in_held 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {charge/1.5n} {t_hit+1.5n} {charge/1.5n} {t_hit+2n} 0)
-xchp_held_1 out_held hp_held cap_cmim w=74.8u l=74.8u
-xchp_held_2 out_held hp_held cap_cmim w=74.8u l=74.8u
-xota_held_1 vmid hp_held hp_held vtn vdd 0 ota
-xota_held_2 vmid hp_held hp_held vtn vdd 0 ota
 
 * free channel
-xcsa_free in_free out_free hold_free ibias_free vdd_free 0 csa
-cdetector_free in_free 0 2p
+iref_free 0 iref_free 10u
+xfree in_free out_free pz_free hold_free iref_free vdd_free vdd vmid vtn loaded_csa
 idetector_free in_free 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {charge/1.5n} {t_hit+1.5n} {charge/1.5n} {t_hit+2n} 0)
-xchp_free_1 out_free hp_free cap_cmim w=74.8u l=74.8u
-xchp_free_2 out_free hp_free cap_cmim w=74.8u l=74.8u
-xota_free_1 vmid hp_free hp_free vtn vdd 0 ota
-xota_free_2 vmid hp_free hp_free vtn vdd 0 ota
 
 * free channel hit by 80 fc, for the recovery
-ibias_large ibias_large 0 10u
-rbias_large ibias_large 0 10meg
-xcsa_large in_large out_large hold_free ibias_large vdd 0 csa
-cdetector_large in_large 0 2p
+iref_large 0 iref_large 10u
+xlarge in_large out_large pz_large hold_free iref_large vdd vdd vmid vtn loaded_csa
 idetector_large in_large 0 pwl(0 0 {t_hit} 0 {t_hit+0.5n} {10*charge/1.5n} {t_hit+1.5n} {10*charge/1.5n} {t_hit+2n} 0)
-xchp_large_1 out_large hp_large cap_cmim w=74.8u l=74.8u
-xchp_large_2 out_large hp_large cap_cmim w=74.8u l=74.8u
-xota_large_1 vmid hp_large hp_large vtn vdd 0 ota
-xota_large_2 vmid hp_large hp_large vtn vdd 0 ota
 
 * channel held from a 1 us supply ramp until 16 us, as in the calibration
 vsupply_ramp vdd_ramp 0 pwl(0 0 1u {vdd})
-ibias_ramp ibias_ramp 0 pwl(0 0 1u 10u)
-rbias_ramp ibias_ramp 0 10meg
+iref_ramp 0 iref_ramp pwl(0 0 1u 10u)
 vhold_ramp hold_ramp_s 0 pwl(0 0 1u {vdd} 16u {vdd} 16.001u 0)
 rhold_ramp hold_ramp_s hold_ramp_a 50
 xbuffer_ramp hold_ramp hold_ramp_a vdd_ramp 0 sg13g2_buf_1
-xcsa_ramp in_ramp out_ramp hold_ramp ibias_ramp vdd_ramp 0 csa
-cdetector_ramp in_ramp 0 2p
-xchp_ramp_1 out_ramp hp_ramp cap_cmim w=74.8u l=74.8u
-xchp_ramp_2 out_ramp hp_ramp cap_cmim w=74.8u l=74.8u
-xota_ramp_1 vmid hp_ramp hp_ramp vtn vdd 0 ota
-xota_ramp_2 vmid hp_ramp hp_ramp vtn vdd 0 ota
+xramp in_ramp out_ramp pz_ramp hold_ramp iref_ramp vdd_ramp vdd vmid vtn loaded_csa
 
-* csa loop held, opened at the follower output as in the stability bench
-ibias_open ibias_open 0 10u
-rbias_open ibias_open 0 10meg
+* amplifier's loop held, opened at the follower output as in the stability bench
+iref_open 0 iref_open 10u
+rref_open iref_open 0 10meg
+xbias_open iref_open ib_open ib_dac_open ib_buf_open vdd 0 bias
+xdac_load_open ib_dac_open ib_dac_open vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xbuf_load_open ib_buf_open ib_buf_open vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xbuffer_open hold_open vdd vdd 0 sg13g2_buf_1
-xamplifier_open in_open follower_open hold_open ibias_open vdd 0 csa_amplifier
-xfeedback_open in_open return_open hold_open ibias_open vdd 0 csa_feedback
+xamplifier_open in_open follower_open hold_open ib_open vdd 0 csa_amplifier
+xfeedback_open in_open return_open pz_open cz_open czref_open nsink_open hold_open ib_open vdd 0 csa_feedback
+xservo_open in_open cz_open czref_open nsink_open hold_open vdd 0 csa_servo
 cdetector_open in_open 0 2p
-xchp_open_1 follower_open hp_open cap_cmim w=74.8u l=74.8u
-xchp_open_2 follower_open hp_open cap_cmim w=74.8u l=74.8u
-xota_open_1 vmid hp_open hp_open vtn vdd 0 ota
-xota_open_2 vmid hp_open hp_open vtn vdd 0 ota
+xchp_open_1 follower_open pz_open cap_cmim w=74.8u l=74.8u
+xchp_open_2 follower_open pz_open cap_cmim w=74.8u l=74.8u
+xota_open_1 vmid pz_open pz_open vtn vdd 0 ota
+xota_open_2 vmid pz_open pz_open vtn vdd 0 ota
 lbreak_open follower_open return_open 1g
 cinject_open return_open drive_open 1
 vinject_open drive_open 0 dc 0 ac 1
 
-* reset gate replica loop, opened at the level shift input, free and held
-ibias_loop ibias_loop 0 20u
-rbias_loop ibias_loop 0 10meg
-xpdiode_loop ibias_loop ibias_loop vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
-xbuffer_loop_free hold_b_free vdd vdd 0 sg13g2_buf_1
-xbuffer_loop_held hold_b_held 0 vdd 0 sg13g2_buf_1
-xgate_free drain_free sense_free rgate_free hold_b_free ibias_loop vdd 0 reset_gate
-lbreak_free drain_free sense_free 1g
-cinject_free sense_free drive_free 1
-vinject_free drive_free 0 dc 0 ac 1
-xgate_held drain_held sense_held rgate_held hold_b_held ibias_loop vdd 0 reset_gate
-lbreak_held drain_held sense_held 1g
-cinject_held sense_held drive_held 1
-vinject_held drive_held 0 dc 0 ac 1
-
 .control
-save v(out_held) v(out_free) v(xcsa_held.xamplifier.amp) v(xcsa_held.xamplifier.fold) v(vdd) i(vsense_free)
-tran 1n 8u
+save v(out_held) v(out_free) v(xheld.xcsa.xamplifier.amp) v(xheld.xcsa.xamplifier.fold) v(vdd) i(vsense_free)
+tran 2n 8u
 let ceiling = v(vdd)[0] - 0.15
 let shift = v(out_held) - v(out_free)
-let cascode_vsd = v(xcsa_held.xamplifier.fold) - v(xcsa_held.xamplifier.amp)
+let cascode_vsd = v(xheld.xcsa.xamplifier.fold) - v(xheld.xcsa.xamplifier.amp)
 
 meas tran base_held avg v(out_held) from=5.9u to=5.99u
 meas tran base_free avg v(out_free) from=5.9u to=5.99u
 meas tran top_held find v(out_held) at=6.3u
 meas tran top_free find v(out_free) at=6.3u
-meas tran amp_top max v(xcsa_held.xamplifier.amp) from=6u to=6.5u
+meas tran amp_top max v(xheld.xcsa.xamplifier.amp) from=6u to=6.5u
 meas tran cascode_low min cascode_vsd from=6u to=6.5u
 meas tran shift_peak max shift from=2.05u to=5.99u
 meas tran shift_low min shift from=2.05u to=5.99u
@@ -135,7 +121,7 @@ print margin_mv cascode_vsd_mv step_mv step_free_mv step_change_mv pedestal_mv p
 
 * recovery: csa_out back within 1 mV of its level before the hit
 save v(out_large) v(out_ramp) v(out_free)
-tran 20n 3m 0 0.2u
+tran 20n 60u 0 0.2u
 meas tran base_large avg v(out_large) from=3u to=5.99u
 let excess = v(out_large) - base_large
 meas tran top_large max v(out_large) from=6u to=7u
@@ -152,31 +138,33 @@ let startup_offset_mv = (ramp_release - free_level) * 1000
 let release_offset_mv = (ramp_late - free_level) * 1000
 print startup_offset_mv release_offset_mv
 
-* reset gate loop
-save v(drain_free) v(sense_free) v(drain_held) v(sense_held) v(follower_open) v(return_open)
+* amplifier's loop during hold at shaper codes 0 and 31
+save v(follower_open) v(return_open)
+let level = v(vdd)[0]
+set level = $&level
+alter vbit4 dc=0
 ac dec 50 1 1g
-let gain_free = -v(drain_free) / v(sense_free)
-let gain_held = -v(drain_held) / v(sense_held)
-let gain_free_db = db(gain_free)
-let gain_held_db = db(gain_held)
-let phase_free = 180 + cph(gain_free) * 180 / pi
-let phase_held = 180 + cph(gain_held) * 180 / pi
-meas ac crossover_free when gain_free_db=0 fall=1
-meas ac crossover_held when gain_held_db=0 fall=1
-meas ac pm_free find phase_free at=crossover_free
-meas ac pm_held find phase_held at=crossover_held
-meas ac dc_gain_free find gain_free_db at=10
-let rgate_pm_free_deg = pm_free
-let rgate_pm_held_deg = pm_held
-let rgate_pm_deg = min(pm_free, pm_held)
-let rgate_crossover_khz = crossover_free / 1e3
-print rgate_pm_deg rgate_pm_free_deg rgate_pm_held_deg rgate_crossover_khz dc_gain_free
-
 let held_loop = -v(follower_open) / v(return_open)
 let held_loop_db = db(held_loop)
 let held_phase = 180 + cph(held_loop) * 180 / pi
 meas ac held_crossover when held_loop_db=0 fall=1
-meas ac csa_held_pm_deg find held_phase at=held_crossover
-print csa_held_pm_deg
+meas ac held_pm find held_phase at=held_crossover
+let csa_held_pm_code0_deg = held_pm
+print csa_held_pm_code0_deg
+
+alter vbit4 dc=$level
+alter vbit3 dc=$level
+alter vbit2 dc=$level
+alter vbit1 dc=$level
+alter vbit0 dc=$level
+ac dec 50 1 1g
+let held_loop = -v(follower_open) / v(return_open)
+let held_loop_db = db(held_loop)
+let held_phase = 180 + cph(held_loop) * 180 / pi
+meas ac held_crossover when held_loop_db=0 fall=1
+meas ac held_pm find held_phase at=held_crossover
+let csa_held_pm_code31_deg = held_pm
+let csa_held_pm_deg = min(csa_held_pm_code0_deg, csa_held_pm_code31_deg)
+print csa_held_pm_code31_deg csa_held_pm_deg
 .endc
 .end

@@ -43,7 +43,7 @@ xbias_quiet iref_quiet ib_csa_quiet ib_dac_quiet ib_buf_quiet vdd_quiet 0 bias
 vdac_quiet ib_dac_quiet vdd_quiet 0
 vbuf_quiet ib_buf_quiet vdd_quiet 0
 xbuffer_hold hold 0 vdd_quiet 0 sg13g2_buf_1
-xcsa in csa_out hold ib_csa_quiet vdd_quiet 0 csa
+xcsa in csa_out pz hold ib_csa_quiet vdd_quiet 0 csa
 cdetector in 0 2p
 isignal in 0 dc 0 ac 0
 cload out 0 100f

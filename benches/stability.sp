@@ -4,12 +4,11 @@ stability: loop gain of the feedback amplifiers
 vsupply vdd 0 {vdd}
 vmid_source vmid 0 {vdd/2}
 
-* csa loop, broken at the follower output
-ibias_csa ibias_csa 0 10u
-rbias_csa ibias_csa 0 10meg
+* csa loop, broken at the follower output, fed from the bias block below
 xbuffer_hold hold 0 vdd 0 sg13g2_buf_1
-xcsa_amplifier csa_in csa_follower hold ibias_csa vdd 0 csa_amplifier
-xcsa_feedback csa_in csa_return hold ibias_csa vdd 0 csa_feedback
+xcsa_amplifier csa_in csa_follower hold ib_csa vdd 0 csa_amplifier
+xcsa_feedback csa_in csa_return csa_hp csa_cz csa_czref csa_nsink hold ib_csa vdd 0 csa_feedback
+xcsa_servo csa_in csa_cz csa_czref csa_nsink hold vdd 0 csa_servo
 cdetector csa_in 0 2p
 * next stage: the shaper's c_hp into ota0's two units, which hold hp at vmid
 xchp csa_follower csa_hp cap_cmim w=105.8u l=105.8u
@@ -19,18 +18,56 @@ lbreak csa_follower csa_return 1g
 cinject csa_return csa_drive 1
 vinject csa_drive 0 dc 0 ac 1
 
+* charge amplifier with its own bias block and the shaper's high-pass on pz
+.subckt loaded_csa in out pz hold vdd vmid vtn
+ireference 0 iref 10u
+rreference iref 0 10meg
+xbias iref ib_csa ib_dac ib_buf vdd 0 bias
+xdac_load ib_dac ib_dac vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xbuf_load ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xcsa in out pz hold ib_csa vdd 0 csa
+cdetector in 0 2p
+xchp out pz cap_cmim w=105.8u l=105.8u
+xota_1 vmid pz pz vtn vdd 0 ota
+xota_2 vmid pz pz vtn vdd 0 ota
+.ends
+
 * the closed csa beside it, to show that the break leaves the operating point where it was
-ibias_closed ibias_closed 0 10u
-rbias_closed ibias_closed 0 10meg
-xcsa closed_in closed_out hold ibias_closed vdd 0 csa
-cdetector_closed closed_in 0 2p
+xclosed closed_in closed_out closed_pz hold vdd vmid vtn loaded_csa
+
+* leakage servo, its output current taken through a probe into the input, which takes an ac
+* current; the loop gain is then -i_servo / (i_injected + i_servo)
+.subckt servo_loop in servo_out hold vdd vmid vtn
+ireference 0 iref 10u
+rreference iref 0 10meg
+xbias iref ib_csa ib_dac ib_buf vdd 0 bias
+xdac_load ib_dac ib_dac vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xbuf_load ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xamplifier in out hold ib_csa vdd 0 csa_amplifier
+xfeedback in out pz cz czref nsink hold ib_csa vdd 0 csa_feedback
+xservo servo_out cz czref nsink hold vdd 0 csa_servo
+cdetector in 0 2p
+xchp out pz cap_cmim w=105.8u l=105.8u
+xota_1 vmid pz pz vtn vdd 0 ota
+xota_2 vmid pz pz vtn vdd 0 ota
+.ends
+xservo_none none_in none_servo hold vdd vmid vtn servo_loop
+vprobe_none none_servo none_in 0
+iinject_none 0 none_in dc 0 ac 1
+xservo_out out_in out_servo hold vdd vmid vtn servo_loop
+vprobe_out out_servo out_in 0
+iinject_out 0 out_in dc 0 ac 1
+ileak_out out_in 0 5n
+xservo_into into_in into_servo hold vdd vmid vtn servo_loop
+vprobe_into into_servo into_in 0
+iinject_into 0 into_in dc 0 ac 1
+ileak_into into_in 0 -5n
 
 * shaper otas in unity gain, each section's two units on its own capacitor units
 * tails from the bias block and the dac through the core's tail diode, code 0 first and then 31
 ireference 0 iref 10u
 rreference iref 0 10meg
 xbias iref ib_csa ib_dac ib_buf vdd 0 bias
-xcsa_load ib_csa ib_csa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xbuf_load ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 vcode code 0 0
 xbuffer_code bit code vdd 0 sg13g2_buf_1
@@ -161,6 +198,10 @@ op
 let csa_closed_mv = 1000 * v(closed_out)
 let csa_opened_mv = 1000 * v(csa_follower)
 print csa_closed_mv csa_opened_mv
+let level = v(vdd)
+set level = $&level
+
+* csa loop at codes 0 and 31
 ac dec 50 100 10g
 let csa_loop = -v(csa_follower) / v(csa_return)
 let csa_loop_db = db(csa_loop)
@@ -168,9 +209,87 @@ let csa_loop_deg = cph(csa_loop) * 180 / pi
 meas ac csa_crossover when csa_loop_db=0 fall=1
 meas ac csa_phase find csa_loop_deg at=csa_crossover
 meas ac csa_midband_db find csa_loop_db at=100k
-let csa_pm_deg = 180 + csa_phase
-let csa_crossover_mhz = csa_crossover / 1e6
-print csa_pm_deg csa_crossover_mhz csa_midband_db
+let csa_pm_code0_deg = 180 + csa_phase
+let csa_crossover_code0_mhz = csa_crossover / 1e6
+print csa_pm_code0_deg csa_crossover_code0_mhz csa_midband_db
+alter vcode dc = $level
+ac dec 50 100 10g
+let csa_loop = -v(csa_follower) / v(csa_return)
+let csa_loop_db = db(csa_loop)
+let csa_loop_deg = cph(csa_loop) * 180 / pi
+meas ac csa_crossover when csa_loop_db=0 fall=1
+meas ac csa_phase find csa_loop_deg at=csa_crossover
+let csa_pm_code31_deg = 180 + csa_phase
+let csa_crossover_code31_mhz = csa_crossover / 1e6
+let csa_pm_deg = min(csa_pm_code0_deg, csa_pm_code31_deg)
+print csa_pm_code31_deg csa_crossover_code31_mhz csa_pm_deg
+alter vcode dc = 0
+
+* servo loop with no leakage and with 5 nA out of and into the input, at code 0. a loop gain
+* that stays below one has no margin to report; its peak is printed instead
+ac dec 50 0.1 10meg
+let servo_pm_deg = 180
+let servo_current = i(vprobe_none)
+let servo_loop = -servo_current / (1 + servo_current)
+let servo_db = db(servo_loop)
+let servo_deg = 180 + cph(servo_loop) * 180 / pi
+let servo_none_peak_db = vecmax(servo_db)
+let servo_none_pm_deg = 180
+let servo_none_crossover_hz = 0
+let k = 1
+let points = length(servo_db)
+while k < points
+  if servo_db[k-1] ge 0 and servo_db[k] lt 0
+    let share = servo_db[k-1] / (servo_db[k-1] - servo_db[k])
+    let servo_none_pm_deg = servo_deg[k-1] + share * (servo_deg[k] - servo_deg[k-1])
+    let servo_none_crossover_hz = real(frequency[k-1]) * exp(share * ln(real(frequency[k]) / real(frequency[k-1])))
+    let k = points
+  end
+  let k = k + 1
+end
+print servo_none_peak_db servo_none_crossover_hz servo_none_pm_deg
+let servo_pm_deg = min(servo_pm_deg, servo_none_pm_deg)
+let servo_current = i(vprobe_out)
+let servo_loop = -servo_current / (1 + servo_current)
+let servo_db = db(servo_loop)
+let servo_deg = 180 + cph(servo_loop) * 180 / pi
+let servo_out_peak_db = vecmax(servo_db)
+let servo_out_pm_deg = 180
+let servo_out_crossover_hz = 0
+let k = 1
+let points = length(servo_db)
+while k < points
+  if servo_db[k-1] ge 0 and servo_db[k] lt 0
+    let share = servo_db[k-1] / (servo_db[k-1] - servo_db[k])
+    let servo_out_pm_deg = servo_deg[k-1] + share * (servo_deg[k] - servo_deg[k-1])
+    let servo_out_crossover_hz = real(frequency[k-1]) * exp(share * ln(real(frequency[k]) / real(frequency[k-1])))
+    let k = points
+  end
+  let k = k + 1
+end
+print servo_out_peak_db servo_out_crossover_hz servo_out_pm_deg
+let servo_pm_deg = min(servo_pm_deg, servo_out_pm_deg)
+let servo_current = i(vprobe_into)
+let servo_loop = -servo_current / (1 + servo_current)
+let servo_db = db(servo_loop)
+let servo_deg = 180 + cph(servo_loop) * 180 / pi
+let servo_into_peak_db = vecmax(servo_db)
+let servo_into_pm_deg = 180
+let servo_into_crossover_hz = 0
+let k = 1
+let points = length(servo_db)
+while k < points
+  if servo_db[k-1] ge 0 and servo_db[k] lt 0
+    let share = servo_db[k-1] / (servo_db[k-1] - servo_db[k])
+    let servo_into_pm_deg = servo_deg[k-1] + share * (servo_deg[k] - servo_deg[k-1])
+    let servo_into_crossover_hz = real(frequency[k-1]) * exp(share * ln(real(frequency[k]) / real(frequency[k-1])))
+    let k = points
+  end
+  let k = k + 1
+end
+print servo_into_peak_db servo_into_crossover_hz servo_into_pm_deg
+let servo_pm_deg = min(servo_pm_deg, servo_into_pm_deg)
+print servo_pm_deg
 op
 let level = v(vdd)
 set level = $&level

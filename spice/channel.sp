@@ -21,7 +21,7 @@ xbuffer_code1 code1 c1_l vdd vss sg13g2_buf_1
 xbuffer_code0 code0 c0_l vdd vss sg13g2_buf_1
 
 * signal path
-xcsa in csa_out hold ib_csa vdd vss csa
+xcsa in csa_out pz hold ib_csa vdd vss csa
 xcore csa_out pz out vmid itail v_hi v_lo v_int ib_buf rep_reset chop strobe plate_b vdd vss core
 
 * tuning and calibration

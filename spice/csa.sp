@@ -69,66 +69,130 @@ cwire_out csa_out vss 10f
 
 .ends csa_amplifier
 
-.subckt csa_feedback in csa_out hold ibias vdd vss
+.subckt csa_feedback in csa_out pz cz czref nsink hold ibias vdd vss
 
-* feedback
 xcf in csa_out cap_cmim w=5.77u l=5.77u                        ; 50 fF, 38 mV at out for 4 fC with tau_hp = 2/(2 pi f_c), the larger step lowers the shaper's noise at the input
-xnreset csa_out rgate in vss sg13_lv_nmos w=1u l=3u ng=1       ; wide enough to avoid narrow-width spread, subthreshold resistor
-xresetgate vrgdrain vrgdrain rgate hold_b ibias vdd vss reset_gate
 xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
 xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
 
+* level shift
+* the reset and its pole-zero copy both take their source from cz, so the follower's offset,
+* nonlinearity and noise reach pz through both and cancel there
+xpfollow vss csa_out cz cz sg13_lv_pmos w=20u l=2u ng=4         ; own well, weak inversion keeps csa_out high at ss cold
+xpfsource cz ibias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1        ; 5 uA, the reset and its copy share it once a large hit turns the follower off
+cwire_cz cz vss 20f
+
+* unit current
+* a sink unit carries I0, 0.15 nA at tt. at ff hot a unit passes about 1 nA with its gate at vss,
+* so I0 rises to that there. every sink in the feedback is this unit on nsink, so the pole-zero
+* balance holds whatever I0 is. the diode is 1024 units, so that nsink settles within the hold
+xpunit nsink ibias vdd vdd sg13_lv_pmos w=2u l=4u ng=1          ; about 160 nA
+xnunit nsink nsink vss vss sg13_lv_nmos w=153.6u l=16u ng=1024
+
+* reference for cz, 0.64 vdd
+* during hold a divider of a two-hundredth of the impedance carries the reset gate's bank below,
+* whose 0.15 to 0.4 uA would otherwise pull czref down by tens of mV and leave vg there after the
+* release
+xrtop vdd czref vdd rhigh w=0.5u l=530u b=0                     ; 1.44 Mohm over an n-well on vdd
+xrbottom czref vss vss rhigh w=0.5u l=942u b=0                  ; 2.56 Mohm
+xcczref czref vss cap_cmim w=36.5u l=36.5u                      ; 2 pF
+xphold_top hold_top hold_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xrhold_top hold_top czref vdd rhigh w=0.5u l=2.65u b=0          ; 7.2 kohm
+xrhold_bottom czref hold_bottom vss rhigh w=0.5u l=4.71u b=0    ; 12.8 kohm
+xnhold_bottom hold_bottom hold vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+* reset gate
+* four diode-connected reset units at I0 from czref set vg, so that the reset carries I0 with cz at
+* czref. during hold a bank of 1024 more units at the same current density settles vg within the
+* power-up delay. afterwards it is cut off at its source, its drain and its sink, since its sink
+* units alone pass 20 nA at tt and about 1 uA at ff hot with their gate at vss
+xpreplica1 vg vg czref vdd sg13_lv_pmos w=0.5u l=4u ng=1
+xpreplica2 vg vg czref vdd sg13_lv_pmos w=0.5u l=4u ng=1
+xpreplica3 vg vg czref vdd sg13_lv_pmos w=0.5u l=4u ng=1
+xpreplica4 vg vg czref vdd sg13_lv_pmos w=0.5u l=4u ng=1
+xnreplica1 vg nsink vss vss sg13_lv_nmos w=0.15u l=16u ng=1
+xnreplica2 vg nsink vss vss sg13_lv_nmos w=0.15u l=16u ng=1
+xnreplica3 vg nsink vss vss sg13_lv_nmos w=0.15u l=16u ng=1
+xnreplica4 vg nsink vss vss sg13_lv_nmos w=0.15u l=16u ng=1
+xpbank_switch bank_source hold_b czref vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xpbank bank_drain vg bank_source vdd sg13_lv_pmos w=512u l=4u ng=1024
+xnbank bank_drain bank_gate vss vss sg13_lv_nmos w=153.6u l=16u ng=1024
+xnbank_pass bank_drain hold vg vss sg13_lv_nmos w=4u l=0.13u ng=1
+xnbank_on nsink hold bank_gate vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnbank_off bank_gate hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcvg vg vss cap_cmim w=36.5u l=36.5u                            ; 2 pF
+
+* reset and standing sink
+xpreset in vg cz vdd sg13_lv_pmos w=0.5u l=4u ng=1                                   ; weak inversion, its current grows as exp(dV/nUt) with the step
+xnstanding in nsink vss vss sg13_lv_nmos w=0.15u l=16u ng=1                            ; I0 out of the input, so that the reset carries I0 at rest
+
+* hold sink
+* the clamp below overshoots and leaves the input above its operating point, where only the
+* standing sink would bring it back. during hold 64 sink units take that charge out. the switch
+* sits at the input, so that the units' drain rises when it opens and cuts their leakage
+xnhold_switch in hold hold_sink_mid vss sg13_lv_nmos w=0.5u l=1u ng=1
+xnhold_sink hold_sink_mid bank_gate vss vss sg13_lv_nmos w=9.6u l=16u ng=64
+
 * start-up clamp
 * after a supply ramp the input starts below its operating point and the output saturates high,
-* where the weak-inversion reset passes only nanoamps. while hold is high the clamp is a diode from
-* the output to the input, on until the output comes within a threshold of the input. outside hold
-* its gate is pulled to vss, because at ff hot the input sits only 0.16 V above vss and a clamp
-* gated by the output would load the input like a second reset.
-xnclamp csa_out clampgate in vss sg13_lv_nmos w=0.5u l=10u ng=1 ; about 3 uA at start-up, 30 pA at ff hot when off
+* where the follower's source is shared by all 337 reset units. while hold is high the clamp is a
+* diode from the output to the input, on until the output comes within a threshold of the input.
+* outside hold its gate is pulled to vss
+xnclamp csa_out clampgate in vss sg13_lv_nmos w=0.5u l=10u ng=1 ; about 3 uA at start-up
 xnclamppass csa_out hold clampgate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate follows the output during hold
 xnclampoff clampgate hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate to vss outside hold
 
-* recovery diode
-* a hit far beyond 8 fc drives the output to its ceiling, and the reset alone would return it at its
-* saturation current of tens of picoamps. this diode conducts once the output is about 0.3 V above
-* the input and is off within the 8 fc range. its well sits near vdd, which raises its threshold by
-* body effect. the well is fed from vdd through a filter, because its junctions carried vdd ripple
-* into the input and cost the channel about 2 dB of supply rejection at the hot corners.
-xprecover csa_out in in quiet_well sg13_lv_pmos w=0.5u l=2u ng=1 ; 40 to 270 nA at 0.5 V above the input, under a picoamp at 0.13 V (tt)
-xrwell vdd quiet_well vdd rhigh w=0.5u l=736u b=0              ; 2 Mohm over an n-well on vdd, carries only the well's leakage
-xcwell quiet_well vss cap_cmim w=36.5u l=36.5u                 ; 2 pF, 40 kHz with the resistor
+* pole-zero copy
+* 336 reset units (C_hp / Cf) into pz, and 336 sink units against their standing current. each
+* array is one device of 336 fingers rather than 336 instances: its threshold mismatch is drawn
+* once with the sigma of the whole area, as for the sum of the units, and the transients run
+* thirteen times faster (197 s against 15 s for 20 us of three amplifiers, tt)
+xpcopy pz vg cz vdd sg13_lv_pmos w=168u l=4u ng=336
+xncopy pz nsink vss vss sg13_lv_nmos w=50.4u l=16u ng=336
 
 .ends csa_feedback
 
-* the replica loop is a cell of its own so that the csa bench can open it at the level shift input
-.subckt reset_gate vrgdrain sense rgate hold_b ibias vdd vss
+.subckt csa_servo in cz czref nsink hold vdd vss
 
-* replica bias
-xpreplica replica ibias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; 0.6 uA for the input replica
-xpshift nbias_feedback ibias vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 ; 1 uA for the level shift sink
-xnshift nbias_feedback nbias_feedback vss vss sg13_lv_nmos w=2u l=2u ng=1 ; level shift sink diode
-xpreset vrgdrain ibias vdd vdd sg13_lv_pmos w=2.2u l=20u ng=1       ; about 55 nA for the reset replica, R_f Cf near 14 us at tt
+* two slow integrators of cz against czref, each with a built-in offset of nUt ln 2. one turns on a
+* source into the input when cz stays above czref, the other a sink when it stays below. between
+* them both outputs sit at vdd, so that neither device adds noise without leakage. hold parks
+* them there
+xintegrator_source cz czref vp nsink vdd vss csa_servo_integrator
+xintegrator_sink czref cz vn_b nsink vdd vss csa_servo_integrator
+xcvp vp vdd cap_cmim w=51.6u l=51.6u                            ; 4 pF
+xcvn vn_b vdd cap_cmim w=51.6u l=51.6u                          ; 4 pF
+xpark_source vp hold_b vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+xpark_sink vn_b hold_b vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 
-* replica loop
-xnreplica replica replica vss vss sg13_lv_nmos w=5u l=1u ng=1  ; input device length at a fifth of its density, sits below the input
-xnrgate vrgdrain vrg replica vss sg13_lv_nmos w=60u l=1u ng=12 ; 180 times the reset device in W/L
-xnrshift vdd sense vrg vss sg13_lv_nmos w=2u l=1u ng=1          ; level shift keeps the replica saturated where its vgs is near zero (ff hot)
-xnrsink vrg nbias_feedback vss vss sg13_lv_nmos w=2u l=2u ng=1  ; 1 uA level shift sink
-xcrdrain vrgdrain vss cap_cmim w=18.3u l=18.3u                  ; 0.5 pF, compensates the replica loop
+* source
+xpsource in vp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 
-* hold and slow release of the reset gate
-* hold raises the replica current fortyfold instead of pulling the gate to vdd. a fully on reset
-* (tens of kohm) makes the feedback factor one up to several MHz and the loop oscillates. the
-* gate stays in weak inversion, so the release injects almost no channel charge.
-xrslow vrg rgate vss rppd w=0.5u l=481u b=0                    ; 250 kohm ramp resistor
-xcslow rgate vss cap_cmim w=36.5u l=36.5u                      ; 2 pF ramp capacitor, 0.5 us with the resistor
-xpholdsource holdsource ibias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=1 ; 2 uA, forty times the replica current, settles the output within the hold at ss cold
-xphold vrgdrain hold_b holdsource vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; hold switch into the replica diode
+* sink, mirrored from the integrator's pmos output
+* an nmos with its gate at vss still passes about 1 nA at ff hot; the stack of two cuts that
+xpsink_drive vn vn_b vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
+xnsink_diode_top vn vn vn_mid vss sg13_lv_nmos w=0.15u l=16u ng=1
+xnsink_diode_bottom vn_mid vn vss vss sg13_lv_nmos w=0.15u l=16u ng=1
+xnsink_top in vn sink_mid vss sg13_lv_nmos w=0.15u l=16u ng=1
+xnsink_bottom sink_mid vn vss vss sg13_lv_nmos w=0.15u l=16u ng=1
 
-.ends reset_gate
+xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
+xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
+.ends csa_servo
 
-* amplifier and feedback are separate cells so that the loop can be opened at the follower output
-.subckt csa in csa_out hold ibias vdd vss
+* five-transistor ota with a tail of one unit; the output rises unless plus is above minus by nUt ln 2
+.subckt csa_servo_integrator plus minus out nsink vdd vss
+xnplus out plus tail vss sg13_lv_nmos w=1u l=2u ng=1
+xnminus mirror minus tail vss sg13_lv_nmos w=2u l=2u ng=2
+xntail tail nsink vss vss sg13_lv_nmos w=0.15u l=16u ng=1
+xpmirror mirror mirror vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
+xpout out mirror vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
+.ends csa_servo_integrator
+
+* amplifier, feedback and servo are separate cells so that the benches can open the amplifier's loop
+* at the follower output and the servo's loop at its output current
+.subckt csa in csa_out pz hold ibias vdd vss
 xamplifier in csa_out hold ibias vdd vss csa_amplifier
-xfeedback in csa_out hold ibias vdd vss csa_feedback
+xfeedback in csa_out pz cz czref nsink hold ibias vdd vss csa_feedback
+xservo in cz czref nsink hold vdd vss csa_servo
 .ends csa
