@@ -151,6 +151,7 @@ meas ac held_crossover when held_loop_db=0 fall=1
 meas ac held_pm find held_phase at=held_crossover
 let csa_held_pm_code0_deg = held_pm
 print csa_held_pm_code0_deg
+set held_code0 = $&held_pm
 
 alter vbit4 dc=$level
 alter vbit3 dc=$level
@@ -164,7 +165,7 @@ let held_phase = 180 + cph(held_loop) * 180 / pi
 meas ac held_crossover when held_loop_db=0 fall=1
 meas ac held_pm find held_phase at=held_crossover
 let csa_held_pm_code31_deg = held_pm
-let csa_held_pm_deg = min(csa_held_pm_code0_deg, csa_held_pm_code31_deg)
+let csa_held_pm_deg = min($held_code0, csa_held_pm_code31_deg)
 print csa_held_pm_code31_deg csa_held_pm_deg
 .endc
 .end

@@ -36,7 +36,8 @@ xota_2 vmid pz pz vtn vdd 0 ota
 xclosed closed_in closed_out closed_pz hold vdd vmid vtn loaded_csa
 
 * leakage servo, its output current taken through a probe into the input, which takes an ac
-* current; the loop gain is then -i_servo / (i_injected + i_servo)
+* current; the loop gain is then -i_servo / (i_injected + i_servo). the injections are off outside
+* their own analysis, since they would swing the shared ota tail line
 .subckt servo_loop in servo_out hold vdd vmid vtn
 ireference 0 iref 10u
 rreference iref 0 10meg
@@ -53,14 +54,14 @@ xota_2 vmid pz pz vtn vdd 0 ota
 .ends
 xservo_none none_in none_servo hold vdd vmid vtn servo_loop
 vprobe_none none_servo none_in 0
-iinject_none 0 none_in dc 0 ac 1
+iinject_none 0 none_in dc 0 ac 0
 xservo_out out_in out_servo hold vdd vmid vtn servo_loop
 vprobe_out out_servo out_in 0
-iinject_out 0 out_in dc 0 ac 1
+iinject_out 0 out_in dc 0 ac 0
 ileak_out out_in 0 5n
 xservo_into into_in into_servo hold vdd vmid vtn servo_loop
 vprobe_into into_servo into_in 0
-iinject_into 0 into_in dc 0 ac 1
+iinject_into 0 into_in dc 0 ac 0
 ileak_into into_in 0 -5n
 
 * shaper otas in unity gain, each section's two units on its own capacitor units
@@ -212,6 +213,7 @@ meas ac csa_midband_db find csa_loop_db at=100k
 let csa_pm_code0_deg = 180 + csa_phase
 let csa_crossover_code0_mhz = csa_crossover / 1e6
 print csa_pm_code0_deg csa_crossover_code0_mhz csa_midband_db
+set csa_code0 = $&csa_pm_code0_deg
 alter vcode dc = $level
 ac dec 50 100 10g
 let csa_loop = -v(csa_follower) / v(csa_return)
@@ -221,12 +223,15 @@ meas ac csa_crossover when csa_loop_db=0 fall=1
 meas ac csa_phase find csa_loop_deg at=csa_crossover
 let csa_pm_code31_deg = 180 + csa_phase
 let csa_crossover_code31_mhz = csa_crossover / 1e6
-let csa_pm_deg = min(csa_pm_code0_deg, csa_pm_code31_deg)
+let csa_pm_deg = min($csa_code0, csa_pm_code31_deg)
 print csa_pm_code31_deg csa_crossover_code31_mhz csa_pm_deg
 alter vcode dc = 0
 
 * servo loop with no leakage and with 5 nA out of and into the input, at code 0. a loop gain
 * that stays below one has no margin to report; its peak is printed instead
+alter iinject_none acmag=1
+alter iinject_out acmag=1
+alter iinject_into acmag=1
 ac dec 50 0.1 10meg
 let servo_pm_deg = 180
 let servo_current = i(vprobe_none)
@@ -290,6 +295,9 @@ end
 print servo_into_peak_db servo_into_crossover_hz servo_into_pm_deg
 let servo_pm_deg = min(servo_pm_deg, servo_into_pm_deg)
 print servo_pm_deg
+alter iinject_none acmag=0
+alter iinject_out acmag=0
+alter iinject_into acmag=0
 op
 let level = v(vdd)
 set level = $&level

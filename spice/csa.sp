@@ -161,7 +161,7 @@ xncopy pz nsink vss vss sg13_lv_nmos w=50.4u l=16u ng=336
 xintegrator_source cz czref vp nsink vdd vss csa_servo_integrator
 xintegrator_sink czref cz vn_b nsink vdd vss csa_servo_integrator
 xcvp vp vdd cap_cmim w=51.6u l=51.6u                            ; 4 pF
-xcvn vn_b vdd cap_cmim w=51.6u l=51.6u                          ; 4 pF
+xcvn vn_b vdd cap_cmim w=81.6u l=81.6u                          ; 10 pF, the reset carries I0/2 when the sink acts against 2 I0 for the source, so this loop is four times faster
 xpark_source vp hold_b vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 xpark_sink vn_b hold_b vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 
@@ -180,6 +180,27 @@ xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverte
 xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
 .ends csa_servo
 
+.subckt csa_baseline pz nsink ibias vdd vss
+
+* holds pz at vdd/2 against the dc that reaches it past the copy: the floors of the sinks on the
+* input, the input device's gate current and the servo's dead zone, each 336 times over. without it
+* pz sat 25 mV up at ff hot through the high-pass otas, whose gm moves with the code, and out's
+* baseline moved 0.71 mV a code. with a tail of one unit the integrator still left pz 12 mV up at ff
+* hot, so it has 16. its crossover is below a kilohertz, so a pulse never sees it, and its class a
+* output's shot noise reaches the input divided by 336 squared
+xrhalf_top vdd half vdd rhigh w=0.5u l=736u b=0                 ; 2 Mohm over an n-well on vdd
+xrhalf_bottom half vss vss rhigh w=0.5u l=736u b=0              ; 2 Mohm
+xchalf half vss cap_cmim w=25.8u l=25.8u                        ; 1 pF
+xnsense mirror pz tail vss sg13_lv_nmos w=2u l=8u ng=1
+xnreference drive half tail vss sg13_lv_nmos w=2u l=8u ng=1
+xntail tail nsink vss vss sg13_lv_nmos w=2.4u l=16u ng=16
+xpmirror mirror mirror vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
+xpdrive drive mirror vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
+xcdrive drive vss cap_cmim w=51.6u l=51.6u                      ; 4 pF
+xpsource pz ibias vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=1       ; 1.5 uA
+xnsink pz drive vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+.ends csa_baseline
+
 * five-transistor ota with a tail of one unit; the output rises unless plus is above minus by nUt ln 2
 .subckt csa_servo_integrator plus minus out nsink vdd vss
 xnplus out plus tail vss sg13_lv_nmos w=1u l=2u ng=1
@@ -195,4 +216,5 @@ xpout out mirror vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 xamplifier in csa_out hold ibias vdd vss csa_amplifier
 xfeedback in csa_out pz cz czref nsink hold ibias vdd vss csa_feedback
 xservo in cz czref nsink hold vdd vss csa_servo
+xbaseline pz nsink ibias vdd vss csa_baseline
 .ends csa
