@@ -53,21 +53,33 @@ of the sinks and the input device's gate current add to it. The copy multiplies 
 ff_hot pz sat 25.7 mV above vmid, and out's baseline moved 0.71 mV for one code (counting bench,
 ff_hot, schematic), because the high-pass OTAs' Gm, which turns that current into a voltage,
 changes with the code. csa_baseline holds pz at vdd/2 with a slow integrator and a class-A output
-(1.5 uA source, NMOS sink) on pz. Its crossover is tens of Hz, and its shot noise reaches the input
-divided by 336 squared.
+(1.5 uA source, NMOS sink) on pz. Its crossover is below a kilohertz, and its shot noise reaches
+the input divided by 336 squared. With a tail of one unit it still left pz 12 mV up at ff_hot
+(operating point), so it has 16. The step then fell to 0.030 mV (counting bench, ff_hot,
+schematic).
 
 ## Start-up and hold
 
 A reset fed by the follower cannot bring the input up after a supply ramp, because the copy shares
 the follower's source with it. The start-up clamp therefore stays (csa-reset-and-clamp.md). It
 overshoots, and the reset cannot take charge out of the input, so a sink of 64 units works during
-hold. It holds csa_out about 130 mV high (tt) during hold, which the reset clears within about
-10 us after the release.
+hold. The reset then carries 65 I0 during hold, which holds csa_out about 130 mV high (tt) and is
+cleared within a few microseconds of the release. With the copy on pz during hold, the baseline
+servo took over 336 times the sink's current, and after the release pz stood 30 mV low for
+milliseconds (a copy of the csa bench's held channel with pz saved, ss_hot, schematic); the 8 fC peak after the release was
+then 1.58 % off (channel bench, ss_hot, schematic). The copy and its sinks are therefore cut off
+pz by transmission gates during hold, and the baseline servo runs with 1024 more tail units then.
+
+A guard that sinks from the input when cz falls far below czref was tried in place of the hold
+sink: with its sensor 16 reset units it held csa_out at 25 mV under 5 nA of leakage against the
+signal and left csa_out at its floor until 25 us after the ramp (tt), so it was not kept.
 
 vg carries the gates of 337 units and follows vdd through their gate-to-well capacitance during
 the ramp. A bank of 1024 reset units with their sinks, at the unit's current density, is switched
-onto vg during hold. A stiffer czref divider carries the bank during hold, since the bank would
-otherwise pull czref, and vg with it, 78 mV down (csa bench, tt).
+onto vg during hold, and cut off at its source, drain and sink afterwards, since its sink units
+alone pass 20 nA at tt and about 1 uA at ff_hot with their gate at vss. A divider of a
+two-hundredth of the impedance carries the bank during hold, since the bank pulled czref, and vg
+with it, 78 mV down (csa bench, tt, schematic).
 
 ## Open
 
