@@ -1,5 +1,7 @@
 stability: loop gain of the feedback amplifiers
-.options method=gear reltol=1e-4
+* the operating point at code 31 found no solution at ss_cold without a shunt on the nodes; 1e12 ohm
+* moves the servos' integrator nodes by picoamps
+.options method=gear reltol=1e-4 rshunt=1e12
 
 vsupply vdd 0 {vdd}
 vmid_source vmid 0 {vdd/2}

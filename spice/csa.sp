@@ -147,16 +147,8 @@ xnclampoff clampgate hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate to v
 * array is one device of 336 fingers rather than 336 instances: its threshold mismatch is drawn
 * once with the sigma of the whole area, as for the sum of the units, and the transients run
 * thirteen times faster (197 s against 15 s for 20 us of three amplifiers, tt)
-xpcopy copy_out vg cz vdd sg13_lv_pmos w=168u l=4u ng=336
-xncopy copy_in nsink vss vss sg13_lv_nmos w=50.4u l=16u ng=336
-
-* during hold the reset carries the hold sink's current as well, and the copy 336 times that,
-* which the baseline servo would take over and leave on pz as a pedestal after the release. the
-* copy and its sinks are cut off pz during hold by transmission gates
-xncopy_pass copy_out hold_b pz vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpcopy_pass copy_out hold pz vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xnsinks_pass copy_in hold_b pz vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpsinks_pass copy_in hold pz vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xpcopy pz vg cz vdd sg13_lv_pmos w=168u l=4u ng=336
+xncopy pz nsink vss vss sg13_lv_nmos w=50.4u l=16u ng=336
 
 .ends csa_feedback
 
@@ -188,7 +180,7 @@ xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverte
 xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
 .ends csa_servo
 
-.subckt csa_baseline pz nsink ibias hold vdd vss
+.subckt csa_baseline pz nsink ibias vdd vss
 
 * holds pz at vdd/2 against the dc that reaches it past the copy: the floors of the sinks on the
 * input, the input device's gate current and the servo's dead zone, each 336 times over. without it
@@ -202,9 +194,6 @@ xchalf half vss cap_cmim w=25.8u l=25.8u                        ; 1 pF
 xnsense mirror pz tail vss sg13_lv_nmos w=2u l=8u ng=1
 xnreference drive half tail vss sg13_lv_nmos w=2u l=8u ng=1
 xntail tail nsink vss vss sg13_lv_nmos w=2.4u l=16u ng=16
-* 1024 more units during hold, so that it settles within the power-up delay; the copy is off pz then
-xnfast_switch tail hold fast_tail vss sg13_lv_nmos w=2u l=0.13u ng=1
-xnfast fast_tail nsink vss vss sg13_lv_nmos w=153.6u l=16u ng=1024
 xpmirror mirror mirror vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
 xpdrive drive mirror vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
 xcdrive drive vss cap_cmim w=51.6u l=51.6u                      ; 4 pF
@@ -227,5 +216,5 @@ xpout out mirror vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 xamplifier in csa_out hold ibias vdd vss csa_amplifier
 xfeedback in csa_out pz cz czref nsink hold ibias vdd vss csa_feedback
 xservo in cz czref nsink hold vdd vss csa_servo
-xbaseline pz nsink ibias hold vdd vss csa_baseline
+xbaseline pz nsink ibias vdd vss csa_baseline
 .ends csa
