@@ -63,16 +63,9 @@ schematic).
 A reset fed by the follower cannot bring the input up after a supply ramp, because the copy shares
 the follower's source with it. The start-up clamp therefore stays (csa-reset-and-clamp.md). It
 overshoots, and the reset cannot take charge out of the input, so a sink of 64 units works during
-hold. The reset then carries 65 I0 during hold, which holds csa_out about 130 mV high (tt) and is
-cleared within a few microseconds of the release. With the copy on pz during hold, the baseline
-servo took over 336 times the sink's current, and after the release pz stood 30 mV low for
-milliseconds (a copy of the csa bench's held channel with pz saved, ss_hot, schematic); the 8 fC peak after the release was
-then 1.58 % off (channel bench, ss_hot, schematic). The copy and its sinks are therefore cut off
-pz by transmission gates during hold, and the baseline servo runs with 1024 more tail units then.
-
-A guard that sinks from the input when cz falls far below czref was tried in place of the hold
-sink: with its sensor 16 reset units it held csa_out at 25 mV under 5 nA of leakage against the
-signal and left csa_out at its floor until 25 us after the ramp (tt), so it was not kept.
+hold. The reset then carries 65 I0 during hold, which holds csa_out about 125 mV high (tt) and is
+cleared within a few microseconds of the release (csa bench, tt, schematic: csa_out 124.8 mV up at
+the release after the ramp and 1.4 mV up 11.5 us later).
 
 vg carries the gates of 337 units and follows vdd through their gate-to-well capacitance during
 the ramp. A bank of 1024 reset units with their sinks, at the unit's current density, is switched
@@ -80,6 +73,17 @@ onto vg during hold, and cut off at its source, drain and sink afterwards, since
 alone pass 20 nA at tt and about 1 uA at ff_hot with their gate at vss. A divider of a
 two-hundredth of the impedance carries the bank during hold, since the bank pulled czref, and vg
 with it, 78 mV down (csa bench, tt, schematic).
+
+The 8 fC peak just after the release at the end of calibration is 1.58 % off the static one at
+ss_hot (channel bench, schematic), against a limit of 1 %. During hold the copy carries 336 times
+the hold sink's current into pz, which the baseline servo takes over, so pz stands off for a
+while after the release (30 mV low 4 us after it in a copy of the csa bench's held channel with pz
+saved, ss_hot, schematic). Two changes were tried and not kept:
+
+| change | result |
+|---|---|
+| copy and its sinks cut off pz by transmission gates during hold, baseline servo with 1024 more tail units during hold | 3.87 % after the release (channel bench, ss_hot, schematic) |
+| a guard sinking from the input as exp(dV/nUt) when cz falls below czref, 16 reset units as its sensor, in place of the hold sink | csa_out at its floor until 25 us after the ramp, 9 us after the release (tt); csa_out held at 25 mV under a 5 nA step of leakage against the signal |
 
 ## Open
 
