@@ -25,7 +25,7 @@ A standing sink unit on the input makes the reset carry I0 at rest.
 | czref | rhigh divider, 0.64 vdd | 0.76 V |
 | reset and copy unit | PMOS 0.5/4 um, well on vdd | I0 = 0.15 nA |
 | sink unit | NMOS 0.15/16 um | gate (nsink) 0.079 V |
-| reset gate vg | four diode-connected reset units at I0 from czref | 0.49 V |
+| reset gate vg | four diode-connected reset units at I0 from czref | 0.48 V |
 | copy | one PMOS and one NMOS of 336 fingers | 50 nA each |
 
 Every sink in the feedback is the same unit on nsink. At ff_hot an NMOS unit with its gate at vss
@@ -85,8 +85,41 @@ saved, ss_hot, schematic). Two changes were tried and not kept:
 | copy and its sinks cut off pz by transmission gates during hold, baseline servo with 1024 more tail units during hold | 3.87 % after the release (channel bench, ss_hot, schematic) |
 | a guard sinking from the input as exp(dV/nUt) when cz falls below czref, 16 reset units as its sensor, in place of the hold sink | csa_out at its floor until 25 us after the ramp, 9 us after the release (tt); csa_out held at 25 mV under a 5 nA step of leakage against the signal |
 
+## Figures
+
+Schematic runs of `signoff sim` on this design, one corner at a time.
+
+| row | tt | ss_cold | ss_hot | ff_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| leakage_error (counting) | 0.405 % | 0.293 % | 0.488 % | 0.659 % | | at most 2 % |
+| rate_error (counting) | 0.173 % | 0.195 % | 0.167 % | 0.113 % | | at most 1 % |
+| recovery_error (counting) | 0.000 % | 0.019 % | 0.026 % | 0.036 % | | at most 1 % |
+| baseline_code (counting) | 0.0189 mV | 0.0015 mV | 0.0007 mV | 0.0298 mV | | at most 0.2 mV |
+| enc (channel) | | | 237.4 e | | | at most 250 e |
+| inl (channel) | | | 0.107 % | | | at most 1 % |
+| inl_release (channel) | | | 1.576 % | | | at most 1 % |
+| channel_rejection (channel) | | | 19.98 dB | | | at least 20 dB |
+| csa_headroom (csa) | 288.3 mV | 247.8 mV, first transient of the bench alone | | | | at least 50 mV |
+| csa_held_stability, codes 0 and 31 (csa) | 71.9, 75.8 deg | not run | | | | at least 60 deg |
+| csa_stability, codes 0 and 31 (stability) | 75.5, 79.1 deg | 73.2, 78.1 deg | 76.5, 79.6 deg | 76.2, 78.6 deg | 75.3, 79.1 deg | at least 60 deg |
+| servo_loop_stability, 5 nA out of and into the input (stability) | 90.4, 78.9 deg | 90.1, 75.7 deg | 90.9, 76.1 deg | 96.2, 94.2 deg | 90.7, 81.8 deg | at least 60 deg |
+| ota_stability (stability) | 86.3 deg | 86.5 deg | 86.8 deg | 84.8 deg | 85.4 deg | at least 60 deg |
+| startup (startup) | 100.0 % | | | | | 97 to 103 % |
+
+The counting rows at ff_hot come from the design before the sink integrator's capacitor grew from
+4 to 10 pF, which leaves the operating points and the microsecond transients as they are. With
+no leakage the servo's loop gain stays below one (its peak is -47 dB at tt and
+-21 dB at ff_hot), so it has no crossover.
+After a 1 us ramp and a hold to 16 us, csa_out is 130 mV above the powered copy at the release
+and 20 mV below it 11.5 us later at both codes (startup bench, tt); the csa bench's own ramp
+gives 124.8 mV and 1.4 mV. The 80 fC recovery of csa_out takes 13.0 us at tt (csa bench).
+
 ## Open
 
 The reset is one-sided. A fall of csa_out below its rest, from charge of the other sign, a step of
 leakage against the signal, or the servo holding the mean signal current after a long train, is
-undone only by I0 until the servo's sink follows, which takes milliseconds.
+undone only by I0 until the servo's sink follows, which takes milliseconds. With 5 nA stepped into
+the input at tt, csa_out reached its floor within 3 us (one loaded amplifier, schematic).
+
+The copy ratio was run without mismatch only. M_r is a single unit, so its own draw sets the
+ratio's draw; the counting rows were not run with mismatch samples.
