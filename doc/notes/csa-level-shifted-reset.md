@@ -99,8 +99,8 @@ Schematic runs of `signoff sim` on this design, one corner at a time.
 | inl (channel) | | | 0.107 % | | | at most 1 % |
 | inl_release (channel) | | | 1.576 % | | | at most 1 % |
 | channel_rejection (channel) | | | 19.98 dB | | | at least 20 dB |
-| csa_headroom (csa) | 288.3 mV | 247.8 mV, first transient of the bench alone | | | | at least 50 mV |
-| csa_held_stability, codes 0 and 31 (csa) | 71.9, 75.8 deg | not run | | | | at least 60 deg |
+| csa_headroom (csa) | 288.3 mV | 247.8 mV, first transient of the bench alone (the whole bench timed out after 30 minutes) | | | | at least 50 mV |
+| csa_held_stability, codes 0 and 31 (csa) | 71.9, 75.8 deg | bench timed out | | | | at least 60 deg |
 | csa_stability, codes 0 and 31 (stability) | 75.5, 79.1 deg | 73.2, 78.1 deg | 76.5, 79.6 deg | 76.2, 78.6 deg | 75.3, 79.1 deg | at least 60 deg |
 | servo_loop_stability, 5 nA out of and into the input (stability) | 90.4, 78.9 deg | 90.1, 75.7 deg | 90.9, 76.1 deg | 96.2, 94.2 deg | 90.7, 81.8 deg | at least 60 deg |
 | ota_stability (stability) | 86.3 deg | 86.5 deg | 86.8 deg | 84.8 deg | 85.4 deg | at least 60 deg |
