@@ -1,6 +1,6 @@
 csa: hold release, start-up in hold, recovery from 80 fC, and the amplifier's loop during hold
 .param t_release=2u t_hit=6u charge=8f
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * supplies
 vsupply vdd 0 {vdd}

@@ -123,3 +123,15 @@ the input at tt, csa_out reached its floor within 3 us (one loaded amplifier, sc
 
 The copy ratio was run without mismatch only. M_r is a single unit, so its own draw sets the
 ratio's draw; the counting rows were not run with mismatch samples.
+
+## The csa bench at ss_cold
+
+With the level-shifted reset the csa bench did not finish at ss_cold within its 30 minutes. Every
+operating point of the bench failed there (gmin and source stepping) and fell back to a transient
+operating point, which left the amplifiers near their ceiling (csa_out 0.573 V against 0.19 V) and
+the held loop's .ac without a crossover. A shunt of 1e12 ohm on every node (rshunt, as in the
+stability bench) lets the operating point converge. The whole bench then ran in 2 min 24 s at
+ss_cold (`signoff sim`, schematic, commit 1dde9af with the shunt): headroom 248.5 mV, held-loop
+margin 112.8 deg, 80 fC recovery 16.6 us. After a 1 us supply ramp csa_out is still 449 mV above its
+free level at the release of hold and 418 mV above it 11.5 us later at ss_cold, so the first
+microseconds after calibration at ss_cold depend on how fast the reset pulls the output down.
