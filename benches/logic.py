@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError, figures, require
+from model_records import model_sources
 
 ROOT = Path.cwd()
 TESTS = ROOT / "tests/logic"
@@ -53,11 +54,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
-    model = sorted(ROOT.glob("model/*.sv"))
-    if not model:
-        raise MeasureError("no model sources under model/")
-    bench = simulate(folder, "logic_tb", [TESTS / "logic_tb.sv", TESTS / "sequence_check.sv", *model,
-                                          ROOT / "rtl/cal_sar.sv"])
+    bench = simulate(folder, "logic_tb", [TESTS / "logic_tb.sv", TESTS / "sequence_check.sv", *model_sources()])
     failures = count(bench, "failures")
 
     reset = simulate(folder, "reset_rtl", [TESTS / "reset_tb.sv", ROOT / "rtl/cal_sar.sv"])

@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 from channel_run import CSA_OUT, PERIOD, PLATE_B, ROOT, Setting, core_node, hit, simulate, static_channel
+from model_records import model_sources
 from measure import (MeasureError, decay_fit, figures, highpass_fit, lowpass_cutoff_hz, lowpass_fit,
                      polynomial_fit, read_table, require, rising_crossing)
 
@@ -15,8 +16,6 @@ SWEEP_V = 0.15
 SWEEP_STEP = 0.005
 UNIT = "w=20u l=20u"
 TIME_STEP = 0.25e-9
-MODEL_SOURCES = ["rtl/cal_sar.sv", "model/charge_amplifier.sv", "model/shaper.sv", "model/replica.sv",
-                 "model/comparator.sv", "model/heightshaper.sv", "benches/model_run.sv"]
 
 # one replica trial timed as cal_sar times it: 16 periods of integration with the chop after 8,
 # then the strobe, with the comparator clocked half a period into it
@@ -240,7 +239,8 @@ def write_parameters(path, corner, values, coefficients):
 def run_model(setting):
     """The model under Icarus in the signoff folder: power-up, calibration by cal_sar, then a hit."""
     program = setting.folder / "model.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *(str(ROOT / source) for source in MODEL_SOURCES)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, model_sources()),
+                               str(ROOT / "model/model_run.sv")],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError("the model does not compile:\n" + compiled.stdout + compiled.stderr)

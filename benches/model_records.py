@@ -12,8 +12,7 @@ from pathlib import Path
 from measure import MeasureError, figures, inl_percent, lowpass_cutoff_hz, require
 
 ROOT = Path(__file__).resolve().parents[1]
-MODEL = ["rtl/cal_sar.sv", "model/charge_amplifier.sv", "model/shaper.sv", "model/replica.sv", "model/comparator.sv",
-         "model/heightshaper.sv"]
+SOURCES = ROOT / "model/sources.f"
 CUTOFF_LIMITS = (0.94e6, 1.06e6)
 CHARGE_FC = 4.0
 # 1 ns against the bench's 0.25 ns moves the 4 fC peak by about 0.2 %, the same in every channel
@@ -54,10 +53,23 @@ def model_cutoff_hz(values, code):
     return lowpass_cutoff_hz(omega0, math.sqrt(values["c_out"] / values["c_lp1"]))
 
 
+def model_sources():
+    """The model's own sources with cal_sar, from the list beside them, without a testbench top."""
+    try:
+        lines = SOURCES.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {SOURCES}: {error}") from error
+    sources = [ROOT / line.strip() for line in lines if line.strip()]
+    missing = [str(source) for source in sources if not source.is_file()]
+    if not sources or missing:
+        raise MeasureError(f"{SOURCES}: no sources or missing files: {', '.join(missing)}")
+    return sources
+
+
 def run(folder, top, arguments=()):
     """Compile the model with a bench top into folder and run it there; the log's text."""
     program = folder / "model_records.vvp"
-    sources = [str(ROOT / source) for source in MODEL] + [str(top)]
+    sources = [str(source) for source in model_sources()] + [str(top)]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *sources], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError("the model does not compile:\n" + compiled.stdout + compiled.stderr)
@@ -73,7 +85,7 @@ def inl(arguments):
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(arguments.parameters, folder / "model.txt")
-    log = run(folder, ROOT / "benches/model_inl.sv", [f"+step={arguments.step}"])
+    log = run(folder, ROOT / "model/model_inl.sv", [f"+step={arguments.step}"])
     hits = [line.split()[1:] for line in log.splitlines() if line.startswith("hit ")]
     if len(hits) < 3:
         raise MeasureError(f"only {len(hits)} hits in {folder / 'model_records.log'}")

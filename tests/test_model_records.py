@@ -76,3 +76,21 @@ def test_sample_figures_reads_each_sample_and_needs_enough(tmp_path):
 
 def test_relative_sigma():
     assert model_records.relative_sigma([0.9, 1.0, 1.1]) == pytest.approx(0.1, rel=1e-12)
+
+
+def test_model_sources_are_the_model_without_its_tops():
+    sources = [path.relative_to(model_records.ROOT).as_posix() for path in model_records.model_sources()]
+    assert "model/heightshaper.sv" in sources and "rtl/cal_sar.sv" in sources
+    assert not any(source.startswith("model/model_") for source in sources)
+
+
+def test_model_sources_fail_on_a_missing_list_or_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_records, "SOURCES", tmp_path / "sources.f")
+    with pytest.raises(MeasureError):
+        model_records.model_sources()
+    (tmp_path / "sources.f").write_text("model/heightshaper.sv\nmodel/missing.sv\n")
+    with pytest.raises(MeasureError):
+        model_records.model_sources()
+    (tmp_path / "sources.f").write_text("\n")
+    with pytest.raises(MeasureError):
+        model_records.model_sources()

@@ -93,7 +93,7 @@ line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every mi
 |---|---|
 | `spice/` | one hand-written subcircuit a block: csa, ota, shaper, replica, core, dac, bias, divider, comparator, channel |
 | `layout/` | the core's layout script (`core.py`), its picture and the project's own rule script (LU.b, wide-line spacing) |
-| `model/` | real-number SystemVerilog model of the channel, with its parameters from the model bench (`doc/model.md`) |
+| `model/` | real-number SystemVerilog model of the channel, its source list and its testbench tops (`doc/model.md`) |
 | `rtl/cal_sar.sv` | calibration state machine, run under Icarus through d_cosim in the channel benches |
 | `benches/` | ngspice decks and the command benches that calibrate before they measure |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

@@ -145,10 +145,12 @@ hold release that the channel bench's own 4 fC hit sees at ss_cold.
 
 ## Use
 
-    iverilog -g2012 -o build/model.vvp rtl/cal_sar.sv model/*.sv benches/model_run.sv
+    iverilog -g2012 -o build/model.vvp -c model/sources.f model/model_run.sv
     cd FOLDER_WITH_MODEL_TXT && vvp -n /path/to/build/model.vvp +charge=4
 
-`benches/model_run.sv` releases rst_n after 1 µs, waits for done, and prints the code, the
+`model/sources.f` lists the model's sources with `rtl/cal_sar.sv`, and every bench that compiles
+the model reads it. The testbench tops sit beside the model and are not in that list.
+`model/model_run.sv` releases rst_n after 1 µs, waits for done, and prints the code, the
 calibration cycles and the peak of one hit. A parameter file for a corner comes from
 `signoff sim signoff/heightshaper.toml model --corner C`, in
 `build/signoff/heightshaper.sim.model/spec/model/C/model.txt`.
