@@ -51,9 +51,11 @@ module heightshaper_model #(
         $fclose(file);
     endtask
 
-    real time_step, csa_gain, csa_rise, csa_decay;
+    real time_step, csa_gain, csa_rise, csa_ceiling;
+    real reset_current, reset_slope, clamp_level, clamp_conductance;
+    real servo_rate, servo_current, servo_slope, pole_zero_ratio;
     real shaper_units, c_hp, c_hp_node, c_lp1, c_out, c_rep;
-    real replica_gain, replica_offset, divider_step, divider_threshold;
+    real replica_gain, replica_gain_slope, replica_code, replica_offset, divider_step, divider_threshold;
     real comparator_kick, comparator_offset;
     real gm_table [0:31], gm2_table [0:31], gm3_table [0:31];
 
@@ -65,7 +67,15 @@ module heightshaper_model #(
         time_step = value("time_step");
         csa_gain = value("csa_gain");
         csa_rise = value("csa_rise");
-        csa_decay = value("csa_decay");
+        csa_ceiling = value("csa_ceiling");
+        reset_current = value("reset_current");
+        reset_slope = value("reset_slope");
+        clamp_level = value("clamp_level");
+        clamp_conductance = value("clamp_conductance");
+        servo_rate = value("servo_rate");
+        servo_current = value("servo_current");
+        servo_slope = value("servo_slope");
+        pole_zero_ratio = value("pole_zero_ratio");
         shaper_units = value("shaper_units");
         c_hp = value("c_hp");
         c_hp_node = value("c_hp_node");
@@ -73,6 +83,8 @@ module heightshaper_model #(
         c_out = value("c_out");
         c_rep = value("c_rep");
         replica_gain = value("replica_gain");
+        replica_gain_slope = value("replica_gain_slope");
+        replica_code = value("replica_code");
         replica_offset = value("replica_offset");
         divider_step = value("divider_step");
         divider_threshold = value("divider_threshold");
@@ -92,11 +104,16 @@ module heightshaper_model #(
         end
     end
 
-    // detector charge
+    // detector charge and leakage
     real collected_fc = 0.0;
+    real leakage = 0.0;
 
     task hit(input real charge_fc);
         collected_fc = collected_fc + charge_fc;
+    endtask
+
+    task leak(input real current);
+        leakage = current;
     endtask
 
     // calibration logic, unchanged
@@ -111,39 +128,51 @@ module heightshaper_model #(
 
     assign {done, csa_hold, compare, strobe, rep_reset, chop, code} = out_vector;
 
-    // the dac: one ota unit's transconductance at the code in use
-    real gm, gm2, gm3;
+    // the dac: one ota unit's transconductance at the code in use, and the replica's gain there
+    real gm, gm2, gm3, replica_gain_here;
 
     always @(code, loaded) begin
         if (!loaded || $isunknown(code)) begin
             gm = 0.0;
             gm2 = 0.0;
             gm3 = 0.0;
+            replica_gain_here = 0.0;
         end else begin
             gm = gm_table[code];
             gm2 = gm2_table[code];
             gm3 = gm3_table[code];
+            replica_gain_here = replica_gain + replica_gain_slope * (code - replica_code);
         end
     end
 
     // signal path
-    real csa_out;
+    real csa_out, reset_flow;
 
     charge_amplifier amplifier (
-        .tick        (tick),
-        .time_step   (time_step),
-        .collected_fc(collected_fc),
-        .hold        (csa_hold === 1'b1),
-        .gain        (csa_gain),
-        .rise        (csa_rise),
-        .decay       (csa_decay),
-        .out         (csa_out)
+        .tick             (tick),
+        .time_step        (time_step),
+        .collected_fc     (collected_fc),
+        .leakage          (leakage),
+        .hold             (csa_hold === 1'b1),
+        .gain             (csa_gain),
+        .rise             (csa_rise),
+        .ceiling          (csa_ceiling),
+        .reset_current    (reset_current),
+        .reset_slope      (reset_slope),
+        .clamp_level      (clamp_level),
+        .clamp_conductance(clamp_conductance),
+        .servo_rate       (servo_rate),
+        .servo_current    (servo_current),
+        .servo_slope      (servo_slope),
+        .reset_flow       (reset_flow),
+        .out              (csa_out)
     );
 
     shaper filter (
         .tick        (tick),
         .time_step   (time_step),
         .in          (csa_out),
+        .pole_zero   (pole_zero_ratio * reset_flow),
         .units       (shaper_units),
         .gm          (gm),
         .gm2         (gm2),
@@ -167,7 +196,7 @@ module heightshaper_model #(
         .gm          (gm),
         .gm2         (gm2),
         .gm3         (gm3),
-        .gain        (replica_gain),
+        .gain        (replica_gain_here),
         .step        (divider_step),
         .offset      (replica_offset),
         .c_rep       (c_rep),
@@ -182,5 +211,14 @@ module heightshaper_model #(
         .offset      (comparator_offset),
         .cmp         (cmp)
     );
+
+    // a diverging state stops the run, so that no NaN is ever printed as a peak
+    function automatic bit finite(input real x);
+        return x - x == 0.0;
+    endfunction
+
+    always @(posedge tick)
+        if (!finite(csa_out) || !finite(out) || !finite(integrated))
+            $fatal(1, "%s: a state is not finite at %.1f ns", PARAMETERS, $realtime);
 
 endmodule

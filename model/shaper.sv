@@ -4,6 +4,7 @@ module shaper (
     input  logic tick,
     input  real  time_step,
     input  real  in,
+    input  real  pole_zero,
     input  real  units,
     input  real  gm,
     input  real  gm2,
@@ -24,10 +25,11 @@ module shaper (
         return units * v * (gm + v * (gm2 + v * gm3));
     endfunction
 
-    // high-pass: c_hp from in to hp, c_hp_node from hp to ground, ota0 from hp to vmid
+    // high-pass: c_hp from in to hp, c_hp_node from hp to ground, ota0 from hp to vmid, and the
+    // pole-zero current into hp
     // low-pass: ota1 drives c_lp1 from hp - out, ota2 drives c_out from lp1 - out
     always @(posedge tick) begin
-        hp <= hp + (c_hp * (in - in_last) + time_step * section(-hp)) / (c_hp + c_hp_node);
+        hp <= hp + (c_hp * (in - in_last) + time_step * (section(-hp) + pole_zero)) / (c_hp + c_hp_node);
         in_last <= in;
         lp1 <= lp1 + time_step * section(hp - out) / c_lp1;
         out <= out + time_step * section(lp1 - out) / c_out;

@@ -1,0 +1,51 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model_records  # noqa: E402
+from measure import figures  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases/logic_nominal.txt"
+
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "model.vvp"
+    sources = [str(source) for source in model_records.model_sources()]
+    subprocess.run(["iverilog", "-g2012", "-o", str(path), *sources, str(model_records.ROOT / "model/model_run.sv")],
+                   check=True, capture_output=True)
+    return path
+
+
+def run(program, folder, values, charge):
+    folder.mkdir(exist_ok=True)
+    model_records.write_parameters(folder / "model.txt", values, "range test")
+    result = subprocess.run(["vvp", "-n", str(program), f"+charge={charge}"], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_large_charge_stops_at_the_ceiling(program, tmp_path):
+    values = model_records.read_parameters(CASE)
+    peaks = {}
+    for charge in (4, 95):
+        code, log = run(program, tmp_path / f"charge_{charge}", values, charge)
+        assert code == 0 and "FATAL" not in log
+        peaks[charge] = figures(log)["peak_mv"] * 1e-3
+    # a clipped hit is a step of the ceiling's height, shaped like any other
+    shaping = peaks[4] / (4e-15 * values["csa_gain"])
+    assert math.isfinite(peaks[95])
+    assert peaks[95] == pytest.approx(values["csa_ceiling"] * shaping, rel=0.05)
+
+
+def test_diverging_state_stops_the_model(program, tmp_path):
+    values = dict(model_records.read_parameters(CASE), c_out=-1e-14)
+    code, log = run(program, tmp_path, values, 4)
+    assert code != 0
+    assert "not finite" in log
