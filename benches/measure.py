@@ -259,3 +259,28 @@ def lowpass_cutoff_hz(omega0, quality):
     damping = 1 / quality ** 2 - 2
     share = (-damping + math.sqrt(damping ** 2 + 4)) / 2
     return omega0 * math.sqrt(share) / (2 * math.pi)
+
+
+def peak_time(rows):
+    """Time of the largest value of a (time, value) waveform, at the vertex of the parabola through
+    the largest sample and its two neighbours."""
+    if len(rows) < 3 or any(len(row) != 2 or not all(math.isfinite(value) for value in row) for row in rows):
+        raise MeasureError("a peak time needs three or more finite (time, value) rows")
+    if any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
+        raise MeasureError("waveform times must rise")
+    index = max(range(len(rows)), key=lambda k: rows[k][1])
+    if index in (0, len(rows) - 1):
+        raise MeasureError("the largest value lies at an end of the waveform")
+    (t0, v0), (t1, v1), (t2, v2) = rows[index - 1:index + 2]
+    curvature = ((v2 - v1) / (t2 - t1) - (v1 - v0) / (t1 - t0)) / (t2 - t0)
+    if not curvature < 0:
+        raise MeasureError("the waveform is flat at its peak")
+    slope = (v1 - v0) / (t1 - t0) - curvature * (t1 - t0)
+    return t0 - slope / (2 * curvature)
+
+
+def error_pct(value, reference):
+    """Distance of a value from its reference, in % of the reference."""
+    if not (math.isfinite(value) and math.isfinite(reference) and reference > 0):
+        raise MeasureError("an error needs a finite value and a positive reference")
+    return 100 * abs(value - reference) / reference

@@ -7,8 +7,8 @@ import sys
 
 from channel_run import CSA_OUT, PERIOD, PLATE_B, ROOT, Setting, core_node, hit, simulate, static_channel
 from model_records import model_sources
-from measure import (MeasureError, decay_fit, figures, highpass_fit, lowpass_cutoff_hz, lowpass_fit,
-                     polynomial_fit, read_table, require, rising_crossing)
+from measure import (MeasureError, cutoff_hz, decay_fit, error_pct, figures, highpass_fit, lowpass_cutoff_hz,
+                     lowpass_fit, peak_time, polynomial_fit, read_table, require, rising_crossing)
 
 CHARGE_FC = 4
 CODES = range(32)
@@ -31,12 +31,28 @@ DECIDED = 5e-9
 
 CSA_HIT = 2.3e-6
 DECAY_WINDOW = (0.15e-6, 1.5e-6)
+# an over-range hit after the decay window drives csa_out into its ceiling
+OVER_RANGE_FC = 40
+OVER_RANGE_HIT = 4.0e-6
+OVER_RANGE_STOP = 4.6e-6
 
-AC_POINTS = 20
+AC_POINTS = 40
 AC_RANGE = (1e4, 2e6)
+CUTOFF_RANGE = (1e4, 2e7)
 
 PULSE_START = 1e-6
 PULSE_STOP = 3e-6
+# the detector pulse of channel_run.hit is 2 ns long and centred 1 ns after its start, while the
+# model collects the charge at once
+HIT_CENTRE = 1e-9
+
+# replica trials at three codes this far apart, around the code of the shaper's fit
+REPLICA_SPACING = 4
+
+# the new charge amplifier feedback, not fitted yet: a reset this far from saturation is linear
+# within 0.01 % over csa_out's range, and keeps the fitted decay
+RESET_SLOPE_LINEAR = 1e3
+SERVO_SLOPE = 0.035
 
 
 def capacitor_units(path):
@@ -57,7 +73,8 @@ def section_units(path, section="xota1_"):
 
 def ota_characterisation(setting):
     """One ota unit's output current against its input at every code, through the bias block, the
-    dac and the core's tail diode; the capacitance of one cap_cmim unit; the divider's taps."""
+    dac and the core's tail diode, and the replica's ota at its own operating point beside it; the
+    capacitance of one cap_cmim unit; the divider's taps."""
     table = setting.folder / "ota_sweep.txt"
     buffers = "\n".join(f"vbit{bit} bit{bit} 0 0\nxbuffer{bit} d{bit} bit{bit} vdd 0 sg13g2_buf_1"
                         for bit in (4, 3, 2, 1, 0))
@@ -77,6 +94,13 @@ vmid mid 0 {setting.vdd / 2}
 vin inp mid dc 0
 xota inp mid out itail vdd 0 ota
 vout out mid 0
+* the replica's ota as the chopper and the return buffer bias it: inputs at the taps' mean,
+* output at v_int, the same input step as the unit
+brep_mid rep_mid 0 v=(v(v_hi)+v(v_lo))/2
+erep_in rep_in rep_mid inp mid 1
+xrep_ota rep_in rep_mid rep_out itail vdd 0 ota
+brep_hold rep_hold 0 v=v(v_int)
+vrep_out rep_out rep_hold 0
 xunit top 0 cap_cmim {UNIT}
 vunit top 0 dc 0 ac 1
 xdivider v_hi v_lo v_int v_thl vdd 0 divider
@@ -90,7 +114,7 @@ let code = 0
 while code lt {len(CODES)}
 {bits}
   dc vin {-SWEEP_V} {SWEEP_V} {SWEEP_STEP}
-  wrdata {table} i(vout)
+  wrdata {table} i(vout) i(vrep_out)
   destroy dc1
   let code = code + 1
 end
@@ -102,18 +126,59 @@ print unit_farad
     table.unlink(missing_ok=True)
     unit, step, threshold = require(figures(simulate(setting, "ota", body, levels=[])),
                                     "unit_farad", "tap_step", "tap_threshold")
-    rows = read_table(table, 2)
+    rows = read_table(table, 4)
     points = round(2 * SWEEP_V / SWEEP_STEP) + 1
     if len(rows) != points * len(CODES):
         raise MeasureError(f"ota sweep: {len(rows)} rows, expected {points * len(CODES)}")
-    coefficients = []
+    coefficients, offsets = [], []
     for code in CODES:
         sweep = rows[code * points:(code + 1) * points]
         _, gm, gm2, gm3 = polynomial_fit([row[0] for row in sweep], [row[1] for row in sweep], 3)
         if not gm > 0:
             raise MeasureError(f"ota: no transconductance at code {code}")
         coefficients.append((gm, gm2, gm3))
-    return unit, threshold / step, coefficients
+        offsets.append(input_offset(polynomial_fit([row[0] for row in sweep], [row[3] for row in sweep], 3)))
+    return unit, threshold / step, coefficients, offsets
+
+
+def input_offset(polynomial):
+    """Input offset V_os of an ota whose current is i(v) = f(v + V_os), from the cubic fit of i(v),
+    constant term first: minus the root of i(v) nearest zero, by Newton's method."""
+    constant, gm, gm2, gm3 = polynomial
+    if not gm > 0:
+        raise MeasureError("an offset needs a positive transconductance")
+    root = 0.0
+    for _ in range(20):
+        current = constant + root * (gm + root * (gm2 + root * gm3))
+        slope = gm + root * (2 * gm2 + 3 * root * gm3)
+        if not slope > 0:
+            raise MeasureError("the ota's current turns back before its zero")
+        root -= current / slope
+    if not abs(constant + root * (gm + root * (gm2 + root * gm3))) <= 1e-9 * gm * max(abs(root), 1e-3):
+        raise MeasureError("no zero of the ota's current")
+    return -root
+
+
+def replica_drive(coefficients, step, offset):
+    """The model's replica current averaged over a chopped trial: f(V_step + V_os) with chop low and
+    -f(-V_step + V_os) with chop high, each for half the window."""
+    gm, gm2, gm3 = coefficients
+
+    def current(v):
+        return v * (gm + v * (gm2 + v * gm3))
+
+    return (current(step + offset) - current(-step + offset)) / 2
+
+
+def comparator_offset(setting):
+    """The comparator bench's own deck at this corner; its offset at the pins, in volts."""
+    lines = (ROOT / "benches/comparator.sp").read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    found = figures(simulate(setting, "comparator", "\n".join(body), levels=[]))
+    resolves, offset_mv = require(found, "resolves_3mv", "cmp_offset_mv")
+    if resolves != 1:
+        raise MeasureError("comparator: does not resolve 3 mV, so its offset is not measured")
+    return offset_mv * 1e-3
 
 
 def predicted_code(gm, ratio_per_siemens, target):
@@ -177,24 +242,30 @@ def trial_result(found, name):
 
 def amplifier_characterisation(setting, code):
     """The static channel at one code: a replica trial, then a 4 fC hit whose step and decay at
-    csa_out give the charge amplifier's gain and reset with its real load."""
+    csa_out give the charge amplifier's gain and reset with its real load, then an over-range hit
+    that gives csa_out's ceiling."""
     table = setting.folder / "csa_step.txt"
-    stimulus = hit(CHARGE_FC * 1e-15, CSA_HIT)
+    stimulus = hit(CHARGE_FC * 1e-15, CSA_HIT) + "\n" + hit(OVER_RANGE_FC * 1e-15, OVER_RANGE_HIT, "iover_range")
     body = static_channel(setting, code, stimulus, controls=trial_controls(setting.vdd)) + f"""
 .control
 {trial_saves(setting)} v({CSA_OUT})
-tran 1n {CSA_HIT + DECAY_WINDOW[1] + 0.05e-6}
+tran 1n {OVER_RANGE_STOP}
 {trial_measures(setting)}
 meas tran csa_base avg v({CSA_OUT}) from={CSA_HIT - 0.2e-6} to={CSA_HIT}
+meas tran csa_top max v({CSA_OUT}) from={OVER_RANGE_HIT} to={OVER_RANGE_STOP}
 wrdata {table} v({CSA_OUT})
 .endc
 """
     found = figures(simulate(setting, "amplifier", body))
     result = trial_result(found, "amplifier")
-    csa_base = require(found, "csa_base")[0]
-    trace = [(time - CSA_HIT, value - csa_base) for time, value in read_table(table, 2) if time >= CSA_HIT]
+    csa_base, csa_top = require(found, "csa_base", "csa_top")
+    trace = [(time - CSA_HIT, value - csa_base) for time, value in read_table(table, 2)
+             if CSA_HIT <= time < OVER_RANGE_HIT]
     amplitude, decay = decay_fit(trace, *DECAY_WINDOW)
-    result.update(csa_gain=amplitude / (CHARGE_FC * 1e-15), csa_decay=decay,
+    ceiling = csa_top - csa_base
+    if not ceiling < 0.8 * amplitude * OVER_RANGE_FC / CHARGE_FC:
+        raise MeasureError(f"amplifier: {OVER_RANGE_FC} fC does not reach csa_out's ceiling")
+    result.update(csa_gain=amplitude / (CHARGE_FC * 1e-15), csa_decay=decay, csa_ceiling=ceiling,
                   csa_rise=rising_crossing(trace, amplitude * (1 - math.exp(-1))))
     return result
 
@@ -223,9 +294,39 @@ tran 1n {TRIAL_END + 0.1e-6}
     result = trial_result(figures(simulate(setting, "shaper", body)), "shaper")
     rows = read_table(table, 8)
     frequencies = [row[0] for row in rows]
+    lowpass = [complex(row[5], row[7]) for row in rows]
     result["coupling"], result["tau_hp"] = highpass_fit(frequencies, [complex(row[1], row[3]) for row in rows])
-    _, result["omega0"], result["quality"] = lowpass_fit(frequencies, [complex(row[5], row[7]) for row in rows])
+    _, result["omega0"], result["quality"] = lowpass_fit(frequencies, lowpass)
+    result["cutoff"] = cutoff_hz(frequencies, [abs(h) for h in lowpass])
     return result
+
+
+def replica_trial(setting, code, name):
+    """One replica trial on the static channel at a code."""
+    body = static_channel(setting, code, "", controls=trial_controls(setting.vdd)) + f"""
+.control
+{trial_saves(setting)}
+tran 1n {TRIAL_END + 0.1e-6}
+{trial_measures(setting)}
+.endc
+"""
+    return trial_result(figures(simulate(setting, name, body)), name)
+
+
+def replica_codes(code):
+    """Three codes REPLICA_SPACING apart around a code, inside the dac's range."""
+    low = min(max(code - REPLICA_SPACING, 0), len(CODES) - 1 - 2 * REPLICA_SPACING)
+    return [low + k * REPLICA_SPACING for k in range(3)]
+
+
+def replica_gain_law(codes, gains, centre):
+    """Gain at the centre code and its slope per code, from a straight line through the trials."""
+    if len(set(codes)) < 3 or len(codes) != len(gains):
+        raise MeasureError("the replica's gain needs trials at three different codes")
+    if not all(gain > 0 for gain in gains):
+        raise MeasureError("a replica trial integrated against its step")
+    at_centre, slope = polynomial_fit([code - centre for code in codes], gains, 1)
+    return at_centre, slope
 
 
 def write_parameters(path, corner, values, coefficients):
@@ -237,7 +338,8 @@ def write_parameters(path, corner, values, coefficients):
 
 
 def run_model(setting):
-    """The model under Icarus in the signoff folder: power-up, calibration by cal_sar, then a hit."""
+    """The model under Icarus in the signoff folder: power-up, calibration by cal_sar, then a hit,
+    and the -3 dB point of a copy of its shaper at the code found."""
     program = setting.folder / "model.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, model_sources()),
                                str(ROOT / "model/model_run.sv")],
@@ -250,16 +352,25 @@ def run_model(setting):
     (setting.folder / "model.log").write_text(log)
     if result.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR)", log):
         raise MeasureError(f"the model failed at {setting.corner}, see {setting.folder / 'model.log'}")
-    code, cycles, peak_mv = require(figures(log), "code", "cal_cycles", "peak_mv")
-    return int(code), cycles, peak_mv * 1e-3
+    code, cycles, peak_mv, cutoff_mhz = require(figures(log), "code", "cal_cycles", "peak_mv", "lowpass_cutoff_mhz")
+    rows = read_table(setting.folder / "pulse_model.txt", 2)
+    return int(code), cycles, peak_mv * 1e-3, peak_time(rows), cutoff_mhz * 1e6
 
 
 def transistor_pulse(setting, code):
-    """The static channel at a code with a 4 fC hit; its pulse above the baseline, timed from the hit."""
+    """The static channel at a code: the magnitude of its low-pass (out over hp) and a 4 fC hit,
+    whose pulse above the baseline is timed from the hit."""
     table = setting.folder / "pulse_raw.txt"
-    body = static_channel(setting, code, hit(CHARGE_FC * 1e-15, PULSE_START)) + f"""
+    response = setting.folder / "lowpass_transistor.txt"
+    hp = core_node(setting, "xchannel.xcore", "xshaper.hp")
+    stimulus = hit(CHARGE_FC * 1e-15, PULSE_START) + "\niac in 0 dc 0 ac 1"
+    body = static_channel(setting, code, stimulus) + f"""
 .control
-save v(out)
+save v(out) v({hp})
+ac dec {AC_POINTS} {CUTOFF_RANGE[0]} {CUTOFF_RANGE[1]}
+let lowpass = mag(v(out) / v({hp}))
+wrdata {response} lowpass
+destroy ac1
 tran 2n {PULSE_STOP}
 meas tran baseline avg v(out) from={PULSE_START - 0.2e-6} to={PULSE_START}
 meas tran top max v(out) from={PULSE_START} to={PULSE_STOP}
@@ -267,9 +378,12 @@ wrdata {table} v(out)
 .endc
 """
     baseline, top = require(figures(simulate(setting, "pulse", body)), "baseline", "top")
-    rows = [(time - PULSE_START, value - baseline) for time, value in read_table(table, 2) if time >= PULSE_START]
+    rows = [(time - PULSE_START - HIT_CENTRE, value - baseline) for time, value in read_table(table, 2)
+            if time >= PULSE_START]
     (setting.folder / "pulse_transistor.txt").write_text("".join(f"{time:.5e} {value:.6e}\n" for time, value in rows))
-    return top - baseline
+    magnitudes = read_table(response, 2)
+    cutoff = cutoff_hz([row[0] for row in magnitudes], [row[1] for row in magnitudes])
+    return top - baseline, peak_time(rows), cutoff
 
 
 def main():
@@ -278,29 +392,50 @@ def main():
     if not shaper_units:
         raise MeasureError("spice/shaper.sp has no ota units in its first integrator")
     replica_units = capacitor_units("spice/replica.sp")
-    unit, divider_ratio, coefficients = ota_characterisation(setting)
+    unit, divider_ratio, coefficients, offsets = ota_characterisation(setting)
     gm = [row[0] for row in coefficients]
     c_rep = replica_units[("plate_a", "plate_b")] * unit
+    decision_offset = comparator_offset(setting)
 
     # a first replica trial at the code an ideal replica would reach gives the replica's gain, and
-    # the shaper and a second trial are measured at the code that this gain predicts
+    # the shaper is measured at the code that this gain predicts
     first_code = predicted_code(gm, WINDOW / c_rep, divider_ratio)
     amplifier = amplifier_characterisation(setting, first_code)
     first_gain = amplifier["integrated"] * c_rep / (gm[first_code] * amplifier["step"] * WINDOW)
     shaper_code = predicted_code(gm, first_gain * WINDOW * amplifier["step"] / c_rep,
                                  amplifier["threshold"] + amplifier["kick"])
     shaper = shaper_characterisation(setting, shaper_code)
-    replica_gain = shaper["integrated"] * c_rep / (gm[shaper_code] * shaper["step"] * WINDOW)
+
+    # the replica's gain at three codes against the model's own drive, with its offset and curvature
+    replica_offset = offsets[shaper_code]
+    trials = {shaper_code: shaper}
+    for code in replica_codes(shaper_code):
+        if code not in trials:
+            trials[code] = replica_trial(setting, code, f"replica_{code}")
+    codes = replica_codes(shaper_code)
+    gains = [trials[code]["integrated"] * c_rep
+             / (WINDOW * replica_drive(coefficients[code], trials[code]["step"], replica_offset)) for code in codes]
+    replica_gain, replica_slope = replica_gain_law(codes, gains, shaper_code)
 
     # capacitances referred to the ota units' gm at that code: tau_hp = (c_hp + c_hp_node)/G,
-    # w0 = G/sqrt(c_lp1 c_out) and Q = sqrt(c_out/c_lp1)
+    # w0 = G/sqrt(c_lp1 c_out) and Q = sqrt(c_out/c_lp1). the low-pass keeps the fitted Q and takes
+    # its w0 from the measured cutoff, because the fit trades the excess phase against the magnitude there
     section = shaper_units * gm[shaper_code]
-    omega0, quality, tau_hp, coupling = shaper["omega0"], shaper["quality"], shaper["tau_hp"], shaper["coupling"]
+    quality, tau_hp, coupling = shaper["quality"], shaper["tau_hp"], shaper["coupling"]
+    omega0 = 2 * math.pi * shaper["cutoff"] / lowpass_cutoff_hz(2 * math.pi, quality)
     values = {
         "time_step": TIME_STEP,
         "csa_gain": amplifier["csa_gain"],
         "csa_rise": amplifier["csa_rise"],
-        "csa_decay": amplifier["csa_decay"],
+        "csa_ceiling": amplifier["csa_ceiling"],
+        "reset_current": RESET_SLOPE_LINEAR / (amplifier["csa_gain"] * amplifier["csa_decay"]),
+        "reset_slope": RESET_SLOPE_LINEAR,
+        "clamp_level": amplifier["csa_ceiling"],
+        "clamp_conductance": 0.0,
+        "servo_rate": 0.0,
+        "servo_current": 0.0,
+        "servo_slope": SERVO_SLOPE,
+        "pole_zero_ratio": 0.0,
         "shaper_units": shaper_units,
         "c_hp": coupling * tau_hp * section,
         "c_hp_node": (1 - coupling) * tau_hp * section,
@@ -308,39 +443,55 @@ def main():
         "c_out": section * quality / omega0,
         "c_rep": c_rep,
         "replica_gain": replica_gain,
-        "replica_offset": 0.0,
+        "replica_gain_slope": replica_slope,
+        "replica_code": shaper_code,
+        "replica_offset": replica_offset,
         "divider_step": shaper["step"],
         "divider_threshold": shaper["threshold"],
         "comparator_kick": shaper["kick"],
-        "comparator_offset": 0.0,
+        "comparator_offset": decision_offset,
     }
     write_parameters(setting.folder / "model.txt", setting.corner, values, coefficients)
-    code, cycles, model_peak = run_model(setting)
-    transistor_peak = transistor_pulse(setting, code)
+    code, cycles, model_peak, model_peaking, model_cutoff = run_model(setting)
+    transistor_peak, transistor_peaking, transistor_cutoff = transistor_pulse(setting, code)
 
-    # the model's own low-pass at its code: w0 = G/sqrt(c_lp1 c_out), Q = sqrt(c_out/c_lp1)
-    model_omega0 = shaper_units * gm[code] / math.sqrt(values["c_lp1"] * values["c_out"])
-    model_cutoff = lowpass_cutoff_hz(model_omega0, math.sqrt(values["c_out"] / values["c_lp1"]))
+    # the model's low-pass from its parameters, beside the one measured on the model
+    equation_omega0 = shaper_units * gm[code] / math.sqrt(values["c_lp1"] * values["c_out"])
+    equation_cutoff = lowpass_cutoff_hz(equation_omega0, math.sqrt(values["c_out"] / values["c_lp1"]))
 
     print(f"unit_ff = {unit * 1e15:.2f}")
     print(f"csa_gain_mv_per_fc = {amplifier['csa_gain'] * 1e-12:.4f}")
     print(f"csa_rise_ns = {amplifier['csa_rise'] * 1e9:.2f}")
     print(f"csa_decay_us = {amplifier['csa_decay'] * 1e6:.2f}")
+    print(f"csa_ceiling_mv = {amplifier['csa_ceiling'] * 1e3:.1f}")
     print(f"first_code = {first_code}")
     print(f"first_replica_gain = {first_gain:.4f}")
     print(f"shaper_code = {shaper_code}")
+    for trial_code, gain in zip(codes, gains):
+        print(f"replica_gain_{trial_code} = {gain:.4f}")
     print(f"replica_gain = {replica_gain:.4f}")
+    print(f"replica_gain_slope_pct = {100 * replica_slope / replica_gain:.4f}")
+    print(f"replica_offset_mv = {replica_offset * 1e3:.3f}")
+    print(f"comparator_offset_mv = {decision_offset * 1e3:.4f}")
     print(f"kick_mv = {shaper['kick'] * 1e3:.3f}")
+    print(f"f0_fit_mhz = {shaper['omega0'] / (2 * math.pi) / 1e6:.4f}")
     print(f"f0_mhz = {omega0 / (2 * math.pi) / 1e6:.4f}")
     print(f"quality = {quality:.4f}")
     print(f"coupling = {coupling:.4f}")
     print(f"tau_hp_ns = {tau_hp * 1e9:.1f}")
+    print(f"fit_cutoff_mhz = {shaper['cutoff'] / 1e6:.4f}")
     print(f"code = {code}")
     print(f"cal_cycles = {cycles:.1f}")
+    print(f"fc_equation_mhz = {equation_cutoff / 1e6:.4f}")
     print(f"fc_mhz = {model_cutoff / 1e6:.4f}")
+    print(f"transistor_fc_mhz = {transistor_cutoff / 1e6:.4f}")
+    print(f"cutoff_error_pct = {error_pct(model_cutoff, transistor_cutoff):.3f}")
+    print(f"peaking_ns = {model_peaking * 1e9:.2f}")
+    print(f"transistor_peaking_ns = {transistor_peaking * 1e9:.2f}")
+    print(f"peaking_error_pct = {error_pct(model_peaking, transistor_peaking):.3f}")
     print(f"peak_mv = {model_peak * 1e3:.3f}")
     print(f"transistor_peak_mv = {transistor_peak * 1e3:.3f}")
-    print(f"peak_error_pct = {100 * abs(model_peak - transistor_peak) / transistor_peak:.3f}")
+    print(f"peak_error_pct = {error_pct(model_peak, transistor_peak):.3f}")
 
 
 if __name__ == "__main__":

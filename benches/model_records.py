@@ -164,6 +164,7 @@ def channel_parameters(values, sigmas, draw):
     channel["c_hp"] = values["c_hp"] * tau / omega0
     channel["c_hp_node"] = values["c_hp_node"] * tau / omega0
     channel["replica_gain"] = values["replica_gain"] * omega0 * tracking
+    channel["replica_gain_slope"] = values["replica_gain_slope"] * omega0 * tracking
     channel["comparator_offset"] = draw.gauss(0, sigmas["offset"])
     return channel
 

@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import model  # noqa: E402
-from measure import (MeasureError, cutoff_hz, decay_fit, highpass_fit, least_squares, lowpass_cutoff_hz,  # noqa: E402
-                     lowpass_fit, polynomial_fit, rising_crossing)
+from measure import (MeasureError, cutoff_hz, decay_fit, error_pct, highpass_fit, least_squares,  # noqa: E402
+                     lowpass_cutoff_hz, lowpass_fit, peak_time, polynomial_fit, rising_crossing)
 
 
 def decades(start, stop, per_decade=20):
@@ -175,3 +175,100 @@ def test_lowpass_cutoff_rejects_bad_sections():
 def test_section_units_of_the_shaper():
     assert model.section_units("spice/shaper.sp") == 2
     assert model.section_units("spice/shaper.sp", "xota9_") == 0
+
+
+def shaped_pulse(times, peaking):
+    # CR-RC: t/tp exp(1 - t/tp) peaks at tp
+    return [(t, t / peaking * math.exp(1 - t / peaking)) for t in times]
+
+
+def test_peak_time_of_a_known_pulse_on_uneven_steps():
+    times = [k * 2e-9 for k in range(150)] + [300e-9 + k * 3.7e-9 for k in range(1, 200)]
+    assert peak_time(shaped_pulse(times, 439.6e-9)) == pytest.approx(439.6e-9, rel=1e-4)
+    assert peak_time(shaped_pulse(times, 219.8e-9)) == pytest.approx(219.8e-9, rel=1e-4)
+
+
+def test_peak_time_of_a_negative_pulse_is_not_its_trough():
+    rows = [(t, -value) for t, value in shaped_pulse([k * 2e-9 for k in range(1000)], 440e-9)]
+    with pytest.raises(MeasureError):
+        peak_time(rows[1:])
+
+
+def test_peak_time_rejects_garbled_waveforms():
+    pulse = shaped_pulse([k * 2e-9 for k in range(500)], 440e-9)
+    with pytest.raises(MeasureError):
+        peak_time(pulse[:2])
+    with pytest.raises(MeasureError):
+        peak_time(pulse[:200])
+    with pytest.raises(MeasureError):
+        peak_time(pulse[::-1])
+    with pytest.raises(MeasureError):
+        peak_time(pulse[:100] + [(pulse[100][0], float("nan"))] + pulse[101:])
+    with pytest.raises(MeasureError):
+        peak_time([(0, 0), (1, 1), (2, 1), (3, 0)][1:3] + [(4, 0)])
+
+
+def test_error_pct_in_both_orders():
+    assert error_pct(38.25, 38.143) == pytest.approx(0.28053, rel=1e-4)
+    assert error_pct(38.143, 38.25) == pytest.approx(0.27974, rel=1e-4)
+    assert error_pct(0.5, 1.0) == pytest.approx(50)
+    assert error_pct(2.0, 1.0) == pytest.approx(100)
+
+
+def test_error_pct_needs_a_positive_reference():
+    for value, reference in [(1, 0), (1, -1), (float("nan"), 1), (1, float("inf"))]:
+        with pytest.raises(MeasureError):
+            error_pct(value, reference)
+
+
+def test_input_offset_of_a_shifted_characteristic():
+    # i(v) = f(v + 2.1 mV) for the ota unit at code 16
+    def current(v):
+        return 26.3e-6 * v - 0.9e-6 * v ** 2 - 11e-6 * v ** 3
+
+    inputs = [-0.15 + 0.005 * k for k in range(61)]
+    fit = polynomial_fit(inputs, [current(v + 2.1e-3) for v in inputs], 3)
+    assert model.input_offset(fit) == pytest.approx(2.1e-3, rel=1e-6)
+    fit = polynomial_fit(inputs, [current(v - 2.1e-3) for v in inputs], 3)
+    assert model.input_offset(fit) == pytest.approx(-2.1e-3, rel=1e-6)
+
+
+def test_input_offset_needs_a_transconductance():
+    with pytest.raises(MeasureError):
+        model.input_offset([1e-9, 0.0, 0.0, 0.0])
+    with pytest.raises(MeasureError):
+        model.input_offset([1e-9, -26e-6, 0.0, 0.0])
+
+
+def test_replica_drive_keeps_the_step_and_chops_the_offset():
+    linear = (26e-6, 0.0, 0.0)
+    assert model.replica_drive(linear, 0.04, 0.0) == pytest.approx(26e-6 * 0.04, rel=1e-12)
+    assert model.replica_drive(linear, 0.04, 5e-3) == pytest.approx(26e-6 * 0.04, rel=1e-12)
+    # the even-order term turns the offset into a gain error of 2 gm2 V_os / gm
+    curved = (26e-6, -0.9e-6, 0.0)
+    assert model.replica_drive(curved, 0.04, 5e-3) == pytest.approx(26e-6 * 0.04 * (1 - 2 * 0.9 * 5e-3 / 26),
+                                                                     rel=1e-12)
+    assert model.replica_drive(curved, -0.04, 0.0) == pytest.approx(-26e-6 * 0.04, rel=1e-12)
+
+
+def test_replica_codes_stay_in_range():
+    assert model.replica_codes(16) == [12, 16, 20]
+    assert model.replica_codes(2) == [0, 4, 8]
+    assert model.replica_codes(30) == [23, 27, 31]
+
+
+def test_replica_gain_law_from_three_trials():
+    gains = [0.875 - 0.004 * (code - 23) for code in (19, 23, 27)]
+    assert model.replica_gain_law([19, 23, 27], gains, 23) == pytest.approx((0.875, -0.004), rel=1e-9)
+    assert model.replica_gain_law([27, 19, 23], gains[2:] + gains[:2], 23) == pytest.approx((0.875, -0.004),
+                                                                                          rel=1e-9)
+    assert model.replica_gain_law([19, 23, 27], gains, 19) == pytest.approx((0.891, -0.004), rel=1e-9)
+
+
+def test_replica_gain_law_needs_three_codes_and_positive_gains():
+    with pytest.raises(MeasureError):
+        model.replica_gain_law([16, 16, 20], [0.88, 0.88, 0.87], 16)
+    with pytest.raises(MeasureError):
+        model.replica_gain_law([12, 16, 20], [0.88, 0.87], 16)
+    with pytest.raises(MeasureError):
+        model.replica_gain_law([12, 16, 20], [0.88, -0.87, 0.86], 16)

@@ -44,7 +44,7 @@ def test_model_cutoff_needs_its_code():
 
 def test_channel_parameters_without_spread_keep_the_corner():
     values = {"c_lp1": 12e-12, "c_out": 7e-12, "c_hp": 17e-12, "c_hp_node": 0.1e-12, "replica_gain": 0.88,
-              "comparator_offset": 0.0, "time_step": 0.25e-9, "gm_16": 26e-6}
+              "replica_gain_slope": -0.002, "comparator_offset": 0.0, "time_step": 0.25e-9, "gm_16": 26e-6}
     sigmas = {"omega0": 0, "quality": 0, "tau": 0, "tracking": 0, "offset": 0}
     channel = model_records.channel_parameters(values, sigmas, random.Random(1))
     assert channel == dict(values, time_step=model_records.MISMATCH_TIME_STEP)
@@ -52,12 +52,13 @@ def test_channel_parameters_without_spread_keep_the_corner():
 
 def test_channel_parameters_move_the_cutoff_and_the_replica_together():
     values = {"c_lp1": 12e-12, "c_out": 7e-12, "c_hp": 17e-12, "c_hp_node": 0.1e-12, "replica_gain": 0.88,
-              "comparator_offset": 0.0, "time_step": 0.25e-9, "gm_16": 26e-6, "shaper_units": 2}
+              "replica_gain_slope": -0.002, "comparator_offset": 0.0, "time_step": 0.25e-9, "gm_16": 26e-6, "shaper_units": 2}
     sigmas = {"omega0": 0.05, "quality": 0, "tau": 0, "tracking": 0, "offset": 0}
     for seed in range(5):
         channel = model_records.channel_parameters(values, sigmas, random.Random(seed))
         factor = model_records.model_cutoff_hz(channel, 16) / model_records.model_cutoff_hz(values, 16)
         assert channel["replica_gain"] / values["replica_gain"] == pytest.approx(factor, rel=1e-9)
+        assert channel["replica_gain_slope"] / values["replica_gain_slope"] == pytest.approx(factor, rel=1e-9)
         assert channel["c_out"] / channel["c_lp1"] == pytest.approx(values["c_out"] / values["c_lp1"], rel=1e-9)
         # tau_hp w0 holds too
         assert channel["c_hp"] * factor == pytest.approx(values["c_hp"], rel=1e-9)
