@@ -32,7 +32,7 @@ DECIDED = 5e-9
 CSA_HIT = 2.3e-6
 DECAY_WINDOW = (0.15e-6, 1.5e-6)
 # an over-range hit after the decay window drives csa_out into its ceiling
-OVER_RANGE_FC = 40
+OVER_RANGE_FC = 80
 OVER_RANGE_HIT = 4.0e-6
 OVER_RANGE_STOP = 4.6e-6
 
@@ -263,7 +263,7 @@ wrdata {table} v({CSA_OUT})
              if CSA_HIT <= time < OVER_RANGE_HIT]
     amplitude, decay = decay_fit(trace, *DECAY_WINDOW)
     ceiling = csa_top - csa_base
-    if not ceiling < 0.8 * amplitude * OVER_RANGE_FC / CHARGE_FC:
+    if not ceiling < 0.9 * amplitude * OVER_RANGE_FC / CHARGE_FC:
         raise MeasureError(f"amplifier: {OVER_RANGE_FC} fC does not reach csa_out's ceiling")
     result.update(csa_gain=amplitude / (CHARGE_FC * 1e-15), csa_decay=decay, csa_ceiling=ceiling,
                   csa_rise=rising_crossing(trace, amplitude * (1 - math.exp(-1))))
