@@ -50,7 +50,7 @@ HIT_CENTRE = 1e-9
 REPLICA_SPACING = 4
 
 # the new charge amplifier feedback, not fitted yet: a reset this far from saturation is linear
-# within 0.01 % over csa_out's range, and keeps the fitted decay
+# within 0.03 % up to the ceiling, and keeps the fitted decay
 RESET_SLOPE_LINEAR = 1e3
 SERVO_SLOPE = 0.035
 

@@ -20,8 +20,26 @@ module shaper (
 
     initial out = 0.0;
 
-    // output current of one section: units OTAs in parallel, each gm v + gm2 v^2 + gm3 v^3
+    // output current of one section: units OTAs in parallel, each gm v + gm2 v^2 + gm3 v^3.
+    // beyond the fitted range the cubic can turn back into a negative conductance, so the input
+    // is held at the cubic's extremum, as the tail current holds the real ota
     function automatic real section(input real v);
+        real low, high, spread, root [0:1];
+        low = -1e9;
+        high = 1e9;
+        root = '{0.0, 0.0};
+        if (gm3 != 0.0) begin
+            spread = gm2 * gm2 - 3.0 * gm3 * gm;
+            if (spread >= 0.0)
+                root = '{(-gm2 - $sqrt(spread)) / (3.0 * gm3), (-gm2 + $sqrt(spread)) / (3.0 * gm3)};
+        end else if (gm2 != 0.0)
+            root = '{-gm / (2.0 * gm2), -gm / (2.0 * gm2)};
+        foreach (root[k]) begin
+            if (root[k] > 0.0 && root[k] < high) high = root[k];
+            if (root[k] < 0.0 && root[k] > low) low = root[k];
+        end
+        if (v > high) v = high;
+        if (v < low) v = low;
         return units * v * (gm + v * (gm2 + v * gm3));
     endfunction
 

@@ -45,7 +45,15 @@ def test_large_charge_stops_at_the_ceiling(program, tmp_path):
 
 
 def test_diverging_state_stops_the_model(program, tmp_path):
-    values = dict(model_records.read_parameters(CASE), c_out=-1e-14)
+    values = dict(model_records.read_parameters(CASE), c_out=0.0)
     code, log = run(program, tmp_path, values, 4)
     assert code != 0
     assert "not finite" in log
+
+
+def test_ota_is_held_where_its_cubic_turns_back(program, tmp_path):
+    # gm3 = -0.8 gm turns the cubic back at 0.65 V, well below a 2 V ceiling
+    values = dict(model_records.read_parameters(CASE), csa_ceiling=2.0)
+    code, log = run(program, tmp_path, values, 95)
+    assert code == 0 and "FATAL" not in log
+    assert math.isfinite(figures(log)["peak_mv"])
