@@ -191,6 +191,76 @@ def decay_fit(rows, start, stop):
     return math.exp(intercept), -1 / slope
 
 
+def reset_fit(rows, start, stop, slopes=(0.01, 10.0)):
+    """Decay of a weak-inversion reset, dv/dt = -k sgn(s) (exp(v/s) - 1), fitted to (time, value) rows
+    in [start, stop]. Along it 1 - exp(-v/s) falls as exp(-t/tau), so for each trial slope s a
+    straight line through its logarithm gives tau, and the slope whose decay fits v best is kept.
+    A negative s is a reset that saturates forward. Returns the amplitude at time 0, tau and s, with
+    s None where a plain exponential fits best, that is where |s| would pass the largest trial."""
+    points = [(time, value) for time, value in rows if start <= time <= stop]
+    if len(points) < 3:
+        raise MeasureError(f"fewer than three points between {start:g} and {stop:g} s")
+    if any(not value > 0 for _, value in points):
+        raise MeasureError("a reset fit needs positive values")
+    low, high = slopes
+    if not 0 < low < high:
+        raise MeasureError("the trial slopes need 0 < low < high")
+
+    def trial(slope):
+        if slope is None:
+            logs = [math.log(value) for _, value in points]
+        else:
+            logs = [math.log(abs(-math.expm1(-value / slope))) for _, value in points]
+        intercept, rate = polynomial_fit([time for time, _ in points], logs, 1)
+        if not rate < 0:
+            return math.inf, None
+        if slope is None:
+            model = [math.exp(intercept + rate * time) for time, _ in points]
+        else:
+            start_term = math.copysign(math.exp(intercept), slope)
+            if not start_term < 1:
+                return math.inf, None
+            model = []
+            for time, _ in points:
+                inside = 1 - start_term * math.exp(rate * time)
+                if not inside > 0:
+                    return math.inf, None
+                model.append(-slope * math.log(inside))
+        error = sum((value - fitted) ** 2 for (_, value), fitted in zip(points, model))
+        if slope is None:
+            amplitude = math.exp(intercept)
+        else:
+            amplitude = -slope * math.log(1 - start_term)
+        return error, (amplitude, -1 / rate, slope)
+
+    steps = 60
+    grid = [low * (high / low) ** (k / steps) for k in range(steps + 1)]
+    best_error, best = trial(None)
+    for slope in grid + [-value for value in grid]:
+        error, result = trial(slope)
+        if error < best_error:
+            best_error, best = error, result
+    if best is None:
+        raise MeasureError("the waveform does not decay")
+    if best[2] is None:
+        return best
+
+    # golden-section refinement of log|s| between the neighbours of the best trial
+    sign = 1 if best[2] > 0 else -1
+    ratio = (high / low) ** (1 / steps)
+    left, right = math.log(abs(best[2]) / ratio), math.log(min(abs(best[2]) * ratio, high))
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        inner_left = right - golden * (right - left)
+        inner_right = left + golden * (right - left)
+        if trial(sign * math.exp(inner_left))[0] < trial(sign * math.exp(inner_right))[0]:
+            right = inner_right
+        else:
+            left = inner_left
+    error, result = trial(sign * math.exp((left + right) / 2))
+    return result if error <= best_error else best
+
+
 def rising_crossing(rows, level):
     """First time at which a (time, value) waveform rises through level, interpolated."""
     for (t1, v1), (t2, v2) in zip(rows, rows[1:]):

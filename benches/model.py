@@ -7,9 +7,11 @@ import sys
 
 from channel_run import CSA_OUT, PERIOD, PLATE_B, ROOT, Setting, core_node, hit, simulate, static_channel
 from model_records import model_sources
-from measure import (MeasureError, cutoff_hz, decay_fit, error_pct, figures, highpass_fit, lowpass_cutoff_hz,
-                     lowpass_fit, peak_time, polynomial_fit, read_table, require, rising_crossing)
+from measure import (MeasureError, cutoff_hz, error_pct, figures, highpass_fit, local_peaks, lowpass_cutoff_hz,
+                     lowpass_fit, peak_time, polynomial_fit, read_table, require, reset_fit, rising_crossing)
 
+# the shaper's high-pass node, a port of the core
+HIGH_PASS = "xchannel.pz"
 CHARGE_FC = 4
 CODES = range(32)
 SWEEP_V = 0.15
@@ -30,11 +32,14 @@ EDGE = 0.2e-9
 DECIDED = 5e-9
 
 CSA_HIT = 2.3e-6
-DECAY_WINDOW = (0.15e-6, 1.5e-6)
-# an over-range hit after the decay window drives csa_out into its ceiling
+DECAY_WINDOW = (0.15e-6, 6e-6)
+# an over-range hit after the decay window drives csa_out into its ceiling, and its fall from there
+# shows where the follower's bias limits the reset
 OVER_RANGE_FC = 80
-OVER_RANGE_HIT = 4.0e-6
-OVER_RANGE_STOP = 4.6e-6
+OVER_RANGE_HIT = CSA_HIT + 6.5e-6
+CEILING_WINDOW = 0.6e-6
+OVER_RANGE_STOP = OVER_RANGE_HIT + 15e-6
+FALL_BAND = (0.5, 0.8)
 
 AC_POINTS = 40
 AC_RANGE = (1e4, 2e6)
@@ -49,10 +54,21 @@ HIT_CENTRE = 1e-9
 # replica trials at three codes this far apart, around the code of the shaper's fit
 REPLICA_SPACING = 4
 
-# the new charge amplifier feedback, not fitted yet: a reset this far from saturation is linear
-# within 0.03 % up to the ceiling, and keeps the fitted decay
+# a reset whose decay is exponential gets this slope, which keeps it linear within 0.03 % up to
+# the ceiling
 RESET_SLOPE_LINEAR = 1e3
+
+# leakage and over-range checks, as the counting bench runs them
+LEAKAGE = 5e-9
+RECOVERY_GAP = 20e-6
+PULSE_BEFORE = 0.2e-6
+PULSE_WINDOW = 2e-6
+
+# the servo's output devices and loop speed are not measured: weak-inversion devices off at their
+# rails, and a crossover at 5 nA a twentieth of the reset's own corner
 SERVO_SLOPE = 0.035
+SERVO_CURRENT = 1e-15
+SERVO_SPREAD = 20
 
 
 def capacitor_units(path):
@@ -252,34 +268,106 @@ def amplifier_characterisation(setting, code):
 tran 1n {OVER_RANGE_STOP}
 {trial_measures(setting)}
 meas tran csa_base avg v({CSA_OUT}) from={CSA_HIT - 0.2e-6} to={CSA_HIT}
-meas tran csa_top max v({CSA_OUT}) from={OVER_RANGE_HIT} to={OVER_RANGE_STOP}
+meas tran csa_top max v({CSA_OUT}) from={OVER_RANGE_HIT} to={OVER_RANGE_HIT + CEILING_WINDOW}
 wrdata {table} v({CSA_OUT})
 .endc
 """
     found = figures(simulate(setting, "amplifier", body))
     result = trial_result(found, "amplifier")
     csa_base, csa_top = require(found, "csa_base", "csa_top")
-    trace = [(time - CSA_HIT, value - csa_base) for time, value in read_table(table, 2)
-             if CSA_HIT <= time < OVER_RANGE_HIT]
-    amplitude, decay = decay_fit(trace, *DECAY_WINDOW)
+    rows = read_table(table, 2)
+    trace = [(time - CSA_HIT, value - csa_base) for time, value in rows if CSA_HIT <= time < OVER_RANGE_HIT]
+    amplitude, decay, slope = reset_fit(trace, *DECAY_WINDOW)
     ceiling = csa_top - csa_base
     if not ceiling < 0.9 * amplitude * OVER_RANGE_FC / CHARGE_FC:
         raise MeasureError(f"amplifier: {OVER_RANGE_FC} fC does not reach csa_out's ceiling")
-    result.update(csa_gain=amplitude / (CHARGE_FC * 1e-15), csa_decay=decay, csa_ceiling=ceiling,
+    over_range = [(time - OVER_RANGE_HIT, value - csa_base) for time, value in rows if time >= OVER_RANGE_HIT]
+    result.update(csa_gain=amplitude / (CHARGE_FC * 1e-15), csa_decay=decay, reset_slope=slope,
+                  csa_ceiling=ceiling, fall_rate=fall_rate(over_range, ceiling),
                   csa_rise=rising_crossing(trace, amplitude * (1 - math.exp(-1))))
     return result
+
+
+def fall_rate(rows, ceiling):
+    """How fast csa_out falls through FALL_BAND of its ceiling after an over-range hit, in V/s, or
+    None where it does not get there."""
+    top = max(range(len(rows)), key=lambda index: rows[index][1])
+    low, high = (ceiling * share for share in FALL_BAND)
+    band = [(time, value) for time, value in rows[top:] if low <= value <= high]
+    if len(band) < 3 or rows[-1][1] > low:
+        return None
+    _, slope = polynomial_fit([time for time, _ in band], [value for _, value in band], 1)
+    if not slope < 0:
+        raise MeasureError("amplifier: csa_out rises through the band it should fall through")
+    return -slope
+
+
+def reset_law(amplifier, copies):
+    """The reset's I0 and n UT from the 4 fC decay, and the follower's bias from the over-range fall:
+    where csa_out falls slower than the exponential allows, the reset and its copies share the
+    follower's bias."""
+    gain, decay, slope = amplifier["csa_gain"], amplifier["csa_decay"], amplifier["reset_slope"]
+    if slope is None:
+        slope = RESET_SLOPE_LINEAR
+    current = abs(slope) / (gain * decay)
+    follower = 0.0
+    rate = amplifier["fall_rate"]
+    if slope > 0 and rate is not None:
+        middle = amplifier["csa_ceiling"] * sum(FALL_BAND) / 2
+        if rate < 0.5 * gain * current * math.expm1(min(middle / slope, 700)):
+            follower = (1 + copies) * (rate / gain + current)
+    return current, slope, follower
+
+
+def pole_zero_copies(path):
+    """Reset units into pz per reset unit into the input, counted in the schematic of the charge
+    amplifier's feedback: pmos devices with their source on cz and their drain on pz or on in."""
+    counts = {"pz": 0, "in": 0}
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0].lower().startswith("x") and words[5] == "sg13_lv_pmos" and words[3] == "cz":
+            if words[1] in counts:
+                counts[words[1]] += 1
+    if counts["pz"] and not counts["in"]:
+        raise MeasureError(f"{path}: copies into pz but no reset into the input")
+    return counts["pz"] / counts["in"] if counts["in"] else 0.0
+
+
+def leakage_standing(setting, code):
+    """csa_out's standing shift for leakage of both signs at the input, from operating points of the
+    static channel: the leakage at which a servo holds it, or the reset's own standing voltage."""
+    steps = []
+    for name, current in (("none", 0.0), ("with", LEAKAGE), ("against", -LEAKAGE)):
+        steps.append(f"alter ileakage dc={current}\nop\nlet csa_{name} = v({CSA_OUT})\nprint csa_{name}")
+    body = static_channel(setting, code, "ileakage in 0 dc 0") + ".control\n" + "\n".join(steps) + "\n.endc\n"
+    none, with_leakage, against = require(figures(simulate(setting, "leakage_op", body)),
+                                          "csa_none", "csa_with", "csa_against")
+    return with_leakage - none, against - none
+
+
+def servo_law(standing, current, slope, decay):
+    """The servo's offset from the standing shifts where the reset alone cannot account for them,
+    and its rate from a crossover at 5 nA SERVO_SPREAD times below the reset's corner."""
+    if slope <= 0:
+        return 0.0, 0.0
+    alone = [slope * math.log1p(LEAKAGE / current), -slope * math.log1p(-LEAKAGE / current) if LEAKAGE < current
+             else math.inf]
+    if not all(abs(shift) < 0.5 * abs(bound) for shift, bound in zip(standing, alone)):
+        return 0.0, 0.0
+    offset = sum(abs(shift) for shift in standing) / 2
+    reset_conductance = current * math.exp(offset / slope) / slope
+    return offset, reset_conductance / (SERVO_SPREAD * decay) / (LEAKAGE / SERVO_SLOPE)
 
 
 def shaper_characterisation(setting, code):
     """The shaper's high-pass (csa_out to hp) and low-pass (hp to out) at one code, each fitted by
     its ideal section, and a replica trial at the same code."""
     table = setting.folder / "shaper_ac.txt"
-    hp = core_node(setting, "xchannel.xcore", "xshaper.hp")
     body = static_channel(setting, code, "iac in 0 dc 0 ac 1", controls=trial_controls(setting.vdd)) + f"""
 .control
 ac dec {AC_POINTS} {AC_RANGE[0]} {AC_RANGE[1]}
-let highpass = v({hp}) / v({CSA_OUT})
-let lowpass = v(out) / v({hp})
+let highpass = v({HIGH_PASS}) / v({CSA_OUT})
+let lowpass = v(out) / v({HIGH_PASS})
 let highpass_re = real(highpass)
 let highpass_im = imag(highpass)
 let lowpass_re = real(lowpass)
@@ -337,24 +425,71 @@ def write_parameters(path, corner, values, coefficients):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(setting):
-    """The model under Icarus in the signoff folder: power-up, calibration by cal_sar, then a hit,
-    and the -3 dB point of a copy of its shaper at the code found."""
+def compile_model(setting):
     program = setting.folder / "model.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, model_sources()),
                                str(ROOT / "model/model_run.sv")],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError("the model does not compile:\n" + compiled.stdout + compiled.stderr)
-    result = subprocess.run(["vvp", "-n", program.name, f"+charge={CHARGE_FC}", "+pulse=pulse_model.txt"],
-                            cwd=setting.folder, capture_output=True, text=True, timeout=600)
+    return program
+
+
+def model_log(setting, program, name, *options):
+    result = subprocess.run(["vvp", "-n", program.name, f"+charge={CHARGE_FC}", f"+pulse=pulse_{name}.txt", *options],
+                            cwd=setting.folder, capture_output=True, text=True, timeout=900)
     log = result.stdout + result.stderr
-    (setting.folder / "model.log").write_text(log)
+    (setting.folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR)", log):
-        raise MeasureError(f"the model failed at {setting.corner}, see {setting.folder / 'model.log'}")
-    code, cycles, peak_mv, cutoff_mhz = require(figures(log), "code", "cal_cycles", "peak_mv", "lowpass_cutoff_mhz")
+        raise MeasureError(f"the model failed at {setting.corner}, see {setting.folder / name}.log")
+    return figures(log)
+
+
+def run_model(setting, program):
+    """The model under Icarus in the signoff folder: power-up, calibration by cal_sar, then a hit,
+    and the -3 dB point of a copy of its shaper at the code found."""
+    found = model_log(setting, program, "model")
+    code, cycles, peak_mv, cutoff_mhz = require(found, "code", "cal_cycles", "peak_mv", "lowpass_cutoff_mhz")
     rows = read_table(setting.folder / "pulse_model.txt", 2)
     return int(code), cycles, peak_mv * 1e-3, peak_time(rows), cutoff_mhz * 1e6
+
+
+def model_counting(setting, program, code):
+    """The model's 4 fC peaks, each above out just before it, with leakage of both signs and
+    RECOVERY_GAP after an over-range hit. Each run calibrates again and must reach the same code."""
+    runs = {"with": [f"+leakage={LEAKAGE!r}"], "against": [f"+leakage={-LEAKAGE!r}"],
+            "recovery": [f"+over_range={OVER_RANGE_FC}", f"+gap_us={RECOVERY_GAP * 1e6!r}"]}
+    peaks = {}
+    for name, options in runs.items():
+        found = model_log(setting, program, f"model_{name}", "+no_cutoff", *options)
+        if int(require(found, "code")[0]) != code:
+            raise MeasureError(f"the model calibrates to another code with {name}")
+        peaks[name] = require(found, "peak_mv")[0] * 1e-3
+    return peaks
+
+
+def transistor_counting(setting, code):
+    """The static channel at the model's code: 4 fC with leakage of both signs, and 4 fC
+    RECOVERY_GAP after an over-range hit, each peak above out just before it."""
+    start = PULSE_START
+    cases = {"with": ([(start, CHARGE_FC)], f"ileakage in 0 dc {LEAKAGE}"),
+             "against": ([(start, CHARGE_FC)], f"ileakage in 0 dc {-LEAKAGE}"),
+             "recovery": ([(start, OVER_RANGE_FC), (start + RECOVERY_GAP, CHARGE_FC)], "")}
+    peaks = {}
+    for name, (hits, extra) in cases.items():
+        table = setting.folder / f"counting_{name}.txt"
+        sources = "\n".join(hit(charge * 1e-15, at, f"idetector{index}") for index, (at, charge) in enumerate(hits))
+        stop = hits[-1][0] + PULSE_WINDOW
+        body = static_channel(setting, code, sources + "\n" + extra) + f"""
+.control
+save v(out)
+tran 5n {stop + 0.1e-6}
+wrdata {table} v(out)
+.endc
+"""
+        simulate(setting, f"counting_{name}", body)
+        peaks[name] = local_peaks(read_table(table, 2), [hits[-1][0]], PULSE_BEFORE, PULSE_WINDOW)[0]
+    return peaks
 
 
 def transistor_pulse(setting, code):
@@ -362,13 +497,12 @@ def transistor_pulse(setting, code):
     whose pulse above the baseline is timed from the hit."""
     table = setting.folder / "pulse_raw.txt"
     response = setting.folder / "lowpass_transistor.txt"
-    hp = core_node(setting, "xchannel.xcore", "xshaper.hp")
     stimulus = hit(CHARGE_FC * 1e-15, PULSE_START) + "\niac in 0 dc 0 ac 1"
     body = static_channel(setting, code, stimulus) + f"""
 .control
-save v(out) v({hp})
+save v(out) v({HIGH_PASS})
 ac dec {AC_POINTS} {CUTOFF_RANGE[0]} {CUTOFF_RANGE[1]}
-let lowpass = mag(v(out) / v({hp}))
+let lowpass = mag(v(out) / v({HIGH_PASS}))
 wrdata {response} lowpass
 destroy ac1
 tran 2n {PULSE_STOP}
@@ -405,6 +539,10 @@ def main():
     shaper_code = predicted_code(gm, first_gain * WINDOW * amplifier["step"] / c_rep,
                                  amplifier["threshold"] + amplifier["kick"])
     shaper = shaper_characterisation(setting, shaper_code)
+    copies = pole_zero_copies("spice/csa.sp")
+    reset_current, reset_slope, follower_current = reset_law(amplifier, copies)
+    standing = leakage_standing(setting, shaper_code)
+    servo_offset, servo_rate = servo_law(standing, reset_current, reset_slope, amplifier["csa_decay"])
 
     # the replica's gain at three codes against the model's own drive, with its offset and curvature
     replica_offset = offsets[shaper_code]
@@ -428,14 +566,16 @@ def main():
         "csa_gain": amplifier["csa_gain"],
         "csa_rise": amplifier["csa_rise"],
         "csa_ceiling": amplifier["csa_ceiling"],
-        "reset_current": RESET_SLOPE_LINEAR / (amplifier["csa_gain"] * amplifier["csa_decay"]),
-        "reset_slope": RESET_SLOPE_LINEAR,
+        "reset_current": reset_current,
+        "reset_slope": reset_slope,
+        "follower_current": follower_current,
         "clamp_level": amplifier["csa_ceiling"],
         "clamp_conductance": 0.0,
-        "servo_rate": 0.0,
-        "servo_current": 0.0,
+        "servo_rate": servo_rate,
+        "servo_current": SERVO_CURRENT if servo_rate > 0 else 0.0,
         "servo_slope": SERVO_SLOPE,
-        "pole_zero_ratio": 0.0,
+        "servo_offset": servo_offset,
+        "pole_zero_ratio": copies,
         "shaper_units": shaper_units,
         "c_hp": coupling * tau_hp * section,
         "c_hp_node": (1 - coupling) * tau_hp * section,
@@ -452,8 +592,11 @@ def main():
         "comparator_offset": decision_offset,
     }
     write_parameters(setting.folder / "model.txt", setting.corner, values, coefficients)
-    code, cycles, model_peak, model_peaking, model_cutoff = run_model(setting)
+    program = compile_model(setting)
+    code, cycles, model_peak, model_peaking, model_cutoff = run_model(setting, program)
+    model_peaks = model_counting(setting, program, code)
     transistor_peak, transistor_peaking, transistor_cutoff = transistor_pulse(setting, code)
+    transistor_peaks = transistor_counting(setting, code)
 
     # the model's low-pass from its parameters, beside the one measured on the model
     equation_omega0 = shaper_units * gm[code] / math.sqrt(values["c_lp1"] * values["c_out"])
@@ -463,6 +606,14 @@ def main():
     print(f"csa_gain_mv_per_fc = {amplifier['csa_gain'] * 1e-12:.4f}")
     print(f"csa_rise_ns = {amplifier['csa_rise'] * 1e9:.2f}")
     print(f"csa_decay_us = {amplifier['csa_decay'] * 1e6:.2f}")
+    print(f"reset_slope_mv = {reset_slope * 1e3:.2f}")
+    print(f"reset_current_pa = {reset_current * 1e12:.3f}")
+    print(f"follower_current_ua = {follower_current * 1e6:.4f}")
+    print(f"pole_zero_ratio = {copies:.2f}")
+    print(f"standing_with_mv = {standing[0] * 1e3:.3f}")
+    print(f"standing_against_mv = {standing[1] * 1e3:.3f}")
+    print(f"servo_offset_mv = {servo_offset * 1e3:.3f}")
+    print(f"servo_rate_per_s = {servo_rate:.4g}")
     print(f"csa_ceiling_mv = {amplifier['csa_ceiling'] * 1e3:.1f}")
     print(f"first_code = {first_code}")
     print(f"first_replica_gain = {first_gain:.4f}")
@@ -492,6 +643,13 @@ def main():
     print(f"peak_mv = {model_peak * 1e3:.3f}")
     print(f"transistor_peak_mv = {transistor_peak * 1e3:.3f}")
     print(f"peak_error_pct = {error_pct(model_peak, transistor_peak):.3f}")
+    for name in ("with", "against", "recovery"):
+        print(f"{name}_peak_mv = {model_peaks[name] * 1e3:.3f}")
+        print(f"transistor_{name}_peak_mv = {transistor_peaks[name] * 1e3:.3f}")
+    # in % of the lone 4 fC pulse, since a blinded channel's own peak can be near zero or negative
+    mismatch = {name: 100 * abs(model_peaks[name] - transistor_peaks[name]) / transistor_peak for name in model_peaks}
+    print(f"leakage_error_pct = {max(mismatch['with'], mismatch['against']):.3f}")
+    print(f"recovery_error_pct = {mismatch['recovery']:.3f}")
 
 
 if __name__ == "__main__":

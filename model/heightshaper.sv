@@ -52,8 +52,8 @@ module heightshaper_model #(
     endtask
 
     real time_step, csa_gain, csa_rise, csa_ceiling;
-    real reset_current, reset_slope, clamp_level, clamp_conductance;
-    real servo_rate, servo_current, servo_slope, pole_zero_ratio;
+    real reset_current, reset_slope, follower_current, clamp_level, clamp_conductance;
+    real servo_rate, servo_current, servo_slope, servo_offset, pole_zero_ratio;
     real shaper_units, c_hp, c_hp_node, c_lp1, c_out, c_rep;
     real replica_gain, replica_gain_slope, replica_code, replica_offset, divider_step, divider_threshold;
     real comparator_kick, comparator_offset;
@@ -70,11 +70,13 @@ module heightshaper_model #(
         csa_ceiling = value("csa_ceiling");
         reset_current = value("reset_current");
         reset_slope = value("reset_slope");
+        follower_current = value("follower_current");
         clamp_level = value("clamp_level");
         clamp_conductance = value("clamp_conductance");
         servo_rate = value("servo_rate");
         servo_current = value("servo_current");
         servo_slope = value("servo_slope");
+        servo_offset = value("servo_offset");
         pole_zero_ratio = value("pole_zero_ratio");
         shaper_units = value("shaper_units");
         c_hp = value("c_hp");
@@ -146,7 +148,7 @@ module heightshaper_model #(
     end
 
     // signal path
-    real csa_out, reset_flow;
+    real csa_out, reset_flow, pole_zero_flow;
 
     charge_amplifier amplifier (
         .tick             (tick),
@@ -159,12 +161,16 @@ module heightshaper_model #(
         .ceiling          (csa_ceiling),
         .reset_current    (reset_current),
         .reset_slope      (reset_slope),
+        .follower_current (follower_current),
+        .pole_zero_ratio  (pole_zero_ratio),
         .clamp_level      (clamp_level),
         .clamp_conductance(clamp_conductance),
         .servo_rate       (servo_rate),
         .servo_current    (servo_current),
         .servo_slope      (servo_slope),
+        .servo_offset     (servo_offset),
         .reset_flow       (reset_flow),
+        .pole_zero_flow   (pole_zero_flow),
         .out              (csa_out)
     );
 
@@ -172,7 +178,7 @@ module heightshaper_model #(
         .tick        (tick),
         .time_step   (time_step),
         .in          (csa_out),
-        .pole_zero   (pole_zero_ratio * reset_flow),
+        .pole_zero   (pole_zero_flow),
         .units       (shaper_units),
         .gm          (gm),
         .gm2         (gm2),

@@ -15,6 +15,9 @@ module model_run;
     always #(PERIOD / 2) clk = ~clk;
 
     real charge_fc = 4.0;
+    real leakage = 0.0;
+    real over_range_fc = 0.0;
+    real gap_us = 20.0;
     string pulse = "pulse_model.txt";
 
     // the model's own low-pass: a copy of its shaper at the code in use, driven by a small sine
@@ -53,9 +56,15 @@ module model_run;
 
     initial begin
         int file;
-        real released, finished, start, peak, peak_time;
+        real released, finished, start, baseline, peak, peak_time;
         void'($value$plusargs("charge=%f", charge_fc));
         void'($value$plusargs("pulse=%s", pulse));
+        void'($value$plusargs("leakage=%f", leakage));
+        void'($value$plusargs("over_range=%f", over_range_fc));
+        void'($value$plusargs("gap_us=%f", gap_us));
+
+        // leakage from the start, so that the amplifier starts at its operating point with it
+        dut.leak(leakage);
 
         #(RELEASE) rst_n = 1'b1;
         released = $realtime;
@@ -68,22 +77,36 @@ module model_run;
             $fatal(1, "calibration did not finish within 200 periods");
         finished = $realtime;
 
-        // the pulse, from a settled channel
+        // the pulse, from a settled channel, after an over-range hit if one is asked for. it is
+        // taken above out just before it
         #(2000.0);
+        if (over_range_fc > 0.0) begin
+            dut.hit(over_range_fc);
+            #(gap_us * 1e3);
+        end
         start = $realtime;
+        baseline = out;
         dut.hit(charge_fc);
         file = $fopen(pulse, "w");
         peak = 0.0;
         peak_time = 0.0;
         repeat (1500) begin
-            $fdisplay(file, "%.4e %.6e", ($realtime - start) * 1e-9, out);
-            if (out > peak) begin
-                peak = out;
+            $fdisplay(file, "%.4e %.6e", ($realtime - start) * 1e-9, out - baseline);
+            if (out - baseline > peak) begin
+                peak = out - baseline;
                 peak_time = $realtime - start;
             end
             #2.0;
         end
         $fclose(file);
+
+        $display("code = %0d", code);
+        $display("cal_cycles = %.1f", (finished - released) / PERIOD);
+        $display("baseline_mv = %.4f", baseline * 1e3);
+        $display("peak_mv = %.4f", peak * 1e3);
+        $display("peaking_ns = %.1f", peak_time);
+        if ($test$plusargs("no_cutoff"))
+            $finish;
 
         // -3 dB point by the secant method on log gain against log frequency, where the low-pass is
         // nearly straight; its gain at low frequencies is exactly 1
@@ -110,11 +133,6 @@ module model_run;
             $display("lowpass_cutoff_mhz = %.5f", frequency[1]);
             $display("lowpass_cutoff_error_db = %.5f", 20.0 * error[1] / $ln(10.0));
         end
-
-        $display("code = %0d", code);
-        $display("cal_cycles = %.1f", (finished - released) / PERIOD);
-        $display("peak_mv = %.4f", peak * 1e3);
-        $display("peaking_ns = %.1f", peak_time);
         $finish;
     end
 

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import model  # noqa: E402
 from measure import (MeasureError, cutoff_hz, decay_fit, error_pct, highpass_fit, least_squares,  # noqa: E402
-                     lowpass_cutoff_hz, lowpass_fit, peak_time, polynomial_fit, rising_crossing)
+                     lowpass_cutoff_hz, lowpass_fit, peak_time, polynomial_fit, reset_fit, rising_crossing)
 
 
 def decades(start, stop, per_decade=20):
@@ -272,3 +272,85 @@ def test_replica_gain_law_needs_three_codes_and_positive_gains():
         model.replica_gain_law([12, 16, 20], [0.88, 0.87], 16)
     with pytest.raises(MeasureError):
         model.replica_gain_law([12, 16, 20], [0.88, -0.87, 0.86], 16)
+
+
+def reset_trace(amplitude, current, slope, gain=2e13, stop=6e-6, step=10e-9):
+    rate = gain * current / abs(slope)
+    return [(k * step, -slope * math.log(1 - (1 - math.exp(-amplitude / slope)) * math.exp(-rate * k * step)))
+            for k in range(round(stop / step) + 1)]
+
+
+@pytest.mark.parametrize("slope", [0.04, -0.05, 0.5])
+def test_reset_fit_recovers_the_law(slope):
+    amplitude, decay, fitted = reset_fit(reset_trace(0.08, 0.15e-9, slope), 0.15e-6, 6e-6)
+    assert amplitude == pytest.approx(0.08, rel=1e-6)
+    assert fitted == pytest.approx(slope, rel=1e-4)
+    assert decay == pytest.approx(abs(slope) / (2e13 * 0.15e-9), rel=1e-4)
+
+
+def test_reset_fit_of_a_plain_exponential():
+    rows = [(k * 10e-9, 0.08 * math.exp(-k * 10e-9 / 14e-6)) for k in range(601)]
+    amplitude, decay, slope = reset_fit(rows, 0.15e-6, 6e-6)
+    assert slope is None
+    assert amplitude == pytest.approx(0.08, rel=1e-9)
+    assert decay == pytest.approx(14e-6, rel=1e-9)
+
+
+def test_reset_fit_rejects_growth_and_garbled_input():
+    with pytest.raises(MeasureError):
+        reset_fit([(k * 1e-7, 0.01 * (1 + k)) for k in range(20)], 0, 2e-6)
+    with pytest.raises(MeasureError):
+        reset_fit([(0.0, 0.1), (1e-7, -0.1), (2e-7, 0.05)], 0, 1e-6)
+    with pytest.raises(MeasureError):
+        reset_fit(reset_trace(0.08, 0.15e-9, 0.04), 7e-6, 8e-6)
+
+
+def test_reset_law_takes_the_follower_where_the_fall_is_slow():
+    # 0.15 nA, 40 mV, 336 copies on 2.5 uA: a unit saturates at 7.4 nA, far below exp(8) I0 at 0.32 V
+    gain, current, slope = 2e13, 0.15e-9, 0.04
+    amplifier = {"csa_gain": gain, "csa_decay": slope / (gain * current), "reset_slope": slope,
+                 "csa_ceiling": 0.5, "fall_rate": gain * (2.5e-6 / 337 - current)}
+    fitted_current, fitted_slope, follower = model.reset_law(amplifier, 336)
+    assert fitted_current == pytest.approx(current, rel=1e-9)
+    assert fitted_slope == slope
+    assert follower == pytest.approx(2.5e-6, rel=1e-9)
+    # a fall as fast as the exponential allows, or none at all, leaves the follower unlimited
+    for rate in (gain * current * math.expm1(0.325 / slope), None):
+        assert model.reset_law(dict(amplifier, fall_rate=rate), 336)[2] == 0.0
+    # a linear reset gets the large slope and the same decay
+    linear = model.reset_law(dict(amplifier, reset_slope=None), 0)
+    assert linear[1] == model.RESET_SLOPE_LINEAR
+    assert linear[1] / (gain * linear[0]) == pytest.approx(amplifier["csa_decay"], rel=1e-9)
+
+
+def test_fall_rate_through_the_band():
+    ceiling = 0.5
+    rows = [(k * 1e-8, min(ceiling, 0.9 - 0.1e6 * k * 1e-8)) for k in range(1000)]
+    assert model.fall_rate(rows, ceiling) == pytest.approx(0.1e6, rel=1e-9)
+    # one that stays at the ceiling has no rate
+    assert model.fall_rate([(k * 1e-8, ceiling) for k in range(100)], ceiling) is None
+
+
+def test_pole_zero_copies_of_a_schematic(tmp_path, monkeypatch):
+    lines = ["xpreset in vg cz vdd sg13_lv_pmos w=0.5u l=4u ng=1",
+             "xnstanding in nsink vss vss sg13_lv_nmos w=0.5u l=4u ng=1"]
+    lines += [f"xpcopy{k} pz vg cz vdd sg13_lv_pmos w=0.5u l=4u ng=1" for k in range(1, 337)]
+    (tmp_path / "csa.sp").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    assert model.pole_zero_copies("csa.sp") == 336
+    (tmp_path / "old.sp").write_text("xnreset csa_out rgate in vss sg13_lv_nmos w=1u l=3u ng=1\n")
+    assert model.pole_zero_copies("old.sp") == 0
+    (tmp_path / "broken.sp").write_text("\n".join(lines[2:]) + "\n")
+    with pytest.raises(MeasureError):
+        model.pole_zero_copies("broken.sp")
+
+
+def test_servo_law_finds_a_servo_only_where_the_reset_cannot_hold_the_leakage():
+    current, slope, decay = 0.15e-9, 0.04, 13e-6
+    offset, rate = model.servo_law((0.026, -0.028), current, slope, decay)
+    assert offset == pytest.approx(0.027)
+    conductance = current * math.exp(0.027 / slope) / slope
+    assert rate == pytest.approx(conductance / (model.SERVO_SPREAD * decay) / (model.LEAKAGE / model.SERVO_SLOPE))
+    # the reset alone stands 137 mV up, and a saturating reset has no servo to find
+    assert model.servo_law((0.137, -0.6), current, slope, decay) == (0.0, 0.0)
+    assert model.servo_law((0.01, -0.01), current, -slope, decay) == (0.0, 0.0)
