@@ -289,17 +289,20 @@ wrdata {table} v({CSA_OUT})
 
 
 def fall_rate(rows, ceiling):
-    """How fast csa_out falls through FALL_BAND of its ceiling after an over-range hit, in V/s, or
-    None where it does not get there."""
+    """Mean rate at which csa_out falls from 80 to 50 % of its ceiling after an over-range hit, in
+    V/s, from the interpolated crossings, or None where it does not get there."""
     top = max(range(len(rows)), key=lambda index: rows[index][1])
-    low, high = (ceiling * share for share in FALL_BAND)
-    band = [(time, value) for time, value in rows[top:] if low <= value <= high]
-    if len(band) < 3 or rows[-1][1] > low:
+    crossings = []
+    for level in (ceiling * share for share in reversed(FALL_BAND)):
+        for (t1, v1), (t2, v2) in zip(rows[top:], rows[top + 1:]):
+            if v1 > level >= v2 and (not crossings or t2 > crossings[-1]):
+                crossings.append(t1 + (t2 - t1) * (v1 - level) / (v1 - v2))
+                break
+    if len(crossings) < 2:
         return None
-    _, slope = polynomial_fit([time for time, _ in band], [value for _, value in band], 1)
-    if not slope < 0:
-        raise MeasureError("amplifier: csa_out rises through the band it should fall through")
-    return -slope
+    if not crossings[1] > crossings[0]:
+        raise MeasureError("amplifier: csa_out's fall from its ceiling is not in rising time")
+    return ceiling * (FALL_BAND[1] - FALL_BAND[0]) / (crossings[1] - crossings[0])
 
 
 def reset_law(amplifier, copies):

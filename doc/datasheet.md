@@ -266,8 +266,10 @@ the transistors on the 4 fC peak at the code that its own calibration finds.
 | ff_cold | 4 | 4 | 42.22 mV | 42.89 mV | 1.54 % | 0.979 MHz |
 | ff_hot | 17 | 16 | 41.45 mV | 42.05 mV | 1.44 % | 0.981 MHz |
 
-The model's cutoff reads about 3 % below the transistors' at the same code, because the
-extracted low-pass has excess phase that a second-order section cannot hold. The records on the
+At that commit the model's cutoff read about 3 % below the transistors' at the same code,
+because the extracted low-pass has excess phase that a second-order section cannot hold. The
+model now takes its low-pass's natural frequency from the measured cutoff and is also compared
+on its cutoff and its peaking time (`doc/model.md`). The records on the
 model (INL in 0.1 fC steps, the cutoff over temperature at a fixed code, and 1000 channels with
 mismatch) are make targets, and their results are in `doc/model.md`.
 

@@ -26,17 +26,57 @@ The model is `model/heightshaper.sv` (module `heightshaper_model`) with one bloc
 |---|---|---|
 | PARAMETERS | parameter, string | parameter file, `model.txt` unless given |
 | hit(charge_fc) | task | detector charge in fC, collected at the current time |
+| leak(current) | task | detector leakage in A into the input from the current time, 0 at the start |
 | cmp | logic | comparator decision into `calibration`, which a testbench may force |
 
 ## Equations
 
 Every state is advanced by forward Euler with a fixed step Δt (`time_step`), and each block
 updates on the same tick from the values of the tick before. Voltages are taken above their
-operating points. The collected charge Q_in raises the voltage v_f on Cf, which the reset
-drains, and the amplifier output v_csa follows it through the loop's pole.
+operating points. The collected charge Q_in and the leakage I_leak raise the voltage v_f on Cf
+(csa_gain is 1/Cf). The reset, the over-range clamp and the leakage servo drain it, and the
+amplifier output v_csa follows it through the loop's pole up to the ceiling of the folded stage.
 
-    v_f(t + Δt) = v_f + csa_gain ΔQ_in − Δt v_f / csa_decay       (v_f = 0 while csa_hold is high)
-    dv_csa/dt = (v_f − v_csa) / csa_rise
+    dv_f/dt = csa_gain (dQ_in/dt + I_leak − i_r(v_csa) − i_clamp(v_csa) − i_servo)
+    dv_csa/dt = (v_f − v_csa) / csa_rise,   v_csa ≤ csa_ceiling
+
+A PMOS source follower lifts csa_out to cz. The reset is a long PMOS in weak inversion from cz
+into the input, beside a sink of its standing current I_0 (`reset_current`), so that it carries
+I_0 at rest and I_0 exp(Δcz / n U_T) under a step. Its slope s (`reset_slope`) is n U_T referred
+to csa_out. N copies of the reset (`pole_zero_ratio`), each with its own sink, feed the shaper's
+high-pass node. The follower's bias I_f (`follower_current`) feeds the reset and every copy, so
+one unit carries at most I_f/(1 + N).
+
+    i_r(v) = I_0 (exp(min(v / s, ln(I_f / ((1 + N) I_0)))) − 1)
+    i_pz = N i_r(v_csa)
+
+The copies see the same cz as the reset, so the current into hp follows the reset's current at
+every amplitude below the ceiling. It cancels the undershoot that C_hp couples from the reset's
+decay when N equals c_hp csa_gain (C_hp/Cf). The small-signal decay of csa_out is
+τ_f = s/(csa_gain I_0). A negative s stands for a reset that saturates forward,
+I_0 (1 − exp(−v/|s|)), and a large s for a linear one. I_f = 0 leaves the reset unlimited.
+
+The servo has two slow integrators of cz against its reference, each with a built-in offset
+v_os (`servo_offset`). One drives a source that drains Cf while csa_out stays above v_os, the
+other a sink that charges Cf while csa_out stays below −v_os. Each output device is in weak
+inversion and is off at its rail (u = 0).
+
+    du_+/dt = servo_rate (v_csa − v_os),      u_+ ≥ 0
+    du_−/dt = −servo_rate (v_csa + v_os),     u_− ≥ 0
+    i_servo = servo_current ((exp(u_+ / servo_slope) − 1) − (exp(u_− / servo_slope) − 1))
+
+The clamp from csa_out to the input conducts above its turn-on.
+
+    i_clamp(v) = clamp_conductance max(0, v − clamp_level)
+
+The amplifier starts at its operating point with the leakage of its first tick. Without a servo
+the reset carries the leakage at a standing csa_out of s ln(1 + I_leak/I_0). With a servo,
+csa_out stands at v_os or −v_os and the servo takes the rest. While csa_hold is high, v_f is held
+at zero and the servo keeps its state.
+
+Note that the exponential and a large clamp_conductance make the equation for v_f stiff. Forward
+Euler stays stable while Δt csa_gain di/dv is well below 1 for every conductance in it, which the
+follower's limit keeps true for the reset (at most I_f/((1 + N) s), about 0.2 µS).
 
 Each shaper section is `shaper_units` OTA units in parallel, whose output current at the code
 in use is
@@ -45,7 +85,7 @@ in use is
 
 OTA0 loads hp as a resistor to vmid, OTA1 drives C_lp1 and OTA2 drives C_out.
 
-    (c_hp + c_hp_node) dv_hp/dt = c_hp dv_csa/dt + i(−v_hp)
+    (c_hp + c_hp_node) dv_hp/dt = c_hp dv_csa/dt + i(−v_hp) + i_pz
     c_lp1 dv_lp1/dt = i(v_hp − v_out)
     c_out dv_out/dt = i(v_lp1 − v_out)
 
@@ -54,8 +94,12 @@ high. The chop swaps the OTA's inputs and C_rep's plates together, so the step k
 while the OTA's offset V_os and its even-order term change theirs. With i_1 the current of one
 unit (the sum above without `shaper_units`),
 
-    c_rep dv_rep/dt = replica_gain i_1(V_step + V_os)            (chop low)
-    c_rep dv_rep/dt = −replica_gain i_1(−V_step + V_os)          (chop high)
+    c_rep dv_rep/dt = g_rep i_1(V_step + V_os)            (chop low)
+    c_rep dv_rep/dt = −g_rep i_1(−V_step + V_os)          (chop high)
+
+The replica's gain g_rep is a straight line in the code k, through its value at replica_code.
+
+    g_rep(k) = replica_gain + replica_gain_slope (k − replica_code)
 
 Plate b ends at v_int − v_rep and is compared with v_thl = v_int − V_th. On each rising edge of
 compare the comparator decides
@@ -63,6 +107,13 @@ compare the comparator decides
     cmp = (V_th − v_rep + comparator_kick > comparator_offset)
 
 and cal_sar keeps the trial bit while cmp is high, that is while the replica falls short.
+
+A state of the amplifier, the shaper or the replica that is not finite stops the model with
+`$fatal`. Beyond the point where its slope falls to zero, the cubic of a shaper section would
+turn back into a negative conductance, so the section's input is held at that point, as the tail
+current holds the real OTA. The point can lie below the ceiling (0.45 V at code 4 at ff_cold,
+against a ceiling of 0.69 V), but never within the range of the fit. The replica's OTA sees only
+the step and its offset, and keeps the plain cubic.
 
 For a Butterworth check, the low-pass has ω0 = G/√(c_lp1 c_out) and Q = √(c_out/c_lp1) with
 G = shaper_units gm, and the high-pass has τ_hp = (c_hp + c_hp_node)/G.
@@ -75,19 +126,31 @@ name stops the model with `$fatal`.
 | name | unit | meaning | measured by the model bench |
 |---|---|---|---|
 | time_step | s | Euler step, 0.25 ns | set by the bench |
-| csa_gain | V/C | step at csa_out per collected charge | exponential fit to csa_out from 0.15 to 1.5 µs after a 4 fC hit, extrapolated to the hit |
+| csa_gain | V/C | step at csa_out per collected charge | fit of the reset's law to csa_out from 0.15 to 6 µs after a 4 fC hit, extrapolated to the hit |
 | csa_rise | s | charge amplifier's rise | time to 63 % of that step |
-| csa_decay | s | reset's decay | the same fit |
+| csa_ceiling | V | highest csa_out above its rest | an 80 fC hit 6.5 µs after the 4 fC one, highest csa_out within 0.6 µs |
+| reset_slope | V | s, the reset's n U_T referred to csa_out, negative for a reset that saturates forward | the same fit, over trial slopes of 10 mV to 10 V of either sign; 1000 V where a plain exponential fits best, which keeps the reset linear within 0.03 % up to the ceiling |
+| reset_current | A | reset's standing current I_0 | \|s\|/(csa_gain τ_f), with τ_f from the same fit |
+| follower_current | A | follower's bias I_f, shared by the reset and its copies | (1 + N)(r/csa_gain + I_0), with r the fall rate of csa_out through 50 to 80 % of its ceiling after the 80 fC hit, where r is below half of what the exponential allows there; 0 (no limit) otherwise |
+| pole_zero_ratio | | N, reset units into hp per reset unit into the input | PMOS devices of `spice/csa.sp` from cz to pz over those from cz to in; 0 without copies |
+| servo_offset | V | v_os, each servo integrator's built-in offset | mean of the standing shifts of csa_out for +5 and −5 nA at the input (operating points of the static channel at the fit's code), where each is below half of what the reset alone would need; 0 (no servo) otherwise |
+| servo_rate | 1/s | servo integrators' Gm/C | not measured: a crossover at 5 nA 20 times below 1/τ_f, that is g_r/(20 τ_f) over 5 nA/servo_slope with g_r the reset's conductance at v_os; 0 without a servo |
+| servo_current | A | scale of the servo's output devices at their rails | not measured: 1 fA; 0 without a servo |
+| servo_slope | V | n U_T of the servo's output devices | not measured: 0.035 |
+| clamp_level | V | over-range clamp's turn-on above rest | csa_ceiling |
+| clamp_conductance | S | clamp's conductance above its turn-on | 0 (no clamp) |
 | shaper_units | | OTA units a shaper section | count of the first integrator's units in `spice/shaper.sp` |
 | c_hp, c_hp_node | F | high-pass coupling and hp to ground | fit of v(hp)/v(csa_out), 10 kHz to 2 MHz |
-| c_lp1, c_out | F | first and second integrator | fit of v(out)/v(hp), 10 kHz to 2 MHz |
+| c_lp1, c_out | F | first and second integrator | Q from the fit of v(out)/v(hp), 10 kHz to 2 MHz, ω0 from the -3 dB point of the same response |
 | c_rep | F | integration capacitor | unit count of `spice/replica.sp` times one cap_cmim unit |
-| replica_gain | | integrated voltage against gm V_step 16 T / c_rep | one replica trial |
-| replica_offset | V | replica OTA's offset | 0 (mismatch draws only) |
+| replica_gain | | integrated voltage against the model's own drive at replica_code, offset and curvature included | straight line through replica trials at three codes |
+| replica_gain_slope | 1/code | change of replica_gain per code | the same line |
+| replica_code | | code of the shaper's fit, where replica_gain holds | the bench's prediction |
+| replica_offset | V | replica OTA's input offset | the replica's OTA beside the unit, inputs at the mean of v_hi and v_lo, output held at v_int, at replica_code |
 | divider_step | V | v_hi − v_lo | the replica trial |
 | divider_threshold | V | v_int − v_thl | the replica trial |
 | comparator_kick | V | change of plate b against v_thl from the compare edge to 5 ns after it | the replica trial |
-| comparator_offset | V | comparator's input offset | 0 (mismatch draws only) |
+| comparator_offset | V | comparator's input offset | the comparator bench's own deck (`benches/comparator.sp`) at the corner |
 | gm_k, gm2_k, gm3_k | S, S/V, S/V² | one OTA unit at code k, k = 0 to 31 | cubic fit of the output current from −150 to 150 mV |
 
 ## Model bench
@@ -96,28 +159,66 @@ The command bench `model` (`benches/model.py`) builds the parameter file at the 
 sign-off gives, from the blocks that it lists in `cell`, the core extracted:
 
 1. One OTA unit fed by the bias block, the DAC through kit buffers and the core's tail diode,
-   swept at every code, gives gm, gm2 and gm3. The same deck measures one cap_cmim unit and
-   the divider's taps.
-2. The static channel runs one replica trial, timed as cal_sar times it, at the code that an
+   swept at every code, gives gm, gm2 and gm3. Beside it, the replica's OTA takes the same input
+   step with its inputs at the mean of v_hi and v_lo and its output held at v_int, as the chopper
+   and the return buffer bias it, and its current's zero gives the replica's offset at every code.
+   The same deck measures one cap_cmim unit and the divider's taps.
+2. The comparator bench's own deck (`benches/comparator.sp`) runs at the corner and gives the
+   comparator's offset. It must resolve 3 mV, or the bench fails.
+3. The static channel runs one replica trial, timed as cal_sar times it, at the code that an
    ideal replica would reach, then a 4 fC hit whose step and decay at csa_out give the charge
-   amplifier's figures with its real load.
-3. At the code that this trial predicts, the .ac of the static channel gives the high-pass and
+   amplifier's gain and the reset's law with its real load, then an 80 fC hit that gives
+   csa_out's ceiling and its fall from there. Along the reset's law 1 − exp(−v/s) decays as
+   exp(−t/τ_f), so each trial slope gives τ_f from a straight line through its logarithm, and the
+   slope whose decay fits csa_out best is refined by golden-section search.
+4. At the code that this trial predicts, the .ac of the static channel gives the high-pass and
    the low-pass, each fitted to its ideal section in Levy's form with Sanathanan-Koerner
-   weighting, and a second replica trial gives replica_gain, the taps and the comparator's kick.
-   The fitted time constants become capacitances referred to gm at that code.
-4. The model runs in Icarus: calibration by cal_sar, then a 4 fC hit 2 µs after done.
-5. The static channel at the model's code takes the same hit.
+   weighting, and the low-pass's -3 dB point. The fitted time constants become capacitances
+   referred to gm at that code, with the low-pass's natural frequency set so that its cutoff at
+   the fitted Q is the measured one. Operating points of the static channel at the same code
+   with 0 and ±5 nA at the input give csa_out's standing shifts, from which the servo's offset is
+   taken.
+5. Replica trials at that code and at codes 4 below and above it (kept inside 0 to 31) each give
+   the integrated voltage over the model's own drive at that code, with the offset and the cubic,
+   and a straight line through the three gives replica_gain and its slope. The trial at the
+   fit's code gives the taps and the comparator's kick.
+6. The model runs in Icarus: calibration by cal_sar, then a 4 fC hit 2 µs after done. A copy of
+   its shaper at the code found is then driven with a 1 mV sine, and the secant method on the
+   gain of out over hp finds its -3 dB point. Three more runs calibrate and take the 4 fC hit
+   with +5 nA and with −5 nA of leakage from the start, and 20 µs after an 80 fC hit. Each must
+   reach the same code.
+7. The static channel at the model's code gives the .ac of out over hp and takes the same hit,
+   and then the same three cases as the counting bench runs them (the leakage from the
+   operating point on).
 
-It prints the model's code, its 4 fC peak `peak_mv`, the model's cutoff `fc_mhz` at its code,
-the transistor peak `transistor_peak_mv` and `peak_error_pct`, and leaves `model.txt`,
-`pulse_model.txt` and `pulse_transistor.txt` (time from the hit in s, volts above the baseline)
-in its run folder. It takes 66 to 84 s a corner.
+Peaking times are taken at the vertex of the parabola through the largest sample and its two
+neighbours, and the transistor pulse is timed from the middle of its 2 ns detector pulse. The
+bench prints the model's code, its 4 fC peak `peak_mv`, its cutoff `fc_mhz` measured on the
+model (and `fc_equation_mhz` from its parameters), its peaking time `peaking_ns`, the fitted
+amplifier parameters, the peaks with leakage and after 80 fC, the transistors' figures at the
+same code and the five errors. Every peak of the last three cases is taken above out just before
+the hit, and their errors are in % of the transistors' lone 4 fC peak, because a blinded
+channel's own peak can be near zero. The bench leaves `model.txt`, `pulse_model.txt`,
+`pulse_transistor.txt` (time from the hit in s, volts above the baseline),
+`lowpass_transistor.txt` and the logs of every run in its run folder. It takes about 9.5 minutes
+a corner at tt, of which the 25 µs amplifier transient and the transistors' 80 fC case take
+about half.
 
 | row | figure | limit |
 |---|---|---|
 | model_match | model.peak_error_pct | at most 3 % (specification) |
 | model_peak | model.peak_mv | 20 to 50 mV, the main function's limits |
 | model_cutoff | model.fc_mhz | 0.94 to 1.06 MHz, the cutoff's limits |
+| model_cutoff_match | model.cutoff_error_pct | at most 3 % |
+| model_peaking_match | model.peaking_error_pct | at most 3 % |
+| model_leakage_match | model.leakage_error_pct | at most 5 %, the worse of +5 and −5 nA |
+| model_recovery_match | model.recovery_error_pct | at most 5 % |
+
+The 4 fC peak does not depend on Gm/C once the charge and the ratios of the time constants are
+fixed, so model_match cannot see a wrong shaping time, and the last two rows are there for it.
+Because the model's natural frequency is taken from the transistors' cutoff at the fit's code,
+model_cutoff_match checks the scaling to the calibrated code and the model's own equations, not
+the fit. model_peaking_match compares two independent pulses.
 
 The planted fault `divider_unit_length` types one divider unit 60 µm long. The model reads the
 changed taps, calibrates to code 0 and gives 0.641 MHz at tt, so model_cutoff fails.
@@ -151,13 +252,17 @@ hold release that the channel bench's own 4 fC hit sees at ss_cold.
 `model/sources.f` lists the model's sources with `rtl/cal_sar.sv`, and every bench that compiles
 the model reads it. The testbench tops sit beside the model and are not in that list.
 `model/model_run.sv` releases rst_n after 1 µs, waits for done, and prints the code, the
-calibration cycles and the peak of one hit. A parameter file for a corner comes from
+calibration cycles, the peak and peaking time of one hit, and the -3 dB point of a copy of the
+shaper at that code. `model/model_inl.sv` is the top of the INL record. A parameter file for a corner comes from
 `signoff sim signoff/heightshaper.toml model --corner C`, in
 `build/signoff/heightshaper.sim.model/spec/model/C/model.txt`.
 
 ## Records
 
-The records are make targets, each starting from model bench runs of its own.
+The records are make targets, each starting from model bench runs of its own. The results below
+come from the model bench of commits d78bcb6 and 3cd97cf, before the low-pass took its natural
+frequency from the measured cutoff and before the replica's gain law, its offsets and the
+ceiling, and they have not been rerun since.
 
 | target | runs |
 |---|---|
@@ -227,8 +332,8 @@ ran at commit f821a31 and the model bench at commit 3cd97cf, with the same comma
 | gain at 4 fC, mean and sigma | 9.450 mV/fC, 0.54 % |
 | gain at 4 fC, range | 9.267 to 9.602 mV/fC |
 
-The model's cutoff runs 2.9 % below the transistors' at the same code (see the model bench's
-results), and the 56 channels below 0.94 MHz come from that offset together with the spread.
+The model's cutoff then ran 2.9 % below the transistors' at the same code, and the 56 channels
+below 0.94 MHz come from that offset together with the spread.
 Scaled by that factor, one channel of the 1000 falls outside the window, at 0.9399 MHz. The
 eight samples bound each sigma only to about a quarter of its value, and the charge amplifier's
 feedback capacitor is drawn without mismatch, so the gain spread holds the shaper's alone.
