@@ -255,23 +255,28 @@ at a 10 MHz clock. Its registers, the testbench's cases and the flow are describ
 
 `model/heightshaper.sv` models the channel by its state equations, with cal_sar running inside
 it, for simulations of many pixels. Its parameters come from the model bench, which
-characterises the blocks at the corner that the sign-off gives, and the model is compared with
-the transistors on the 4 fC peak at the code that its own calibration finds.
+characterises the blocks at the corner that the sign-off gives. The model calibrates, and at the
+code that it finds it is compared with the transistor channel on the 4 fC peak (within 3 %, the
+specification's row), on its low-pass cutoff and the pulse's peaking time (within 3 % each), and
+on the 4 fC peak with ±5 nA of leakage and 20 µs after an 80 fC hit (within 5 % of the lone
+peak).
 
-| corner | model code | channel code | model peak | transistor peak | error | model cutoff |
-|---|---|---|---|---|---|---|
-| tt | 16 | 16 | 37.71 mV | 38.14 mV | 1.13 % | 0.968 MHz |
-| ss_cold | 19 | 19 | 33.89 mV | 34.35 mV | 1.34 % | 1.005 MHz |
-| ss_hot | 30 | 31 | 33.53 mV | 34.02 mV | 1.43 % | 0.992 MHz |
-| ff_cold | 4 | 4 | 42.22 mV | 42.89 mV | 1.54 % | 0.979 MHz |
-| ff_hot | 17 | 16 | 41.45 mV | 42.05 mV | 1.44 % | 0.981 MHz |
+The figures below are from `signoff sim` of the model bench (view core) at commits b33e4cf (tt,
+ss_hot) and f4ad7e2 (ff_cold), against the present charge amplifier.
 
-At that commit the model's cutoff read about 3 % below the transistors' at the same code,
-because the extracted low-pass has excess phase that a second-order section cannot hold. The
-model now takes its low-pass's natural frequency from the measured cutoff and is also compared
-on its cutoff and its peaking time (`doc/model.md`). The records on the
-model (INL in 0.1 fC steps, the cutoff over temperature at a fixed code, and 1000 channels with
-mismatch) are make targets, and their results are in `doc/model.md`.
+| corner | model code | model peak | transistor peak | peak error | cutoff error | peaking error | leakage error | recovery error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 38.31 mV | 38.14 mV | 0.44 % | 0.05 % | 1.30 % | 38.07 % | 94.70 % |
+| ss_hot | 31 | 34.02 mV | 34.00 mV | 0.06 % | 0.23 % | 2.26 % | 15.35 % | 62.13 % |
+| ff_cold | 4 | 43.09 mV | 42.89 mV | 0.47 % | 0.10 % | 1.89 % | 30.82 % | 92.97 % |
+
+The model's charge amplifier follows the new feedback (an exponential reset from a follower,
+its pole-zero copies into the shaper's high-pass node and a slow leakage servo). The present
+charge amplifier's recovery diode has no counterpart in it, so the leakage and recovery rows are
+missed and stand in `signoff/pending`. The sign-off run of commit 1338d26 found model codes 16,
+19, 30, 4 and 17 at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the model peaking 1.1 to 1.5 %
+low. The records on the model (INL in 0.1 fC steps, the cutoff over temperature at a fixed code,
+and 1000 channels with mismatch) are make targets, and their results are in `doc/model.md`.
 
 ## Layout
 

@@ -26,7 +26,7 @@ The model is `model/heightshaper.sv` (module `heightshaper_model`) with one bloc
 |---|---|---|
 | PARAMETERS | parameter, string | parameter file, `model.txt` unless given |
 | hit(charge_fc) | task | detector charge in fC, collected at the current time |
-| leak(current) | task | detector leakage in A into the input from the current time, 0 at the start |
+| leak(current) | task | detector leakage in A into the input from the current time; leakage set before the first tick is taken into the operating point |
 | cmp | logic | comparator decision into `calibration`, which a testbench may force |
 
 ## Equations
@@ -225,24 +225,40 @@ changed taps, calibrates to code 0 and gives 0.641 MHz at tt, so model_cutoff fa
 
 ### Results
 
-`signoff sim signoff/heightshaper.toml model --corner C`, extracted core, commit f821a31. The
-sign-off run of `.ci/run` on a clean clone of commit 1338d26 printed the same figures at every
-corner, and its channel bench found the channel codes below.
+`signoff sim signoff/heightshaper.toml model --corner C --samples 0`, the core extracted from the
+layout of commit a62c04b with its port pz labelled, the other blocks from their schematics, at
+commit b33e4cf (tt, ss_hot) and f4ad7e2 (ff_cold, ss_cold). The two commits differ only in how
+the fall from the ceiling is timed, which the present charge amplifier does not use.
 
-| corner | model code | channel code | model peak | transistor peak | peak error | model cutoff |
-|---|---|---|---|---|---|---|
-| tt | 16 | 16 | 37.711 mV | 38.143 mV | 1.133 % | 0.968 MHz |
-| ss_cold | 19 | | 33.894 mV | 34.352 mV | 1.336 % | 1.005 MHz |
-| ss_hot | 30 | 31 | 33.529 mV | 34.016 mV | 1.433 % | 0.992 MHz |
-| ff_cold | 4 | 4 | 42.222 mV | 42.885 mV | 1.544 % | 0.979 MHz |
-| ff_hot | 17 | | 41.445 mV | 42.050 mV | 1.439 % | 0.981 MHz |
+| corner | model code | model peak | transistor peak | peak error | model cutoff | cutoff error | peaking error |
+|---|---|---|---|---|---|---|---|
+| tt | 16 | 38.311 mV | 38.143 mV | 0.440 % | 0.9988 MHz | 0.048 % | 1.295 % |
+| ss_hot | 31 | 34.015 mV | 33.995 mV | 0.060 % | 1.0441 MHz | 0.227 % | 2.256 % |
+| ff_cold | 4 | 43.087 mV | 42.885 mV | 0.471 % | 1.0181 MHz | 0.099 % | 1.888 % |
 
-The model peaks 1.1 to 1.5 % low at every corner and within 4 ns of the transistors' peaking
-time. Its cutoff runs about 3 % below the transistors' at the same code (0.945 against 0.972 MHz
-at code 15 at tt, from the low-pass fit and from the same .ac), because the extracted low-pass
-carries excess phase that a second-order section cannot hold, and the fit trades it against the
-magnitude near the cutoff. The transistor peak is taken at a static code, so it does not hold the settling after the
-hold release that the channel bench's own 4 fC hit sees at ss_cold.
+| corner | leakage error | recovery error | reset I_0 | csa_out ceiling |
+|---|---|---|---|---|
+| tt | 38.07 % (missed) | 94.70 % (missed) | 38.7 pA | 549.8 mV |
+| ss_hot | 15.35 % (missed) | 62.13 % (missed) | 47.4 pA | 412.4 mV |
+| ff_cold | 30.82 % (missed) | 92.97 % (missed) | 24.2 pA | 685.2 mV |
+
+The model calibrates to the top code at ss_hot, one above the 30 of the earlier runs, because the
+replica's gain now falls by 0.54 % a code near the top of the DAC (0.874 at code 23, 0.837 at
+31). The model's pulse peaks 1.3 to 2.3 % earlier than the transistors'.
+
+These runs are against the present charge amplifier, with its weak-inversion NMOS reset and its
+recovery diode. The bench finds its reset saturated forward over the whole 4 fC decay, finds no
+pole-zero copies and no servo, and leaves the follower unlimited. The model has no path for the
+recovery diode, so the rows for leakage and for recovery after 80 fC are missed at every corner
+run (see the note on the model against the present charge amplifier). They are listed in
+`signoff/pending` until the new feedback is in the schematic. The model's 4 fC pulse does not
+depend on the large-signal paths, so the other five rows hold.
+
+The planted fault `shaper_output_capacitor`, applied to a copy at commit 3967280 with the core's
+high-pass node read at pz, gave at tt a model peak within 0.04 % of the transistors' (model_match
+met), a model cutoff of 0.9093 MHz against 0.9983 MHz (8.918 %), and a pulse peaking 17.489 %
+late (516.07 against 439.25 ns), so model_peaking_match, model_cutoff_match and model_cutoff
+fail.
 
 ## Use
 
@@ -252,8 +268,18 @@ hold release that the channel bench's own 4 fC hit sees at ss_cold.
 `model/sources.f` lists the model's sources with `rtl/cal_sar.sv`, and every bench that compiles
 the model reads it. The testbench tops sit beside the model and are not in that list.
 `model/model_run.sv` releases rst_n after 1 µs, waits for done, and prints the code, the
-calibration cycles, the peak and peaking time of one hit, and the -3 dB point of a copy of the
-shaper at that code. `model/model_inl.sv` is the top of the INL record. A parameter file for a corner comes from
+calibration cycles, the peak and peaking time of one hit above out just before it, and the -3 dB
+point of a copy of the shaper at that code.
+
+| plusarg | default | effect |
+|---|---|---|
+| +charge=FC | 4 | charge of the measured hit |
+| +pulse=FILE | pulse_model.txt | the pulse's table |
+| +leakage=A | 0 | leakage at the input from the start |
+| +over_range=FC | 0 (none) | an earlier hit, 2 µs after done |
+| +gap_us=US | 20 | time from the earlier hit to the measured one |
+| +no_cutoff | | leaves out the -3 dB point |
+ `model/model_inl.sv` is the top of the INL record. A parameter file for a corner comes from
 `signoff sim signoff/heightshaper.toml model --corner C`, in
 `build/signoff/heightshaper.sim.model/spec/model/C/model.txt`.
 
