@@ -254,11 +254,10 @@ run (see the note on the model against the present charge amplifier). They are l
 `signoff/pending` until the new feedback is in the schematic. The model's 4 fC pulse does not
 depend on the large-signal paths, so the other five rows hold.
 
-The planted fault `shaper_output_capacitor`, applied to a copy at commit 3967280 with the core's
-high-pass node read at pz, gave at tt a model peak within 0.04 % of the transistors' (model_match
-met), a model cutoff of 0.9093 MHz against 0.9983 MHz (8.918 %), and a pulse peaking 17.489 %
-late (516.07 against 439.25 ns), so model_peaking_match, model_cutoff_match and model_cutoff
-fail.
+The planted fault `shaper_output_capacitor`, applied to a copy of commit f4ad7e2 and run at tt
+as above, gave a model peak within 0.032 % of the transistors' (model_match met), a model cutoff
+of 0.9093 MHz against 0.9983 MHz (8.918 %), and a pulse peaking 17.476 % late, so
+model_peaking_match, model_cutoff_match and model_cutoff fail.
 
 ## Use
 

@@ -29,8 +29,8 @@ Two rows now compare the model with the transistors at the model's code: model_c
 (the cutoff measured on the model with a sine through a copy of its shaper, against the
 transistors' .ac of out over hp) and model_peaking_match (the 4 fC peaking time against the
 transistor channel's). The planted fault `shaper_output_capacitor` divides the second
-integrator's current by c_lp1. Run at tt on a patched copy of commit 3967280 (with the core's
-high-pass node read at pz), the model's peak stayed within 0.04 % of the transistors', so
+integrator's current by c_lp1. Run with the model bench at tt on a patched copy of commit
+f4ad7e2 (core extracted), the model's peak stayed within 0.032 % of the transistors', so
 model_match was met, while its cutoff fell to 0.9093 MHz (8.918 % below, model_cutoff missed as
-well) and its pulse peaked 17.489 % late, so both new rows failed. The figures are in the model reference manual
+well) and its pulse peaked 17.476 % late, so both new rows failed. The figures are in the model reference manual
 (section "Model bench").
