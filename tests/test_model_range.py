@@ -57,3 +57,46 @@ def test_ota_is_held_where_its_cubic_turns_back(program, tmp_path):
     code, log = run(program, tmp_path, values, 95)
     assert code == 0 and "FATAL" not in log
     assert math.isfinite(figures(log)["peak_mv"])
+
+
+def new_feedback(values):
+    # 0.15 nA at rest, 40 mV, the pole-zero copies sized as C_hp/Cf, 2.5 uA of follower bias, and a
+    # servo with 25 mV of offset
+    return dict(values, reset_current=0.15e-9, reset_slope=0.04, follower_current=2.5e-6,
+                pole_zero_ratio=values["c_hp"] * values["csa_gain"], servo_offset=0.025, servo_current=1e-15,
+                servo_rate=200.0, csa_ceiling=0.6)
+
+
+def pulse(folder):
+    return [tuple(float(word) for word in line.split()) for line in (folder / "pulse_model.txt").read_text().splitlines()]
+
+
+def test_new_feedback_cancels_the_pole_zero_and_recovers(program, tmp_path):
+    values = new_feedback(model_records.read_parameters(CASE))
+    peaks = {}
+    for name, options in (("lone", []), ("leakage", ["+leakage=5e-9"]), ("recovery", ["+over_range=80"])):
+        folder = tmp_path / name
+        folder.mkdir()
+        model_records.write_parameters(folder / "model.txt", values, "new feedback")
+        result = subprocess.run(["vvp", "-n", str(program), "+charge=4", "+no_cutoff", *options], cwd=folder,
+                                capture_output=True, text=True, timeout=300)
+        log = result.stdout + result.stderr
+        assert result.returncode == 0 and "FATAL" not in log
+        peaks[name] = figures(log)["peak_mv"]
+        if name == "lone":
+            rows = pulse(folder)
+            # the copies cancel the reset's decay at hp, so the tail neither undershoots nor lingers
+            assert min(value for _, value in rows) > -0.005 * peaks[name] * 1e-3
+            assert abs(rows[-1][1]) < 0.01 * peaks[name] * 1e-3
+    assert peaks["leakage"] == pytest.approx(peaks["lone"], rel=0.01)
+    assert peaks["recovery"] == pytest.approx(peaks["lone"], rel=0.02)
+
+
+def test_without_pole_zero_copies_the_pulse_undershoots(program, tmp_path):
+    values = dict(new_feedback(model_records.read_parameters(CASE)), pole_zero_ratio=0.0)
+    model_records.write_parameters(tmp_path / "model.txt", values, "no copies")
+    result = subprocess.run(["vvp", "-n", str(program), "+charge=4", "+no_cutoff"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0
+    peak = figures(result.stdout)["peak_mv"] * 1e-3
+    assert min(value for _, value in pulse(tmp_path)) < -0.02 * peak
