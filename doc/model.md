@@ -227,30 +227,36 @@ changed taps, calibrates to code 0 and gives 0.641 MHz at tt, so model_cutoff fa
 
 `signoff sim signoff/heightshaper.toml model --corner C --samples 0`, the core extracted from the
 layout of commit a62c04b with its port pz labelled, the other blocks from their schematics, at
-commit b33e4cf (tt, ss_hot) and f4ad7e2 (ff_cold, ss_cold). The two commits differ only in how
+commit b33e4cf (tt, ss_hot) and f4ad7e2 (ss_cold, ff_cold, ff_hot). The two commits differ only in how
 the fall from the ceiling is timed, which the present charge amplifier does not use.
 
 | corner | model code | model peak | transistor peak | peak error | model cutoff | cutoff error | peaking error |
 |---|---|---|---|---|---|---|---|
 | tt | 16 | 38.311 mV | 38.143 mV | 0.440 % | 0.9988 MHz | 0.048 % | 1.295 % |
+| ss_cold | 19 | 34.415 mV | 34.352 mV | 0.183 % | 1.0348 MHz | 0.130 % | 1.402 % |
 | ss_hot | 31 | 34.015 mV | 33.995 mV | 0.060 % | 1.0441 MHz | 0.227 % | 2.256 % |
 | ff_cold | 4 | 43.087 mV | 42.885 mV | 0.471 % | 1.0181 MHz | 0.099 % | 1.888 % |
+| ff_hot | 17 | 42.319 mV | 42.050 mV | 0.639 % | 1.0215 MHz | 0.124 % | 2.130 % |
 
 | corner | leakage error | recovery error | reset I_0 | csa_out ceiling |
 |---|---|---|---|---|
 | tt | 38.07 % (missed) | 94.70 % (missed) | 38.7 pA | 549.8 mV |
+| ss_cold | 3.16 % | 3.13 % | 22.4 pA | 322.1 mV |
 | ss_hot | 15.35 % (missed) | 62.13 % (missed) | 47.4 pA | 412.4 mV |
 | ff_cold | 30.82 % (missed) | 92.97 % (missed) | 24.2 pA | 685.2 mV |
+| ff_hot | 59.33 % (missed) | 99.91 % (missed) | 119.5 pA | 786.8 mV |
 
 The model calibrates to the top code at ss_hot, one above the 30 of the earlier runs, because the
 replica's gain now falls by 0.54 % a code near the top of the DAC (0.874 at code 23, 0.837 at
-31). The model's pulse peaks 1.3 to 2.3 % earlier than the transistors'.
+31). The model's pulse peaks 1.3 to 2.3 % earlier than the transistors' at every corner.
 
 These runs are against the present charge amplifier, with its weak-inversion NMOS reset and its
 recovery diode. The bench finds its reset saturated forward over the whole 4 fC decay, finds no
 pole-zero copies and no servo, and leaves the follower unlimited. The model has no path for the
-recovery diode, so the rows for leakage and for recovery after 80 fC are missed at every corner
-run (see the note on the model against the present charge amplifier). They are listed in
+recovery diode, so the rows for leakage and for recovery after 80 fC are missed at four corners
+(see the note on the model against the present charge amplifier). They are met at ss_cold only
+because the transistor channel is blinded there as well (0.23 mV with +5 nA and 1.08 mV after
+80 fC, against 34.35 mV alone), as the model is. They are listed in
 `signoff/pending` until the new feedback is in the schematic. The model's 4 fC pulse does not
 depend on the large-signal paths, so the other five rows hold.
 
