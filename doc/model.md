@@ -72,7 +72,10 @@ The clamp from csa_out to the input conducts above its turn-on.
 The amplifier starts at its operating point with the leakage of its first tick. Without a servo
 the reset carries the leakage at a standing csa_out of s ln(1 + I_leak/I_0). With a servo,
 csa_out stands at v_os or −v_os and the servo takes the rest. While csa_hold is high, v_f is held
-at zero and the servo keeps its state.
+at zero and the servo keeps its state. Note that the circuit parks the servo's outputs at their
+rails during hold instead, so that after a power-up with leakage it acquires the leakage over the
+servo's own time, while the model starts with the servo settled, as the static channel's
+operating point does.
 
 Note that the exponential and a large clamp_conductance make the equation for v_f stiff. Forward
 Euler stays stable while Δt csa_gain di/dv is well below 1 for every conductance in it, which the
