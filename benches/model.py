@@ -322,18 +322,35 @@ def reset_law(amplifier, copies):
     return current, slope, follower
 
 
+def device_size(words, name):
+    for word in words[6:]:
+        key, _, value = word.partition("=")
+        if key == name:
+            scale = {"u": 1e-6, "n": 1e-9}.get(value[-1:], 1.0)
+            try:
+                return float(value.rstrip("un")) * scale
+            except ValueError:
+                break
+    raise MeasureError(f"no {name} on {words[0]}")
+
+
 def pole_zero_copies(path):
-    """Reset units into pz per reset unit into the input, counted in the schematic of the charge
-    amplifier's feedback: pmos devices with their source on cz and their drain on pz or on in."""
-    counts = {"pz": 0, "in": 0}
+    """Reset units into pz per reset unit into the input, from the schematic of the charge
+    amplifier's feedback: the total width of the pmos devices from cz to pz over that of those
+    from cz to in, which must have the same length."""
+    widths = {"pz": 0.0, "in": 0.0}
+    lengths = set()
     for line in (ROOT / path).read_text().splitlines():
         words = line.split()
         if len(words) >= 6 and words[0].lower().startswith("x") and words[5] == "sg13_lv_pmos" and words[3] == "cz":
-            if words[1] in counts:
-                counts[words[1]] += 1
-    if counts["pz"] and not counts["in"]:
+            if words[1] in widths:
+                widths[words[1]] += device_size(words, "w")
+                lengths.add(device_size(words, "l"))
+    if widths["pz"] and not widths["in"]:
         raise MeasureError(f"{path}: copies into pz but no reset into the input")
-    return counts["pz"] / counts["in"] if counts["in"] else 0.0
+    if len(lengths) > 1:
+        raise MeasureError(f"{path}: the reset and its copies differ in length")
+    return widths["pz"] / widths["in"] if widths["in"] else 0.0
 
 
 def leakage_standing(setting, code):

@@ -337,12 +337,18 @@ def test_pole_zero_copies_of_a_schematic(tmp_path, monkeypatch):
     lines += [f"xpcopy{k} pz vg cz vdd sg13_lv_pmos w=0.5u l=4u ng=1" for k in range(1, 337)]
     (tmp_path / "csa.sp").write_text("\n".join(lines) + "\n")
     monkeypatch.setattr(model, "ROOT", tmp_path)
-    assert model.pole_zero_copies("csa.sp") == 336
+    assert model.pole_zero_copies("csa.sp") == pytest.approx(336)
     (tmp_path / "old.sp").write_text("xnreset csa_out rgate in vss sg13_lv_nmos w=1u l=3u ng=1\n")
     assert model.pole_zero_copies("old.sp") == 0
     (tmp_path / "broken.sp").write_text("\n".join(lines[2:]) + "\n")
     with pytest.raises(MeasureError):
         model.pole_zero_copies("broken.sp")
+    # one device of 336 fingers counts by its width
+    (tmp_path / "fingers.sp").write_text(lines[0] + "\nxpcopy pz vg cz vdd sg13_lv_pmos w=168u l=4u ng=336\n")
+    assert model.pole_zero_copies("fingers.sp") == pytest.approx(336)
+    (tmp_path / "longer.sp").write_text(lines[0] + "\nxpcopy pz vg cz vdd sg13_lv_pmos w=168u l=8u ng=336\n")
+    with pytest.raises(MeasureError):
+        model.pole_zero_copies("longer.sp")
 
 
 def test_servo_law_finds_a_servo_only_where_the_reset_cannot_hold_the_leakage():
