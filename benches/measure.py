@@ -309,6 +309,16 @@ def highpass_fit(frequencies, responses):
     return gain_tau / tau, tau / reference
 
 
+def highpass_zero_fit(frequencies, responses):
+    """A first-order high-pass with a conductance beside its coupling capacitor,
+    (g + k s tau) / (1 + s tau): its DC gain g, pass-band gain k and time constant tau."""
+    (floor, gain_tau, tau), reference = _rational_fit(frequencies, responses, lambda s, h: [1, s, -s * h],
+                                                      lambda x, s: 1 + x[2] * s, "high-pass")
+    if not (tau > 0 and gain_tau > 0 and abs(floor) < gain_tau / tau):
+        raise MeasureError("the response is not a first-order high-pass")
+    return floor, gain_tau / tau, tau / reference
+
+
 def lowpass_fit(frequencies, responses):
     """Gain, natural frequency (rad/s) and quality factor of a second-order low-pass
     g / (1 + s/(w0 Q) + s^2/w0^2), fitted to its complex response."""

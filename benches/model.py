@@ -7,7 +7,7 @@ import sys
 
 from channel_run import CSA_OUT, PERIOD, PLATE_B, ROOT, Setting, core_node, hit, simulate, static_channel
 from model_records import model_sources
-from measure import (MeasureError, cutoff_hz, error_pct, figures, highpass_fit, local_peaks, lowpass_cutoff_hz,
+from measure import (MeasureError, cutoff_hz, error_pct, figures, highpass_zero_fit, local_peaks, lowpass_cutoff_hz,
                      lowpass_fit, peak_time, polynomial_fit, read_table, require, reset_fit, rising_crossing)
 
 # the shaper's high-pass node, a port of the core
@@ -403,7 +403,10 @@ tran 1n {TRIAL_END + 0.1e-6}
     rows = read_table(table, 8)
     frequencies = [row[0] for row in rows]
     lowpass = [complex(row[5], row[7]) for row in rows]
-    result["coupling"], result["tau_hp"] = highpass_fit(frequencies, [complex(row[1], row[3]) for row in rows])
+    # the pole-zero copies pass csa_out to hp through the reset's conductance, which the model
+    # holds in its own equation, so the fit takes it apart from the coupling
+    result["floor"], result["coupling"], result["tau_hp"] = highpass_zero_fit(
+        frequencies, [complex(row[1], row[3]) for row in rows])
     _, result["omega0"], result["quality"] = lowpass_fit(frequencies, lowpass)
     result["cutoff"] = cutoff_hz(frequencies, [abs(h) for h in lowpass])
     return result
@@ -649,6 +652,8 @@ def main():
     print(f"f0_mhz = {omega0 / (2 * math.pi) / 1e6:.4f}")
     print(f"quality = {quality:.4f}")
     print(f"coupling = {coupling:.4f}")
+    print(f"highpass_floor = {shaper['floor']:.5f}")
+    print(f"pole_zero_floor = {copies * reset_current / abs(reset_slope) / section:.5f}")
     print(f"tau_hp_ns = {tau_hp * 1e9:.1f}")
     print(f"fit_cutoff_mhz = {shaper['cutoff'] / 1e6:.4f}")
     print(f"code = {code}")

@@ -360,3 +360,27 @@ def test_servo_law_finds_a_servo_only_where_the_reset_cannot_hold_the_leakage():
     # the reset alone stands 137 mV up, and a saturating reset has no servo to find
     assert model.servo_law((0.137, -0.6), current, slope, decay) == (0.0, 0.0)
     assert model.servo_law((0.01, -0.01), current, -slope, decay) == (0.0, 0.0)
+
+
+def test_highpass_zero_fit_takes_the_conductance_apart():
+    from measure import highpass_zero_fit
+    frequencies = decades(1e4, 2e6)
+    tau = 337e-9
+    for floor in (0.08, 0.0):
+        responses = [(floor + 0.99j * 2 * math.pi * f * tau) / (1 + 2j * math.pi * f * tau) for f in frequencies]
+        fitted_floor, coupling, fitted_tau = highpass_zero_fit(frequencies, responses)
+        assert fitted_floor == pytest.approx(floor, abs=1e-9)
+        assert coupling == pytest.approx(0.99, rel=1e-9)
+        assert fitted_tau == pytest.approx(tau, rel=1e-9)
+
+
+def test_highpass_zero_fit_rejects_a_lowpass_and_garbled_input():
+    from measure import highpass_zero_fit
+    frequencies = decades(1e4, 2e6)
+    lowpass = [1 / (1 + 2j * math.pi * f * 337e-9) for f in frequencies]
+    with pytest.raises(MeasureError):
+        highpass_zero_fit(frequencies, lowpass)
+    with pytest.raises(MeasureError):
+        highpass_zero_fit(frequencies[:3], lowpass[:3])
+    with pytest.raises(MeasureError):
+        highpass_zero_fit(frequencies, lowpass[:-1])
