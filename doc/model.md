@@ -143,7 +143,7 @@ name stops the model with `$fatal`.
 | clamp_level | V | over-range clamp's turn-on above rest | csa_ceiling |
 | clamp_conductance | S | clamp's conductance above its turn-on | 0 (no clamp) |
 | shaper_units | | OTA units a shaper section | count of the first integrator's units in `spice/shaper.sp` |
-| c_hp, c_hp_node | F | high-pass coupling and hp to ground | fit of v(hp)/v(csa_out), 10 kHz to 2 MHz |
+| c_hp, c_hp_node | F | high-pass coupling and hp to ground | fit of v(hp)/v(csa_out) to (g + k s τ)/(1 + s τ), 10 kHz to 2 MHz, with k = c_hp/(c_hp + c_hp_node); g is the pole-zero copies' conductance over G, which the model holds in its own equation, and the bench prints it (`highpass_floor`) beside the model's N I_0/(s G) (`pole_zero_floor`) |
 | c_lp1, c_out | F | first and second integrator | Q from the fit of v(out)/v(hp), 10 kHz to 2 MHz, ω0 from the -3 dB point of the same response |
 | c_rep | F | integration capacitor | unit count of `spice/replica.sp` times one cap_cmim unit |
 | replica_gain | | integrated voltage against the model's own drive at replica_code, offset and curvature included | straight line through replica trials at three codes |
