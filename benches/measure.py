@@ -185,10 +185,12 @@ def decay_fit(rows, start, stop):
         raise MeasureError(f"fewer than three points between {start:g} and {stop:g} s")
     if any(not value > 0 for _, value in points):
         raise MeasureError("a decay fit needs positive values")
-    intercept, slope = polynomial_fit([time for time, _ in points], [math.log(value) for _, value in points], 1)
+    # times in units of the window's end, so that the normal equations stay well conditioned
+    unit = max(abs(time) for time, _ in points) or 1.0
+    intercept, slope = polynomial_fit([time / unit for time, _ in points], [math.log(value) for _, value in points], 1)
     if not slope < 0:
         raise MeasureError("the waveform does not decay")
-    return math.exp(intercept), -1 / slope
+    return math.exp(intercept), -unit / slope
 
 
 def reset_fit(rows, start, stop, slopes=(0.01, 10.0)):
@@ -202,6 +204,7 @@ def reset_fit(rows, start, stop, slopes=(0.01, 10.0)):
         raise MeasureError(f"fewer than three points between {start:g} and {stop:g} s")
     if any(not value > 0 for _, value in points):
         raise MeasureError("a reset fit needs positive values")
+    unit = max(abs(time) for time, _ in points) or 1.0
     low, high = slopes
     if not 0 < low < high:
         raise MeasureError("the trial slopes need 0 < low < high")
@@ -211,7 +214,8 @@ def reset_fit(rows, start, stop, slopes=(0.01, 10.0)):
             logs = [math.log(value) for _, value in points]
         else:
             logs = [math.log(abs(-math.expm1(-value / slope))) for _, value in points]
-        intercept, rate = polynomial_fit([time for time, _ in points], logs, 1)
+        intercept, rate = polynomial_fit([time / unit for time, _ in points], logs, 1)
+        rate /= unit
         if not rate < 0:
             return math.inf, None
         if slope is None:

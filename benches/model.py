@@ -7,7 +7,7 @@ import sys
 
 from channel_run import CSA_OUT, PERIOD, PLATE_B, ROOT, Setting, core_node, hit, simulate, static_channel
 from model_records import model_sources
-from measure import (MeasureError, cutoff_hz, error_pct, figures, highpass_zero_fit, local_peaks, lowpass_cutoff_hz,
+from measure import (MeasureError, cutoff_hz, decay_fit, error_pct, figures, highpass_zero_fit, local_peaks, lowpass_cutoff_hz,
                      lowpass_fit, peak_time, polynomial_fit, read_table, require, reset_fit, rising_crossing)
 
 # the shaper's high-pass node, a port of the core
@@ -40,6 +40,8 @@ OVER_RANGE_HIT = CSA_HIT + 6.5e-6
 CEILING_WINDOW = 0.6e-6
 OVER_RANGE_STOP = OVER_RANGE_HIT + 20e-6
 FALL_BAND = (0.5, 0.8)
+# the 4 fC step as the high-pass node sees it, from its decay in this window
+HIGH_PASS_WINDOW = (0.1e-6, 0.6e-6)
 
 AC_POINTS = 40
 AC_RANGE = (1e4, 2e6)
@@ -268,14 +270,19 @@ def amplifier_characterisation(setting, code):
 tran 1n {OVER_RANGE_STOP}
 {trial_measures(setting)}
 meas tran csa_base avg v({CSA_OUT}) from={CSA_HIT - 0.2e-6} to={CSA_HIT}
+meas tran high_pass_base avg v({HIGH_PASS}) from={CSA_HIT - 0.2e-6} to={CSA_HIT}
 meas tran csa_top max v({CSA_OUT}) from={OVER_RANGE_HIT} to={OVER_RANGE_HIT + CEILING_WINDOW}
-wrdata {table} v({CSA_OUT})
+wrdata {table} v({CSA_OUT}) v({HIGH_PASS})
 .endc
 """
     found = figures(simulate(setting, "amplifier", body))
     result = trial_result(found, "amplifier")
-    csa_base, csa_top = require(found, "csa_base", "csa_top")
-    rows = read_table(table, 2)
+    csa_base, high_pass_base, csa_top = require(found, "csa_base", "high_pass_base", "csa_top")
+    table_rows = read_table(table, 4)
+    rows = [(row[0], row[1]) for row in table_rows]
+    high_pass = [(row[0] - CSA_HIT, row[3] - high_pass_base) for row in table_rows
+                 if CSA_HIT <= row[0] < OVER_RANGE_HIT]
+    result["high_pass_step"], result["high_pass_decay"] = decay_fit(high_pass, *HIGH_PASS_WINDOW)
     trace = [(time - CSA_HIT, value - csa_base) for time, value in rows if CSA_HIT <= time < OVER_RANGE_HIT]
     amplitude, decay, slope = reset_fit(trace, *DECAY_WINDOW)
     ceiling = csa_top - csa_base
@@ -286,6 +293,17 @@ wrdata {table} v({CSA_OUT})
                   csa_ceiling=ceiling, fall_rate=fall_rate(over_range, ceiling),
                   csa_rise=rising_crossing(trace, amplitude * (1 - math.exp(-1))))
     return result
+
+
+def delivered_gain(amplifier, coupling):
+    """csa_gain as the high-pass node sees the step: the amplitude of hp's decay, less the gain of
+    csa_out's first-order rise on it (tau/(tau - rise)) and over the coupling. With the pole-zero
+    copies hp sees the charge itself, which the extrapolation of csa_out to the hit overstates,
+    because csa_out rings and the reset lags over its first 100 ns."""
+    tau, rise = amplifier["high_pass_decay"], amplifier["csa_rise"]
+    if not (tau > rise > 0 and coupling > 0):
+        raise MeasureError("amplifier: the high-pass's decay is not slower than csa_out's rise")
+    return amplifier["high_pass_step"] * (tau - rise) / (coupling * tau) / (CHARGE_FC * 1e-15)
 
 
 def fall_rate(rows, ceiling):
@@ -563,6 +581,8 @@ def main():
                                  amplifier["threshold"] + amplifier["kick"])
     shaper = shaper_characterisation(setting, shaper_code)
     copies = pole_zero_copies("spice/csa.sp")
+    csa_step_gain = amplifier["csa_gain"]
+    amplifier["csa_gain"] = delivered_gain(amplifier, shaper["coupling"])
     reset_current, reset_slope, follower_current = reset_law(amplifier, copies)
     standing = leakage_standing(setting, shaper_code)
     servo_offset, servo_rate = servo_law(standing, reset_current, reset_slope, amplifier["csa_decay"])
@@ -627,6 +647,7 @@ def main():
 
     print(f"unit_ff = {unit * 1e15:.2f}")
     print(f"csa_gain_mv_per_fc = {amplifier['csa_gain'] * 1e-12:.4f}")
+    print(f"csa_step_mv_per_fc = {csa_step_gain * 1e-12:.4f}")
     print(f"csa_rise_ns = {amplifier['csa_rise'] * 1e9:.2f}")
     print(f"csa_decay_us = {amplifier['csa_decay'] * 1e6:.2f}")
     print(f"reset_slope_mv = {reset_slope * 1e3:.2f}")

@@ -384,3 +384,14 @@ def test_highpass_zero_fit_rejects_a_lowpass_and_garbled_input():
         highpass_zero_fit(frequencies[:3], lowpass[:3])
     with pytest.raises(MeasureError):
         highpass_zero_fit(frequencies, lowpass[:-1])
+
+
+def test_delivered_gain_undoes_the_rise_and_the_coupling():
+    # hp = k V tau/(tau - rise) exp(-t/tau) after a first-order rise of csa_out
+    amplifier = {"high_pass_step": 0.985 * 0.076 * 340 / (340 - 13.6), "high_pass_decay": 340e-9,
+                 "csa_rise": 13.6e-9}
+    assert model.delivered_gain(amplifier, 0.985) == pytest.approx(0.076 / 4e-15, rel=1e-9)
+    with pytest.raises(MeasureError):
+        model.delivered_gain(dict(amplifier, high_pass_decay=10e-9), 0.985)
+    with pytest.raises(MeasureError):
+        model.delivered_gain(amplifier, 0.0)
