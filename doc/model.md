@@ -129,10 +129,10 @@ name stops the model with `$fatal`.
 | name | unit | meaning | measured by the model bench |
 |---|---|---|---|
 | time_step | s | Euler step, 0.25 ns | set by the bench |
-| csa_gain | V/C | step at csa_out per collected charge | fit of the reset's law to csa_out from 0.15 to 6 µs after a 4 fC hit, extrapolated to the hit |
-| csa_rise | s | charge amplifier's rise | time to 63 % of that step |
+| csa_gain | V/C | step at csa_out per collected charge, as the high-pass node sees it | amplitude A and time constant τ of hp's decay from 0.1 to 0.6 µs after a 4 fC hit, as A (τ − csa_rise)/(k τ) per charge, with k = c_hp/(c_hp + c_hp_node). csa_out's own step, from the reset's law below extrapolated to the hit, is printed as `csa_step_mv_per_fc` |
+| csa_rise | s | charge amplifier's rise | time for csa_out to reach 63 % of its extrapolated step |
 | csa_ceiling | V | highest csa_out above its rest | an 80 fC hit 6.5 µs after the 4 fC one, highest csa_out within 0.6 µs |
-| reset_slope | V | s, the reset's n U_T referred to csa_out, negative for a reset that saturates forward | the same fit, over trial slopes of 10 mV to 10 V of either sign; 1000 V where a plain exponential fits best, which keeps the reset linear within 0.03 % up to the ceiling |
+| reset_slope | V | s, the reset's n U_T referred to csa_out, negative for a reset that saturates forward | fit of the reset's law to csa_out from 0.15 to 6 µs after the 4 fC hit, over trial slopes of 10 mV to 10 V of either sign; 1000 V where a plain exponential fits best, which keeps the reset linear within 0.03 % up to the ceiling |
 | reset_current | A | reset's standing current I_0 | \|s\|/(csa_gain τ_f), with τ_f from the same fit |
 | follower_current | A | follower's bias I_f, shared by the reset and its copies | (1 + N)(r/csa_gain + I_0), with r the fall rate of csa_out through 50 to 80 % of its ceiling after the 80 fC hit, where r is below half of what the exponential allows there; 0 (no limit) otherwise |
 | pole_zero_ratio | | N, reset units into hp per reset unit into the input | total width of the PMOS devices of `spice/csa.sp` from cz to pz over that of those from cz to in, which must have the same length; 0 without copies |
@@ -169,8 +169,9 @@ sign-off gives, from the blocks that it lists in `cell`, the core extracted:
 2. The comparator bench's own deck (`benches/comparator.sp`) runs at the corner and gives the
    comparator's offset. It must resolve 3 mV, or the bench fails.
 3. The static channel runs one replica trial, timed as cal_sar times it, at the code that an
-   ideal replica would reach, then a 4 fC hit whose step and decay at csa_out give the charge
-   amplifier's gain and the reset's law with its real load, then an 80 fC hit that gives
+   ideal replica would reach, then a 4 fC hit whose decay at csa_out gives the reset's law with
+   its real load and whose decay at hp gives the step as the shaper sees it, then an 80 fC hit
+   that gives
    csa_out's ceiling and its fall from there. Along the reset's law 1 − exp(−v/s) decays as
    exp(−t/τ_f), so each trial slope gives τ_f from a straight line through its logarithm, and the
    slope whose decay fits csa_out best is refined by golden-section search.
