@@ -266,7 +266,7 @@ def amplifier_characterisation(setting, code):
     stimulus = hit(CHARGE_FC * 1e-15, CSA_HIT) + "\n" + hit(OVER_RANGE_FC * 1e-15, OVER_RANGE_HIT, "iover_range")
     body = static_channel(setting, code, stimulus, controls=trial_controls(setting.vdd)) + f"""
 .control
-{trial_saves(setting)} v({CSA_OUT})
+{trial_saves(setting)} v({CSA_OUT}) v({HIGH_PASS})
 tran 1n {OVER_RANGE_STOP}
 {trial_measures(setting)}
 meas tran csa_base avg v({CSA_OUT}) from={CSA_HIT - 0.2e-6} to={CSA_HIT}
