@@ -432,7 +432,10 @@ tran 1n {TRIAL_END + 0.1e-6}
 
 def replica_trial(setting, code, name):
     """One replica trial on the static channel at a code."""
+    # with the default tolerances the trial at code 27 stopped at 1.98 us with a time step too small
+    # on the supply's inductor (ss_hot, new charge amplifier)
     body = static_channel(setting, code, "", controls=trial_controls(setting.vdd)) + f"""
+.options abstol=1e-11 chgtol=1e-15
 .control
 {trial_saves(setting)}
 tran 1n {TRIAL_END + 0.1e-6}
