@@ -354,21 +354,24 @@ def device_size(words, name):
 
 def pole_zero_copies(path):
     """Reset units into pz per reset unit into the input, from the schematic of the charge
-    amplifier's feedback: the total width of the pmos devices from cz to pz over that of those
-    from cz to in, which must have the same length."""
-    widths = {"pz": 0.0, "in": 0.0}
-    lengths = set()
+    amplifier's feedback. The reset is the pmos from cz into the input, and its copies are the
+    other pmos devices from cz with the reset's gate, whatever their drain passes through on the
+    way to pz. Their total width over the reset's is the ratio, and they must share its length."""
+    devices = []
     for line in (ROOT / path).read_text().splitlines():
         words = line.split()
         if len(words) >= 6 and words[0].lower().startswith("x") and words[5] == "sg13_lv_pmos" and words[3] == "cz":
-            if words[1] in widths:
-                widths[words[1]] += device_size(words, "w")
-                lengths.add(device_size(words, "l"))
-    if widths["pz"] and not widths["in"]:
-        raise MeasureError(f"{path}: copies into pz but no reset into the input")
-    if len(lengths) > 1:
+            devices.append(words)
+    resets = [words for words in devices if words[1] == "in"]
+    if not resets:
+        if any("pz" in words[1] for words in devices):
+            raise MeasureError(f"{path}: copies into pz but no reset into the input")
+        return 0.0
+    gate = resets[0][2]
+    copies = [words for words in devices if words[1] != "in" and words[2] == gate]
+    if len({device_size(words, "l") for words in resets + copies}) > 1:
         raise MeasureError(f"{path}: the reset and its copies differ in length")
-    return widths["pz"] / widths["in"] if widths["in"] else 0.0
+    return sum(device_size(words, "w") for words in copies) / sum(device_size(words, "w") for words in resets)
 
 
 def leakage_standing(setting, code):

@@ -346,6 +346,10 @@ def test_pole_zero_copies_of_a_schematic(tmp_path, monkeypatch):
     # one device of 336 fingers counts by its width
     (tmp_path / "fingers.sp").write_text(lines[0] + "\nxpcopy pz vg cz vdd sg13_lv_pmos w=168u l=4u ng=336\n")
     assert model.pole_zero_copies("fingers.sp") == pytest.approx(336)
+    # a copy that reaches pz through a pass switch still counts
+    (tmp_path / "switched.sp").write_text(lines[0] + "\nxpcopy copy_out vg cz vdd sg13_lv_pmos w=168u l=4u ng=336\n"
+                                          "xpfollow vss csa_out cz cz sg13_lv_pmos w=20u l=2u ng=4\n")
+    assert model.pole_zero_copies("switched.sp") == pytest.approx(336)
     (tmp_path / "longer.sp").write_text(lines[0] + "\nxpcopy pz vg cz vdd sg13_lv_pmos w=168u l=8u ng=336\n")
     with pytest.raises(MeasureError):
         model.pole_zero_copies("longer.sp")
