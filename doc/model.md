@@ -135,7 +135,7 @@ name stops the model with `$fatal`.
 | reset_slope | V | s, the reset's n U_T referred to csa_out, negative for a reset that saturates forward | fit of the reset's law to csa_out from 0.15 to 6 µs after the 4 fC hit, over trial slopes of 10 mV to 10 V of either sign; 1000 V where a plain exponential fits best, which keeps the reset linear within 0.03 % up to the ceiling |
 | reset_current | A | reset's standing current I_0 | \|s\|/(csa_gain τ_f), with τ_f from the same fit |
 | follower_current | A | follower's bias I_f, shared by the reset and its copies | (1 + N)(r/csa_gain + I_0), with r the fall rate of csa_out through 50 to 80 % of its ceiling after the 80 fC hit, where r is below half of what the exponential allows there; 0 (no limit) otherwise |
-| pole_zero_ratio | | N, reset units into hp per reset unit into the input | total width of the PMOS devices of `spice/csa.sp` from cz to pz over that of those from cz to in, which must have the same length; 0 without copies |
+| pole_zero_ratio | | N, reset units into hp per reset unit into the input | in `spice/csa.sp`, the total width of the PMOS devices from cz with the reset's gate, other than the reset, over the reset's own (the PMOS from cz into in); they must have the same length; 0 without a reset from cz |
 | servo_offset | V | v_os, each servo integrator's built-in offset | mean of the standing shifts of csa_out for +5 and −5 nA at the input (operating points of the static channel at the fit's code), where each is below half of what the reset alone would need; 0 (no servo) otherwise |
 | servo_rate | 1/s | servo integrators' Gm/C | not measured: a crossover at 5 nA 20 times below 1/τ_f, that is g_r/(20 τ_f) over 5 nA/servo_slope with g_r the reset's conductance at v_os; 0 without a servo |
 | servo_current | A | scale of the servo's output devices at their rails | not measured: 1 fA; 0 without a servo |
@@ -258,7 +258,7 @@ These runs are against the present charge amplifier, with its weak-inversion NMO
 recovery diode. The bench finds its reset saturated forward over the whole 4 fC decay, finds no
 pole-zero copies and no servo, and leaves the follower unlimited. The model has no path for the
 recovery diode, so the rows for leakage and for recovery after 80 fC are missed at four corners
-(see the note on the model against the present charge amplifier). They are met at ss_cold only
+(see the note on the model against the charge amplifier with the weak-inversion reset). They are met at ss_cold only
 because the transistor channel is blinded there as well (0.23 mV with +5 nA and 1.08 mV after
 80 fC, against 34.35 mV alone), as the model is. They are listed in
 `signoff/pending` until the new feedback is in the schematic. The model's 4 fC pulse does not

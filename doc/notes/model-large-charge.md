@@ -30,6 +30,6 @@ to give a finite peak.
 
 Note that the model holds csa_out at the ceiling until its reset has drained Cf. The reset of the
 new feedback grows exponentially with csa_out up to its share of the follower's bias, and the
-model bench fits that limit from the fall of csa_out after 80 fC. The present charge amplifier
-instead has a recovery diode that the model does not hold (see the note on the model against the
-present charge amplifier).
+model bench fits that limit from the fall of csa_out after 80 fC. The earlier charge amplifier's
+recovery diode had no counterpart in the model (see the note on the model against the charge
+amplifier with the weak-inversion reset).

@@ -1,4 +1,4 @@
-# Model against the present charge amplifier
+# Model against the charge amplifier with the weak-inversion reset
 
 ## What was seen
 
@@ -17,7 +17,7 @@ the others).
 
 ## Cause
 
-The schematic still has the weak-inversion NMOS reset and the recovery diode. The bench's fit
+The schematic then had the weak-inversion NMOS reset and the recovery diode. The bench's fit
 finds the reset saturated forward over the whole 4 fC decay (it stops at the smallest trial slope,
 −8.9 mV) at 22 to 120 pA over the corners (38.7 pA at tt). The recovery diode takes +5 nA of leakage at
 csa_out 366 mV above rest at tt and brings csa_out back from the ceiling within a microsecond
@@ -29,8 +29,8 @@ blinded as well, so the rows are met there without the model being right. After 
 
 ## Fix
 
-None in the model. The two rows (model_leakage_match, model_recovery_match) stand in
-`signoff/pending` until the charge amplifier of the new feedback replaces the present one, and
-the model bench is then run against it. The clamp's parameters (`clamp_level`,
-`clamp_conductance`) stay at no clamp, because a linear conductance does not describe the
-diode's exponential current.
+None in the model. The two rows stood in `signoff/pending` until the charge amplifier of the new
+feedback replaced the weak-inversion reset, and the model bench was then run against it (see the
+note on the model's 4 fC peak against the new feedback). The clamp's parameters
+(`clamp_level`, `clamp_conductance`) stay at no clamp, because a linear conductance does not
+describe the diode's exponential current.
