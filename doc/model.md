@@ -229,45 +229,47 @@ changed taps, calibrates to code 0 and gives 0.641 MHz at tt, so model_cutoff fa
 
 ### Results
 
-`signoff sim signoff/heightshaper.toml model --corner C --samples 0`, the core extracted from the
-layout of commit a62c04b with its port pz labelled, the other blocks from their schematics, at
-commit b33e4cf (tt, ss_hot) and f4ad7e2 (ss_cold, ff_cold, ff_hot). The two commits differ only in how
-the fall from the ceiling is timed, which the present charge amplifier does not use.
+`signoff sim signoff/heightshaper.toml model --corner C --samples 0` at commit d164bb4, with the
+charge amplifier of the new feedback (level-shifted exponential reset, pole-zero copy into pz,
+leakage servo and baseline servo), the core extracted and the other blocks from their schematics.
+Corners not in the tables were not run at that commit.
 
-| corner | model code | model peak | transistor peak | peak error | model cutoff | cutoff error | peaking error |
-|---|---|---|---|---|---|---|---|
-| tt | 16 | 38.311 mV | 38.143 mV | 0.440 % | 0.9988 MHz | 0.048 % | 1.295 % |
-| ss_cold | 19 | 34.415 mV | 34.352 mV | 0.183 % | 1.0348 MHz | 0.130 % | 1.402 % |
-| ss_hot | 31 | 34.015 mV | 33.995 mV | 0.060 % | 1.0441 MHz | 0.227 % | 2.256 % |
-| ff_cold | 4 | 43.087 mV | 42.885 mV | 0.471 % | 1.0181 MHz | 0.099 % | 1.888 % |
-| ff_hot | 17 | 42.319 mV | 42.050 mV | 0.639 % | 1.0215 MHz | 0.124 % | 2.130 % |
+| corner | model code | model peak | transistor peak | peak error | model cutoff | cutoff error | peaking error | leakage error | recovery error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 38.625 mV | 38.413 mV | 0.552 % | 0.9991 MHz | 0.047 % | 0.956 % | 1.201 % | 0.587 % |
+| ss_hot | 31 | 34.197 mV | 34.270 mV | 0.214 % | 1.0434 MHz | 0.232 % | 1.851 % | 0.638 % | 0.161 % |
 
-| corner | leakage error | recovery error | reset I_0 | csa_out ceiling |
-|---|---|---|---|---|
-| tt | 38.07 % (missed) | 94.70 % (missed) | 38.7 pA | 549.8 mV |
-| ss_cold | 3.16 % | 3.13 % | 22.4 pA | 322.1 mV |
-| ss_hot | 15.35 % (missed) | 62.13 % (missed) | 47.4 pA | 412.4 mV |
-| ff_cold | 30.82 % (missed) | 92.97 % (missed) | 24.2 pA | 685.2 mV |
-| ff_hot | 59.33 % (missed) | 99.91 % (missed) | 119.5 pA | 786.8 mV |
+The fitted amplifier:
 
-The model calibrates to the top code at ss_hot, one above the 30 of the earlier runs, because the
-replica's gain now falls by 0.54 % a code near the top of the DAC (0.874 at code 23, 0.837 at
-31). The model's pulse peaks 1.3 to 2.3 % earlier than the transistors' at every corner.
+| corner | csa_gain | csa_out's step | s | I_0 | I_f | N | v_os | csa_out ceiling | hp floor, fitted and model's |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 18.896 mV/fC | 19.785 mV/fC | 38.05 mV | 486 pA | 3.44 µA | 336 | 27.41 mV | 485.0 mV | 0.0781, 0.0838 |
+| ss_hot | 17.017 mV/fC | 17.540 mV/fC | 45.64 mV | 591 pA | 2.87 µA | 336 | 35.55 mV | 420.1 mV | 0.0710, 0.0756 |
 
-These runs are against the present charge amplifier, with its weak-inversion NMOS reset and its
-recovery diode. The bench finds its reset saturated forward over the whole 4 fC decay, finds no
-pole-zero copies and no servo, and leaves the follower unlimited. The model has no path for the
-recovery diode, so the rows for leakage and for recovery after 80 fC are missed at four corners
-(see the note on the model against the charge amplifier with the weak-inversion reset). They are met at ss_cold only
-because the transistor channel is blinded there as well (0.23 mV with +5 nA and 1.08 mV after
-80 fC, against 34.35 mV alone), as the model is. They are listed in
-`signoff/pending` until the new feedback is in the schematic. The model's 4 fC pulse does not
-depend on the large-signal paths, so the other five rows hold.
+The peaks with leakage and after 80 fC, model against transistors:
+
+| corner | +5 nA | −5 nA | 20 µs after 80 fC |
+|---|---|---|---|
+| tt | 38.995 / 38.534 mV | 38.410 / 38.265 mV | 38.643 / 38.418 mV |
+| ss_hot | 34.565 / 34.346 mV | 34.022 / 34.120 mV | 34.229 / 34.284 mV |
+
+The model's csa_gain is the step that hp sees, 3 to 5 % below csa_out's own extrapolated step
+(see the note on the model's 4 fC peak against the new feedback). Its I_0 follows from that gain
+and the fitted decay, so the model's floor at hp runs 6 to 7 % above the one fitted to the
+transistors' .ac, which the pulse does not see. The model calibrates to the top code at ss_hot,
+because the replica's gain falls by about 0.5 % a code near the top of the DAC. Its pulse peaks
+1 to 2 % earlier than the transistors'.
+
+Against the earlier charge amplifier with the weak-inversion reset and its recovery diode, which
+the model has no path for, the model bench (commits b33e4cf and f4ad7e2) met the five rows of the
+4 fC pulse at every corner and missed the leakage and recovery rows at four, by 15 to 59 % and
+62 to 100 % (see the note on the model against the charge amplifier with the weak-inversion
+reset).
 
 The planted fault `shaper_output_capacitor`, applied to a copy of commit f4ad7e2 and run at tt
 as above, gave a model peak within 0.032 % of the transistors' (model_match met), a model cutoff
 of 0.9093 MHz against 0.9983 MHz (8.918 %), and a pulse peaking 17.476 % late, so
-model_peaking_match, model_cutoff_match and model_cutoff fail.
+model_peaking_match, model_cutoff_match and model_cutoff fail. It was not run again at d164bb4.
 
 ## Use
 
