@@ -261,25 +261,21 @@ specification's row), on its low-pass cutoff and the pulse's peaking time (withi
 on the 4 fC peak with ±5 nA of leakage and 20 µs after an 80 fC hit (within 5 % of the lone
 peak).
 
-The figures below are from `signoff sim` of the model bench (view core) at commits b33e4cf (tt,
-ss_hot) and f4ad7e2 (ss_cold, ff_cold, ff_hot), against the present charge amplifier.
+The figures below are from `signoff sim` of the model bench (view core) at commit d164bb4, with
+the charge amplifier of the new feedback. Corners not listed were not run at that commit.
 
 | corner | model code | model peak | transistor peak | peak error | cutoff error | peaking error | leakage error | recovery error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16 | 38.31 mV | 38.14 mV | 0.44 % | 0.05 % | 1.30 % | 38.07 % | 94.70 % |
-| ss_cold | 19 | 34.42 mV | 34.35 mV | 0.18 % | 0.13 % | 1.40 % | 3.16 % | 3.13 % |
-| ss_hot | 31 | 34.02 mV | 34.00 mV | 0.06 % | 0.23 % | 2.26 % | 15.35 % | 62.13 % |
-| ff_cold | 4 | 43.09 mV | 42.89 mV | 0.47 % | 0.10 % | 1.89 % | 30.82 % | 92.97 % |
-| ff_hot | 17 | 42.32 mV | 42.05 mV | 0.64 % | 0.12 % | 2.13 % | 59.33 % | 99.91 % |
+| tt | 16 | 38.63 mV | 38.41 mV | 0.55 % | 0.05 % | 0.96 % | 1.20 % | 0.59 % |
+| ss_hot | 31 | 34.20 mV | 34.27 mV | 0.21 % | 0.23 % | 1.85 % | 0.64 % | 0.16 % |
 
 The model's charge amplifier follows the new feedback (an exponential reset from a follower,
-its pole-zero copies into the shaper's high-pass node and a slow leakage servo). The present
-charge amplifier's recovery diode has no counterpart in it, so the leakage and recovery rows are
-missed at four corners and stand in `signoff/pending`. At ss_cold they are met only because the
-transistor channel is blinded by +5 nA and after 80 fC as the model is. The sign-off run of commit 1338d26 found model codes 16,
-19, 30, 4 and 17 at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the model peaking 1.1 to 1.5 %
-low. The records on the model (INL in 0.1 fC steps, the cutoff over temperature at a fixed code,
-and 1000 channels with mismatch) are make targets, and their results are in `doc/model.md`.
+its pole-zero copies into the shaper's high-pass node and a slow leakage servo), with every
+parameter but the servo's speed fitted by the model bench. The sign-off run of commit 1338d26
+found model codes 16, 19, 30, 4 and 17 at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the
+earlier charge amplifier. The records on the model (INL in 0.1 fC steps, the cutoff over
+temperature at a fixed code, and 1000 channels with mismatch) are make targets, and their
+results are in `doc/model.md`.
 
 ## Layout
 
