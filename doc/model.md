@@ -238,6 +238,7 @@ Corners not in the tables were not run at that commit.
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 16 | 38.625 mV | 38.413 mV | 0.552 % | 0.9991 MHz | 0.047 % | 0.956 % | 1.201 % | 0.587 % |
 | ss_hot | 31 | 34.197 mV | 34.270 mV | 0.214 % | 1.0434 MHz | 0.232 % | 1.851 % | 0.638 % | 0.161 % |
+| ff_cold | 4 | 43.636 mV | 43.169 mV | 1.082 % | 1.0188 MHz | 0.098 % | 1.594 % | 1.628 % | 1.084 % |
 
 The fitted amplifier:
 
@@ -245,6 +246,7 @@ The fitted amplifier:
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 18.896 mV/fC | 19.785 mV/fC | 38.05 mV | 486 pA | 3.44 µA | 336 | 27.41 mV | 485.0 mV | 0.0781, 0.0838 |
 | ss_hot | 17.017 mV/fC | 17.540 mV/fC | 45.64 mV | 591 pA | 2.87 µA | 336 | 35.55 mV | 420.1 mV | 0.0710, 0.0756 |
+| ff_cold | 21.092 mV/fC | 23.616 mV/fC | 34.28 mV | 547 pA | 3.67 µA | 336 | 22.32 mV | 531.4 mV | 0.1039, 0.1117 |
 
 The peaks with leakage and after 80 fC, model against transistors:
 
@@ -252,10 +254,11 @@ The peaks with leakage and after 80 fC, model against transistors:
 |---|---|---|---|
 | tt | 38.995 / 38.534 mV | 38.410 / 38.265 mV | 38.643 / 38.418 mV |
 | ss_hot | 34.565 / 34.346 mV | 34.022 / 34.120 mV | 34.229 / 34.284 mV |
+| ff_cold | 43.985 / 43.283 mV | 43.346 / 43.040 mV | 43.641 / 43.173 mV |
 
-The model's csa_gain is the step that hp sees, 3 to 5 % below csa_out's own extrapolated step
+The model's csa_gain is the step that hp sees, 3 to 11 % below csa_out's own extrapolated step
 (see the note on the model's 4 fC peak against the new feedback). Its I_0 follows from that gain
-and the fitted decay, so the model's floor at hp runs 6 to 7 % above the one fitted to the
+and the fitted decay, so the model's floor at hp runs 6 to 8 % above the one fitted to the
 transistors' .ac, which the pulse does not see. The model calibrates to the top code at ss_hot,
 because the replica's gain falls by about 0.5 % a code near the top of the DAC. Its pulse peaks
 1 to 2 % earlier than the transistors'.
