@@ -267,6 +267,7 @@ the charge amplifier of the new feedback. Corners not listed were not run at tha
 | corner | model code | model peak | transistor peak | peak error | cutoff error | peaking error | leakage error | recovery error |
 |---|---|---|---|---|---|---|---|---|
 | tt | 16 | 38.63 mV | 38.41 mV | 0.55 % | 0.05 % | 0.96 % | 1.20 % | 0.59 % |
+| ss_cold | 19 | 34.96 mV | 34.92 mV | 0.10 % | 0.13 % | 1.06 % | 0.52 % | 0.13 % |
 | ss_hot | 31 | 34.20 mV | 34.27 mV | 0.21 % | 0.23 % | 1.85 % | 0.64 % | 0.16 % |
 | ff_cold | 4 | 43.64 mV | 43.17 mV | 1.08 % | 0.10 % | 1.59 % | 1.63 % | 1.08 % |
 

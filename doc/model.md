@@ -237,6 +237,7 @@ Corners not in the tables were not run at that commit.
 | corner | model code | model peak | transistor peak | peak error | model cutoff | cutoff error | peaking error | leakage error | recovery error |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 16 | 38.625 mV | 38.413 mV | 0.552 % | 0.9991 MHz | 0.047 % | 0.956 % | 1.201 % | 0.587 % |
+| ss_cold | 19 | 34.956 mV | 34.922 mV | 0.097 % | 1.0347 MHz | 0.132 % | 1.060 % | 0.523 % | 0.131 % |
 | ss_hot | 31 | 34.197 mV | 34.270 mV | 0.214 % | 1.0434 MHz | 0.232 % | 1.851 % | 0.638 % | 0.161 % |
 | ff_cold | 4 | 43.636 mV | 43.169 mV | 1.082 % | 1.0188 MHz | 0.098 % | 1.594 % | 1.628 % | 1.084 % |
 
@@ -245,6 +246,7 @@ The fitted amplifier:
 | corner | csa_gain | csa_out's step | s | I_0 | I_f | N | v_os | csa_out ceiling | hp floor, fitted and model's |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 18.896 mV/fC | 19.785 mV/fC | 38.05 mV | 486 pA | 3.44 µA | 336 | 27.41 mV | 485.0 mV | 0.0781, 0.0838 |
+| ss_cold | 17.239 mV/fC | 17.998 mV/fC | 31.36 mV | 352 pA | 3.63 µA | 336 | 22.71 mV | 459.1 mV | 0.0596, 0.0644 |
 | ss_hot | 17.017 mV/fC | 17.540 mV/fC | 45.64 mV | 591 pA | 2.87 µA | 336 | 35.55 mV | 420.1 mV | 0.0710, 0.0756 |
 | ff_cold | 21.092 mV/fC | 23.616 mV/fC | 34.28 mV | 547 pA | 3.67 µA | 336 | 22.32 mV | 531.4 mV | 0.1039, 0.1117 |
 
@@ -253,6 +255,7 @@ The peaks with leakage and after 80 fC, model against transistors:
 | corner | +5 nA | −5 nA | 20 µs after 80 fC |
 |---|---|---|---|
 | tt | 38.995 / 38.534 mV | 38.410 / 38.265 mV | 38.643 / 38.418 mV |
+| ss_cold | 35.200 / 35.017 mV | 34.826 / 34.841 mV | 34.980 / 34.934 mV |
 | ss_hot | 34.565 / 34.346 mV | 34.022 / 34.120 mV | 34.229 / 34.284 mV |
 | ff_cold | 43.985 / 43.283 mV | 43.346 / 43.040 mV | 43.641 / 43.173 mV |
 
