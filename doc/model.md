@@ -204,9 +204,9 @@ same code and the five errors. Every peak of the last three cases is taken above
 the hit, and their errors are in % of the transistors' lone 4 fC peak, because a blinded
 channel's own peak can be near zero. The bench leaves `model.txt`, `pulse_model.txt`,
 `pulse_transistor.txt` (time from the hit in s, volts above the baseline),
-`lowpass_transistor.txt` and the logs of every run in its run folder. It takes about 9.5 minutes
-a corner at tt, of which the 25 µs amplifier transient and the transistors' 80 fC case take
-about half.
+`lowpass_transistor.txt` and the logs of every run in its run folder. It takes 10 to 15 minutes
+a corner on a shared machine, of which the 30 µs amplifier transient and the transistors' 80 fC
+case take about half.
 
 | row | figure | limit |
 |---|---|---|
