@@ -262,7 +262,8 @@ on the 4 fC peak with ±5 nA of leakage and 20 µs after an 80 fC hit (within 5 
 peak).
 
 The figures below are from `signoff sim` of the model bench (view core) at commit d164bb4, with
-the charge amplifier of the new feedback. Corners not listed were not run at that commit.
+the charge amplifier of the new feedback. At ff_hot the bench failed in its fit of the reset, because
+csa_out falls to its rest within the fit's window, and gave no figure.
 
 | corner | model code | model peak | transistor peak | peak error | cutoff error | peaking error | leakage error | recovery error |
 |---|---|---|---|---|---|---|---|---|
