@@ -284,7 +284,11 @@ wrdata {table} v({CSA_OUT}) v({HIGH_PASS})
                  if CSA_HIT <= row[0] < OVER_RANGE_HIT]
     result["high_pass_step"], result["high_pass_decay"] = decay_fit(high_pass, *HIGH_PASS_WINDOW)
     trace = [(time - CSA_HIT, value - csa_base) for time, value in rows if CSA_HIT <= time < OVER_RANGE_HIT]
-    amplitude, decay, slope = reset_fit(trace, *DECAY_WINDOW)
+    # a fast reset (ff_hot) brings csa_out to its rest within the window, so the fit stops where
+    # csa_out first falls below 2 % of its largest value
+    top = max(value for _, value in trace)
+    end = next((time for time, value in trace if time > DECAY_WINDOW[0] and value < 0.02 * top), DECAY_WINDOW[1])
+    amplitude, decay, slope = reset_fit(trace, DECAY_WINDOW[0], min(end, DECAY_WINDOW[1]))
     ceiling = csa_top - csa_base
     if not ceiling < 0.9 * amplitude * OVER_RANGE_FC / CHARGE_FC:
         raise MeasureError(f"amplifier: {OVER_RANGE_FC} fC does not reach csa_out's ceiling")

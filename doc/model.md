@@ -232,7 +232,7 @@ changed taps, calibrates to code 0 and gives 0.641 MHz at tt, so model_cutoff fa
 `signoff sim signoff/heightshaper.toml model --corner C --samples 0` at commit d164bb4, with the
 charge amplifier of the new feedback (level-shifted exponential reset, pole-zero copy into pz,
 leakage servo and baseline servo), the core extracted and the other blocks from their schematics.
-At ff_hot the bench failed at that commit: csa_out falls to or below its rest within the reset's fit window (0.15 to 6 µs after the 4 fC hit), where the reset's law has no value, so no figure was made there.
+At ff_hot the bench failed at that commit: csa_out falls to or below its rest within the reset's fit window (0.15 to 6 µs after the 4 fC hit), where the reset's law has no value, so no figure was made there. The fit now stops where csa_out first falls below 2 % of its step (commit after d164bb4), which on that run's trace gives τ_f = 0.64 µs, but the bench has not been run at ff_hot since.
 
 | corner | model code | model peak | transistor peak | peak error | model cutoff | cutoff error | peaking error | leakage error | recovery error |
 |---|---|---|---|---|---|---|---|---|---|
