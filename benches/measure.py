@@ -185,10 +185,84 @@ def decay_fit(rows, start, stop):
         raise MeasureError(f"fewer than three points between {start:g} and {stop:g} s")
     if any(not value > 0 for _, value in points):
         raise MeasureError("a decay fit needs positive values")
-    intercept, slope = polynomial_fit([time for time, _ in points], [math.log(value) for _, value in points], 1)
+    # times in units of the window's end, so that the normal equations stay well conditioned
+    unit = max(abs(time) for time, _ in points) or 1.0
+    intercept, slope = polynomial_fit([time / unit for time, _ in points], [math.log(value) for _, value in points], 1)
     if not slope < 0:
         raise MeasureError("the waveform does not decay")
-    return math.exp(intercept), -1 / slope
+    return math.exp(intercept), -unit / slope
+
+
+def reset_fit(rows, start, stop, slopes=(0.01, 10.0)):
+    """Decay of a weak-inversion reset, dv/dt = -k sgn(s) (exp(v/s) - 1), fitted to (time, value) rows
+    in [start, stop]. Along it 1 - exp(-v/s) falls as exp(-t/tau), so for each trial slope s a
+    straight line through its logarithm gives tau, and the slope whose decay fits v best is kept.
+    A negative s is a reset that saturates forward. Returns the amplitude at time 0, tau and s, with
+    s None where a plain exponential fits best, that is where |s| would pass the largest trial."""
+    points = [(time, value) for time, value in rows if start <= time <= stop]
+    if len(points) < 3:
+        raise MeasureError(f"fewer than three points between {start:g} and {stop:g} s")
+    if any(not value > 0 for _, value in points):
+        raise MeasureError("a reset fit needs positive values")
+    unit = max(abs(time) for time, _ in points) or 1.0
+    low, high = slopes
+    if not 0 < low < high:
+        raise MeasureError("the trial slopes need 0 < low < high")
+
+    def trial(slope):
+        if slope is None:
+            logs = [math.log(value) for _, value in points]
+        else:
+            logs = [math.log(abs(-math.expm1(-value / slope))) for _, value in points]
+        intercept, rate = polynomial_fit([time / unit for time, _ in points], logs, 1)
+        rate /= unit
+        if not rate < 0:
+            return math.inf, None
+        if slope is None:
+            model = [math.exp(intercept + rate * time) for time, _ in points]
+        else:
+            start_term = math.copysign(math.exp(intercept), slope)
+            if not start_term < 1:
+                return math.inf, None
+            model = []
+            for time, _ in points:
+                inside = 1 - start_term * math.exp(rate * time)
+                if not inside > 0:
+                    return math.inf, None
+                model.append(-slope * math.log(inside))
+        error = sum((value - fitted) ** 2 for (_, value), fitted in zip(points, model))
+        if slope is None:
+            amplitude = math.exp(intercept)
+        else:
+            amplitude = -slope * math.log(1 - start_term)
+        return error, (amplitude, -1 / rate, slope)
+
+    steps = 60
+    grid = [low * (high / low) ** (k / steps) for k in range(steps + 1)]
+    best_error, best = trial(None)
+    for slope in grid + [-value for value in grid]:
+        error, result = trial(slope)
+        if error < best_error:
+            best_error, best = error, result
+    if best is None:
+        raise MeasureError("the waveform does not decay")
+    if best[2] is None:
+        return best
+
+    # golden-section refinement of log|s| between the neighbours of the best trial
+    sign = 1 if best[2] > 0 else -1
+    ratio = (high / low) ** (1 / steps)
+    left, right = math.log(abs(best[2]) / ratio), math.log(min(abs(best[2]) * ratio, high))
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        inner_left = right - golden * (right - left)
+        inner_right = left + golden * (right - left)
+        if trial(sign * math.exp(inner_left))[0] < trial(sign * math.exp(inner_right))[0]:
+            right = inner_right
+        else:
+            left = inner_left
+    error, result = trial(sign * math.exp((left + right) / 2))
+    return result if error <= best_error else best
 
 
 def rising_crossing(rows, level):
@@ -239,6 +313,16 @@ def highpass_fit(frequencies, responses):
     return gain_tau / tau, tau / reference
 
 
+def highpass_zero_fit(frequencies, responses):
+    """A first-order high-pass with a conductance beside its coupling capacitor,
+    (g + k s tau) / (1 + s tau): its DC gain g, pass-band gain k and time constant tau."""
+    (floor, gain_tau, tau), reference = _rational_fit(frequencies, responses, lambda s, h: [1, s, -s * h],
+                                                      lambda x, s: 1 + x[2] * s, "high-pass")
+    if not (tau > 0 and gain_tau > 0 and abs(floor) < gain_tau / tau):
+        raise MeasureError("the response is not a first-order high-pass")
+    return floor, gain_tau / tau, tau / reference
+
+
 def lowpass_fit(frequencies, responses):
     """Gain, natural frequency (rad/s) and quality factor of a second-order low-pass
     g / (1 + s/(w0 Q) + s^2/w0^2), fitted to its complex response."""
@@ -259,6 +343,31 @@ def lowpass_cutoff_hz(omega0, quality):
     damping = 1 / quality ** 2 - 2
     share = (-damping + math.sqrt(damping ** 2 + 4)) / 2
     return omega0 * math.sqrt(share) / (2 * math.pi)
+
+
+def peak_time(rows):
+    """Time of the largest value of a (time, value) waveform, at the vertex of the parabola through
+    the largest sample and its two neighbours."""
+    if len(rows) < 3 or any(len(row) != 2 or not all(math.isfinite(value) for value in row) for row in rows):
+        raise MeasureError("a peak time needs three or more finite (time, value) rows")
+    if any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
+        raise MeasureError("waveform times must rise")
+    index = max(range(len(rows)), key=lambda k: rows[k][1])
+    if index in (0, len(rows) - 1):
+        raise MeasureError("the largest value lies at an end of the waveform")
+    (t0, v0), (t1, v1), (t2, v2) = rows[index - 1:index + 2]
+    curvature = ((v2 - v1) / (t2 - t1) - (v1 - v0) / (t1 - t0)) / (t2 - t0)
+    if not curvature < 0:
+        raise MeasureError("the waveform is flat at its peak")
+    slope = (v1 - v0) / (t1 - t0) - curvature * (t1 - t0)
+    return t0 - slope / (2 * curvature)
+
+
+def error_pct(value, reference):
+    """Distance of a value from its reference, in % of the reference."""
+    if not (math.isfinite(value) and math.isfinite(reference) and reference > 0):
+        raise MeasureError("an error needs a finite value and a positive reference")
+    return 100 * abs(value - reference) / reference
 
 
 def local_peaks(rows, starts, before, window):

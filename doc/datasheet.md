@@ -272,21 +272,30 @@ at a 10 MHz clock. Its registers, the testbench's cases and the flow are describ
 
 `model/heightshaper.sv` models the channel by its state equations, with cal_sar running inside
 it, for simulations of many pixels. Its parameters come from the model bench, which
-characterises the blocks at the corner that the sign-off gives, and the model is compared with
-the transistors on the 4 fC peak at the code that its own calibration finds.
+characterises the blocks at the corner that the sign-off gives. The model calibrates, and at the
+code that it finds it is compared with the transistor channel on the 4 fC peak (within 3 %, the
+specification's row), on its low-pass cutoff and the pulse's peaking time (within 3 % each), and
+on the 4 fC peak with ±5 nA of leakage and 20 µs after an 80 fC hit (within 5 % of the lone
+peak).
 
-| corner | model code | channel code | model peak | transistor peak | error | model cutoff |
-|---|---|---|---|---|---|---|
-| tt | 16 | 16 | 37.71 mV | 38.14 mV | 1.13 % | 0.968 MHz |
-| ss_cold | 19 | 19 | 33.89 mV | 34.35 mV | 1.34 % | 1.005 MHz |
-| ss_hot | 30 | 31 | 33.53 mV | 34.02 mV | 1.43 % | 0.992 MHz |
-| ff_cold | 4 | 4 | 42.22 mV | 42.89 mV | 1.54 % | 0.979 MHz |
-| ff_hot | 17 | 16 | 41.45 mV | 42.05 mV | 1.44 % | 0.981 MHz |
+The figures below are from `signoff sim` of the model bench (view core) at commit d164bb4, with
+the charge amplifier of the new feedback. At ff_hot the bench failed in its fit of the reset, because
+csa_out falls to its rest within the fit's window, and gave no figure.
 
-The model's cutoff reads about 3 % below the transistors' at the same code, because the
-extracted low-pass has excess phase that a second-order section cannot hold. The records on the
-model (INL in 0.1 fC steps, the cutoff over temperature at a fixed code, and 1000 channels with
-mismatch) are make targets, and their results are in `doc/model.md`.
+| corner | model code | model peak | transistor peak | peak error | cutoff error | peaking error | leakage error | recovery error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 38.63 mV | 38.41 mV | 0.55 % | 0.05 % | 0.96 % | 1.20 % | 0.59 % |
+| ss_cold | 19 | 34.96 mV | 34.92 mV | 0.10 % | 0.13 % | 1.06 % | 0.52 % | 0.13 % |
+| ss_hot | 31 | 34.20 mV | 34.27 mV | 0.21 % | 0.23 % | 1.85 % | 0.64 % | 0.16 % |
+| ff_cold | 4 | 43.64 mV | 43.17 mV | 1.08 % | 0.10 % | 1.59 % | 1.63 % | 1.08 % |
+
+The model's charge amplifier follows the new feedback (an exponential reset from a follower,
+its pole-zero copies into the shaper's high-pass node and a slow leakage servo), with every
+parameter but the servo's speed fitted by the model bench. The sign-off run of commit 1338d26
+found model codes 16, 19, 30, 4 and 17 at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the
+earlier charge amplifier. The records on the model (INL in 0.1 fC steps, the cutoff over
+temperature at a fixed code, and 1000 channels with mismatch) are make targets, and their
+results are in `doc/model.md`.
 
 ## Layout
 
