@@ -311,3 +311,252 @@ the hold release by at most 0.21 %, and the core's supply rejection to stay at 3
      - The bench loads each charge amplifier with the real high-pass of two OTA units on 16.8 pF,
        with which the run completes.
      - own rows ``reset_loop_stability``, ``csa_held_stability`` and ``csa_headroom``
+
+Review of the counting channel
+------------------------------
+
+The signed-off channel of cf80d2c was run as a photon-counting pixel (static channel at each
+corner's calibrated code, extracted core) with detector leakage, a train of hits and an over-range
+hit, and its repository was read against the specification. The channel failed as a counting
+pixel: 0.1 nA of leakage put csa_out 25 mV under its ceiling at ss_cold and a 4 fC hit read
+94.8 % low, 4 fC hits at a mean 1 Mcps lifted csa_out by 0.34 V at tt, and after 80 fC csa_out was
+still 280 mV up 400 us later at ss_cold. The charge amplifier's feedback was therefore replaced
+(next section). The other findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - ``make channel``, the README's main job, stops on a fresh clone because the core's layout
+       has not been built.
+     - minor
+     - The target builds the logic and the core's layout first. The README says that ``signoff
+       sim`` simulates every block from its schematic.
+     - run: ``make -n channel`` and ``make build/gds/core.gds`` on a fresh clone of a62c04b
+       (the layout is written in 0.6 s before the channel bench starts)
+   * - R13
+     - At ss_hot and code 31 the OTA tails leave saturation (xtail_att 88 mV against a Vdsat of
+       209 mV) and the output cascodes keep 16 and 24 mV. Gm then moves +2.7/-2.0 % for -/+50 mV of
+       common mode, the replica and the shaper track 2.6 % apart, and calibration runs to code 31.
+     - major
+     - The OTA's cascode bias was raised and the diode side of its PMOS mirror cascoded, and the
+       DAC was rescaled to steps of 1.0557 with fine units of 1/17 (design note "Replica offset
+       and tracking at ss_hot"). In ``signoff sim`` runs of commit 169dfa1 the replica bench then gives 0.244 to
+       0.388 % (ss_hot) against 0.5 %, and the channel bench calibrates to codes 3 (ff_cold) to
+       29 (ss_hot). Still open:
+       the attenuator's tail runs in triode at the top codes of the slow corners (-91 to -114 mV
+       of Vds - Vdsat at ss_hot codes 27 to 31, -68 and -76 mV at ss_cold codes 29 and 31,
+       operating points on the schematic), so code 29 at ss_hot meets code_margin with no code
+       to spare.
+     - ``replica`` bench at every corner, row ``replica_offset``; own row ``code_margin``
+       (calibrated code from 2 to 29)
+   * - R14
+     - The core's supplies are single 0.3 um Metal4 tracks with single vias and the pins at one
+       end. With wire resistance the tails fall from 8.13 to 7.26 uA along the OTA row and the
+       cutoff at tt moves from 0.998 to 0.944 MHz at a fixed code. The replica sits 480 um from the
+       tail diode, C_rep's centroid 266 um from C2's, the OTA port spines run 0.3 um apart with
+       nothing between, and a tap sits inside a matched group.
+     - major
+     - The supplies are 5 um Metal4 straps with via arrays and 1.2 um spines in each block, with
+       the pins in the middle of the row. The tail diode and the replica's OTA sit in the middle of
+       the OTA row, C_rep sits in the shaper's capacitor array about C2's centroid, ground spines
+       run between each OTA's port spines, and taps are kept out of matched groups. In ``make core-rc`` on
+       commit 169dfa1 the tails now spread 0.8 to 1.2 % along the row, the cutoff at tt and code 16
+       moves 1.1 % with wire resistance (5.4 % before), and the core's rejection is 38.93 (ss_hot)
+       to 46.96 dB (ff_cold).
+     - ``make core-rc`` (psrr bench on an R+C extraction at every corner, with every tail's
+       current), recorded in the datasheet
+   * - R15
+     - No bench moves vss, and the psrr bench keeps the charge amplifier on a quiet supply.
+     - major
+     - The channel bench bounces the pixel's rails together against the board's ground with the
+       detector's return on the pixel's vss and on the board's ground, and the datasheet states
+       how the return must be decoupled.
+     - ``channel`` bench (``vss_rejection_pixel_db``, ``vss_rejection_board_db``,
+       ``csa_vss_gain_board``)
+   * - R16
+     - The model can't see a wrong shaping time: its row was the 4 fC peak, which does not depend
+       on Gm/C, and the divider fault (cutoff 0.641 MHz) passed at 1.15 %. A 95 fC hit gave NaN.
+       The replica's gain and the offsets were written by the bench rather than measured.
+     - major
+     - The model bench compares the model's cutoff and peaking time with the transistors' at the
+       same code, the model stops on a non-finite state, and its parameters come from their own
+       benches (doc/model.md).
+     - ``model`` bench, own rows on the cutoff and peaking time; fault ``shaper_output_capacitor``;
+       tests/test_model_range.py
+   * - R17
+     - README gave Cf as 60 fF; the comparator bench's common mode was 0.358 vdd against v_thl at
+       0.404 vdd; the reset test ran on the synthesis netlist only; the fast hold check used the
+       slow RC corner; seven of the rule script's twelve checks had no one-violation case;
+       stability.sp and csa.sp fed ibias from an ideal source at the benched code only; the
+       model's testbench tops were in benches/.
+     - minor
+     - Each corrected where it stood.
+     - tests/test_rules.py (a case for every check), own row ``logic_reset_routed``, ``flow``
+       bench, ``comparator`` bench, ``stability`` bench at codes 0 and 31
+
+Review of the charge amplifier's new feedback
+---------------------------------------------
+
+Two proposals for the new feedback were given with the specification to reviewers with no part in
+them, who hunted failing cases by hand and in their own ngspice decks of the present amplifier,
+shaper and bias with the proposed feedback (schematic, one thread). The first proposal had a
+linear weak-inversion reset sized for about 1.5 nA, a pole-zero copy whose node followed the input
+through a current conveyor, a class-AB servo and a replica clamp. Its findings P1 to P8 led to the
+second proposal, whose findings are K1 to K10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - how it was taken
+     - covered by
+   * - P1
+     - A hold boost of the reset's gate by 40 times lowers the held amplifier's phase margin to
+       54.5 to 55.9 degrees, and to 39.5 degrees with the copy on the output.
+     - blocking
+     - The reset's gate is no longer boosted during hold. A separate start-up path settles the
+       input.
+     - own row ``csa_held_stability``
+   * - P2
+     - The copy device's drain must follow the input within millivolts, or its current differs
+       from the reset's.
+     - major
+     - The copy drains into the high-pass node from the same source node as the reset, and both
+       are saturated, so their drains do not need to match.
+     - ``counting`` bench (``rate_error``)
+   * - P3
+     - A copy of 2 um by 6 um units against one reset unit has about 4.5 % sigma of ratio.
+     - minor
+     - Accepted. Its share of the rate error was measured (K4).
+     - ``counting`` bench (``rate_error``)
+   * - P4
+     - A conveyor that holds the copy's node at the input's level needs a regulated stage of its
+       own.
+     - major
+     - No conveyor: see P2.
+     - none needed
+   * - P5
+     - A linear reset sized for 2 nA adds so much shot noise that ENC at ss_hot reaches 254 to
+       257 e, and it tracks only 1.4 to 1.5 nA before the output runs 1.15 times higher.
+     - blocking
+     - The reset is exponential: it carries about 0.15 nA at rest and grows as exp(dV/nUt) with
+       the step.
+     - row ``enc`` at ss_hot
+   * - P6
+     - At tt the fold source (138 uV at out) and its filter resistor (55 uV) are noisier than the
+       input device (110 uV), so a noisier feedback has no room.
+     - major
+     - The exponential reset adds about 2q x 0.3 nA at rest, so the series noise was left as it
+       was.
+     - row ``enc``
+   * - P7
+     - A clamp that starts conducting by voltage inside the 8 fC range bends the gain; one
+       limited by current at about 200 mV does not.
+     - major
+     - The recovery diode and clamp by voltage are gone outside hold; the exponential reset clears
+       over-range.
+     - ``counting`` bench (``recovery_error``), row ``inl``
+   * - P8
+     - A servo faster than about 0.15/us takes the hits' mean current and drops the baseline.
+     - major
+     - The servo is milliseconds slow at rest.
+     - ``counting`` bench (``rate_error``)
+
+The second proposal is the feedback as built (spice/csa.sp): a PMOS follower lifts csa_out to cz,
+one weak-inversion PMOS reset unit from cz into the input carries I0 at rest and grows as
+exp(dV/nUt) with a step, a copy of 336 units from cz into pz and 336 sink units make the pole-zero
+cancellation exact for any waveform, and a slow leakage servo keeps the reset at I0. Its reviewer
+simulated the proposal with ideal sinks and a behavioural servo, since those were not yet
+designed, at code 16 and with mismatch stood in for by widening the reset unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - how it was taken
+     - covered by
+   * - K1
+     - Without the start-up clamp the reset gate's node (about 6 pF of gates) slews at I0/C and
+       the reset, which shares the follower's current with 336 copies, passes 8.9 nA: at the
+       release csa_out is still 615 mV from its operating point (tt).
+     - blocking
+     - The clamp stays during hold, a bank of 1024 replica units settles the gate during hold, and
+       64 sink units take the clamp's overshoot out of the input during hold.
+     - ``csa`` bench (``release_offset_mv``), ``startup`` bench at codes 0 and 31
+   * - K2
+     - Sinks mirrored from a diode at 0.15 nA: the diode's Vgs is 1.6 mV at ff_hot, so each output
+       carries up to 29 times I0, pz sits 34.7 mV low and out's baseline moves 0.74 mV a code.
+     - blocking
+     - Every sink (input, copy, the gate's replica) is the same 0.15 um by 16 um unit on one gate
+       node, so the copy's balance holds whatever the unit carries. A slow baseline servo holds pz
+       at vdd/2 against the DC that is left.
+     - own row ``baseline_code``
+   * - K3
+     - An NMOS at Vgs = 0 passes 3.5 nA (1 um by 4 um) at ff_hot, so a class-AB servo cannot idle
+       at picoamps there.
+     - major
+     - The servo's sink is a stack of two long narrow units, and both outputs rest off outside a
+       dead zone of nUt ln 2.
+     - row ``enc`` at every corner
+   * - K4
+     - The copy's ratio is off centre (the drain voltages differ, C_hp/Cf is 332 with the
+       capacitors' perimeter, and one reset unit's mismatch is 2.7 to 4.7 % sigma), so rate_error
+       reaches 1.03 % at ff_hot for a 3-sigma draw of a 0.5 um by 4 um unit.
+     - major
+     - Open. The rate row is met on the nominal design with 0.11 to 0.20 % (counting bench,
+       schematic), but no mismatch sample of the counting bench has been run, and the unit is
+       still 0.5 um by 4 um.
+     - own row ``rate_error`` (nominal only)
+   * - K5
+     - The high-pass node is 18 to 25 kohm at code 16, not 1/(104 uS), which halves the DC that
+       pz may take for baseline_code.
+     - major
+     - Taken into the baseline servo on pz.
+     - own row ``baseline_code``
+   * - K6
+     - The servo's loop gain follows its own output current, so its margin falls with leakage and
+       its response at rest takes milliseconds.
+     - major
+     - The servo's margin is printed with the loop broken at its output current at +5 and -5 nA.
+       The slow response at rest is kept, because a fast servo would take the hits' mean current.
+     - own row ``servo_loop_stability``
+   * - K7
+     - The reset only sources current into the input. A 5 nA leakage step against the signal
+       drives csa_out to its floor within 3 us at tt, and the channel stays dead until the slow
+       servo has followed.
+     - major
+     - Open. The leakage row starts from an operating point with the leakage applied and is met,
+       but a step of leakage is not covered by any row.
+     - none yet
+   * - K8
+     - A follower current under about 2 uA fails the 80 fC recovery at ss_cold (77.7 % at 1 uA).
+     - major
+     - The follower carries 5 uA.
+     - own row ``recovery_error``
+   * - K9
+     - The copy's drains put 0.27 pF on pz, and tied to cz its wells would add 0.6 % to the ratio
+       error.
+     - minor
+     - The copy's wells are on vdd.
+     - own row ``rate_error``
+   * - K10
+     - The servo cannot tell leakage from the hits' mean current. After sustained flux it keeps
+       supplying that current, and when the flux stops csa_out goes to its floor until the servo
+       unwinds (milliseconds for the servo as built).
+     - major
+     - Open, and stated in the datasheet. The counting records give the baseline shift against
+       rate.
+     - ``make counting-records`` (not a row)
