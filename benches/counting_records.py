@@ -22,6 +22,7 @@ LEAKAGES = [0.0, 1e-9, 5e-9]
 OVER_RANGES = [10e-15, 20e-15, 40e-15, 80e-15]
 SETTLED = 500e-6
 LEAKAGE_STEP = 1e-9
+SERVO_FINAL = 20e-6
 
 
 def waveform(setting, code, name, hits, stop, extra="", nodes=("out",)):
@@ -117,17 +118,26 @@ def recovery_times(setting, code):
 
 
 def servo_time_constant(setting, code):
-    """Decay of csa_out's offset after a leakage step at START, which the servo takes over."""
+    """Decay of csa_out's offset after a leakage step at START. The reset takes the step at once
+    and csa_out moves by the reset's new gate drive; the servo then takes the current over and
+    csa_out returns, to within the servo's dead zone, not to its rest. So the decay is measured
+    against csa_out's final level, the mean over the last SERVO_FINAL of the run."""
     step = f"ileakage in 0 pwl(0 0 {START} 0 {START + 1e-9} {LEAKAGE_STEP})"
     rows = waveform(setting, code, "servo_step", [], START + SETTLED, step, nodes=("xchannel.csa_out",))
     rest = level_before(rows, START)
-    offsets = [[time, value - rest] for time, value in rows]
+    final = [value for time, value in rows if time >= rows[-1][0] - SERVO_FINAL]
+    final = sum(final) / len(final)
+    offsets = [[time, abs(value - final)] for time, value in rows if time > START]
     top = max(offsets, key=lambda row: row[1])
+    excursion = next(value for time, value in rows if time == top[0]) - rest
+    print(f"servo_peak_offset_mv = {1e3 * excursion:.3f}")
+    print(f"servo_final_offset_mv = {1e3 * (final - rest):.3f}")
     settled = next((time for time, offset in offsets if time > top[0] and offset < 0.1 * top[1]), None)
-    if settled is None:
-        raise MeasureError(f"csa_out's offset stays above a tenth of its peak for {SETTLED:g} s")
-    _, tau = decay_fit(offsets, top[0], settled)
-    print(f"servo_peak_offset_mv = {1e3 * top[1]:.3f}")
+    if settled is None or rows[-1][0] - settled < 2 * SERVO_FINAL:
+        raise MeasureError(f"csa_out does not come within a tenth of its peak offset from its final level "
+                           f"{2 * SERVO_FINAL:g} s before the end of the {SETTLED:g} s run")
+    _, tau = decay_fit([row for row in offsets if row[1] > 0], top[0], settled)
+    print(f"servo_settled_us = {1e6 * (settled - START):.1f}")
     print(f"servo_tau_us = {1e6 * tau:.1f}")
 
 
