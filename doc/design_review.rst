@@ -560,3 +560,82 @@ designed, at code 16 and with mismatch stood in for by widening the reset unit.
      - Open, and stated in the datasheet. The counting records give the baseline shift against
        rate.
      - ``make counting-records`` (not a row)
+
+Review of the start-up boost
+----------------------------
+
+After a 1 us supply ramp at ss_cold the reset gate vg, coupled up to 0.76 V by the ramp, and the
+sink bias nsink settled too slowly during hold, so that csa_out was still about 0.4 V above its
+rest at the release and the first hits after calibration read 44 to 79 % low (channel bench,
+ss_cold, schematic, rows ``function`` and ``inl_release``). The fix is a boost for the first
+microseconds of hold (``csa_start`` in spice/csa.sp, timed by hold through an RC): the sink bias
+is fed with eight times the unit current, the hold sink works only then, and the baseline
+servo's integrator is preset from a replica of its source and sink. The change was given with the
+specification to a reviewer with no part in it, who simulated it in decks of its own (one
+loaded amplifier powered by a 1 us ramp against one powered from the start, schematic). Its
+findings are B1 to B8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - how it was taken
+     - covered by
+   * - B1
+     - With 64 hold-sink units working only within the boost, the boost at ff_cold (2.6 us) ends
+       with the input 14.5 mV above its rest, and csa_out stays at its floor for more than 28 us
+       after the release.
+     - blocking
+     - The hold sink has 128 units. The channel bench at ff_cold then gives 43.69 mV for the 4 fC
+       hit and 0.383 % for the 8 fC hit after the release (``signoff sim``, schematic).
+     - ``channel`` bench at ff_cold (rows ``function``, ``inl_release``)
+   * - B2
+     - With a 100 us supply ramp hold rises with vdd, the RC follows it and the boost never runs.
+       pz is then 23 to 53 mV above its rest at the first hit, as it was before the change.
+     - major
+     - Open. The peak at pz was within 0.5 % of the reference in the reviewer's decks. The
+       datasheet gives the 1 us ramp as the condition of its power-up figures.
+     - none
+   * - B3
+     - The preset misses the DC that reaches pz past the copy, which is what the baseline servo
+       takes: at ff_hot pz is 48 mV above its rest after the release and needs about 200 us to
+       return.
+     - major
+     - Open. The 8 fC hit after the release is within the row at ff_hot.
+     - ``channel`` bench at ff_hot (row ``inl_release``)
+   * - B4
+     - A second reset with rst_n low for 1 us leaves 1.6 us of hold after the boost at ss_cold,
+       and csa_out is 457 mV high at the release.
+     - major
+     - The datasheet states the 5 us minimum of rst_n for every assertion, not only after
+       power-up.
+     - none (a condition of use)
+   * - B5
+     - czref sits 8 to 13 mV low during hold, so vg is about 10 mV low at the release and csa_out
+       rests up to 40 mV low for tens of microseconds.
+     - minor
+     - Accepted. csa_out 11.5 us after the release is printed by the csa bench.
+     - ``csa`` bench (``release_offset_mv``)
+   * - B6
+     - A reset within about 3 us of the last fall of hold gets no boost, since the RC has not
+       discharged.
+     - minor
+     - Accepted. The channel was settled in that case in the reviewer's decks.
+     - none
+   * - B7
+     - The csa and stability benches tie the boost of their separate feedback cells low, so the
+       held loop is not checked in the boost state.
+     - minor
+     - Open.
+     - none
+   * - B8
+     - Simulation robustness: transients stopped on a time step too small at the boost's edges,
+       and operating points failed to converge with the new idle nodes.
+     - minor
+     - The boost's edges and the hold sink's node carry 20 fF, the idle preset diode is tied to
+       vss, the bank keeps its gate on vg, and the csa bench releases its held channel for the
+       operating points of its held-loop analysis.
+     - ``csa`` bench at every corner

@@ -69,7 +69,7 @@ cwire_out csa_out vss 10f
 
 .ends csa_amplifier
 
-.subckt csa_feedback in csa_out pz cz czref nsink hold ibias vdd vss
+.subckt csa_feedback in csa_out pz cz czref nsink hold boost ibias vdd vss
 
 xcf in csa_out cap_cmim w=5.77u l=5.77u                        ; 50 fF, 38 mV at out for 4 fC with tau_hp = 2/(2 pi f_c), the larger step lowers the shaper's noise at the input
 xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
@@ -88,6 +88,14 @@ cwire_cz cz vss 20f
 * balance holds whatever I0 is. the diode is 1024 units, so that nsink settles within the hold
 xpunit nsink ibias vdd vdd sg13_lv_pmos w=2u l=4u ng=1          ; about 160 nA
 xnunit nsink nsink vss vss sg13_lv_nmos w=153.6u l=16u ng=1024
+* while boost is high, in the first microseconds of hold, seven more units feed the diode, so that
+* nsink and the bank below reach their levels within the boost. at ss cold the diode alone took
+* 12 us to bring nsink up, and the bank then pulled vg down from the 0.76 V that the ramp had
+* coupled onto it no faster than 1024 I0 into its gates, so that vg was still 0.2 V high at the
+* release and csa_out 0.4 V above its rest
+xbinv boost boost_b vdd vss csa_inverter
+xpboost boost_drain ibias vdd vdd sg13_lv_pmos w=14u l=4u ng=7 ; seven units of xpunit
+xnboost_switch boost_drain boost nsink vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * reference for cz, 0.64 vdd
 * during hold a divider of a two-hundredth of the impedance carries the reset gate's bank below,
@@ -104,8 +112,10 @@ xnhold_bottom hold_bottom hold vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * reset gate
 * four diode-connected reset units at I0 from czref set vg, so that the reset carries I0 with cz at
 * czref. during hold a bank of 1024 more units at the same current density settles vg within the
-* power-up delay. afterwards it is cut off at its source, its drain and its sink, since its sink
-* units alone pass 20 nA at tt and about 1 uA at ff hot with their gate at vss
+* power-up delay: from above at eight times the density while boost is high, then from below at
+* I0, where its diodes pull up exponentially. afterwards it is cut off at its source, its drain and
+* its sink, since its sink units alone pass 20 nA at tt and about 1 uA at ff hot with their gate
+* at vss
 xpreplica1 vg vg czref vdd sg13_lv_pmos w=0.5u l=4u ng=1
 xpreplica2 vg vg czref vdd sg13_lv_pmos w=0.5u l=4u ng=1
 xpreplica3 vg vg czref vdd sg13_lv_pmos w=0.5u l=4u ng=1
@@ -128,10 +138,19 @@ xnstanding in nsink vss vss sg13_lv_nmos w=0.15u l=16u ng=1                     
 
 * hold sink
 * the clamp below overshoots and leaves the input above its operating point, where only the
-* standing sink would bring it back. during hold 64 sink units take that charge out. the switch
-* sits at the input, so that the units' drain rises when it opens and cuts their leakage
-xnhold_switch in hold hold_sink_mid vss sg13_lv_nmos w=0.5u l=1u ng=1
-xnhold_sink hold_sink_mid bank_gate vss vss sg13_lv_nmos w=9.6u l=16u ng=64
+* standing sink would bring it back. while boost is high 128 sink units, at eight times I0 then,
+* take that charge out, and the clamp returns what they take beyond it. they stop with the boost,
+* so that in the rest of hold the reset carries I0 and the copy carries no more than its sinks into
+* pz: 64 units on all of hold held csa_out 125 mV high and drove 3.3 uA into pz. 64 units within
+* the boost left the input 15 mV high and csa_out at its floor at ff cold, where the boost is
+* shortest. outside the boost the units' drain is tied to vdd, so that the switch at the input is
+* reverse biased: with the drain left to the units, their floor held it at vss at ff hot, the
+* switch leaked from the input and its shot noise and the servo's current against it raised the
+* input noise current by about half (.noise of one loaded amplifier at 100 kHz, ff hot)
+xnhold_switch in boost hold_sink_mid vss sg13_lv_nmos w=0.5u l=1u ng=1
+xphold_tie hold_sink_mid boost vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; reverses the switch outside the boost
+chold_sink_mid hold_sink_mid vss 20f                            ; without it the csa bench stopped on a time step too small at ss cold
+xnhold_sink hold_sink_mid bank_gate vss vss sg13_lv_nmos w=19.2u l=16u ng=128
 
 * start-up clamp
 * after a supply ramp the input starts below its operating point and the output saturates high,
@@ -180,7 +199,7 @@ xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverte
 xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
 .ends csa_servo
 
-.subckt csa_baseline pz nsink ibias vdd vss
+.subckt csa_baseline pz nsink boost ibias vdd vss
 
 * holds pz at vdd/2 against the dc that reaches it past the copy: the floors of the sinks on the
 * input, the input device's gate current and the servo's dead zone, each 336 times over. without it
@@ -199,7 +218,46 @@ xpdrive drive mirror vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
 xcdrive drive vss cap_cmim w=51.6u l=51.6u                      ; 4 pF
 xpsource pz ibias vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=1       ; 1.5 uA
 xnsink pz drive vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+
+* preset
+* while boost is high the clamp and the copy move pz by hundreds of mV, and the integrator would
+* wind up on that and need milliseconds to unwind. then drive is held at the gate voltage at which
+* a replica of the sink takes a replica of the source's current, and the pair carries current only
+* while boost is high
+xbinv boost boost_b vdd vss csa_inverter
+xppreset preset_mid ibias vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=1 ; replica of the source
+xppreset_switch preset boost_b preset_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnpreset preset preset vss vss sg13_lv_nmos w=0.3u l=8u ng=1    ; replica of the sink, as a diode
+xnpreset_off preset boost_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; gives the idle diode a level
+xnpreset_pass drive boost preset vss sg13_lv_nmos w=1u l=0.13u ng=1 ; transmission gate, drive sits near 0.8 V
+xppreset_pass drive boost_b preset vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends csa_baseline
+
+* boost for the first microseconds of hold, timed by hold through an rc of 4 us. it lasts 2.1 us
+* (ff hot) to 5.4 us (ss cold) from the rise of hold, which leaves at least 5.4 us of the shortest
+* hold (10.85 us) at the unit current before the release
+.subckt csa_start hold boost vdd vss
+xrdelay hold late vss rhigh w=0.5u l=736u b=0                   ; 2 Mohm
+xcdelay late vss cap_cmim w=36.5u l=36.5u                       ; 2 pF
+xlinv late late_b vdd vss csa_inverter
+xpnand_hold boost_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpnand_late boost_b late_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnnand_hold boost_b hold nand_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnnand_late nand_mid late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbinv boost_b boost vdd vss csa_inverter
+
+* edge capacitance
+* without it the transients of the csa bench stopped on a time step too small at the boost's end
+cboost boost vss 200f
+cboost_b boost_b vss 200f
+clate_b late_b vss 200f
+.ends csa_start
+
+* minimum inverter
+.subckt csa_inverter a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends csa_inverter
 
 * five-transistor ota with a tail of one unit; the output rises unless plus is above minus by nUt ln 2
 .subckt csa_servo_integrator plus minus out nsink vdd vss
@@ -214,7 +272,8 @@ xpout out mirror vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 * at the follower output and the servo's loop at its output current
 .subckt csa in csa_out pz hold ibias vdd vss
 xamplifier in csa_out hold ibias vdd vss csa_amplifier
-xfeedback in csa_out pz cz czref nsink hold ibias vdd vss csa_feedback
+xstart hold boost vdd vss csa_start
+xfeedback in csa_out pz cz czref nsink hold boost ibias vdd vss csa_feedback
 xservo in cz czref nsink hold vdd vss csa_servo
-xbaseline pz nsink ibias vdd vss csa_baseline
+xbaseline pz nsink boost ibias vdd vss csa_baseline
 .ends csa

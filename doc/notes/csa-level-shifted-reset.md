@@ -78,12 +78,26 @@ The 8 fC peak just after the release at the end of calibration is 1.58 % off the
 ss_hot (channel bench, schematic), against a limit of 1 %. During hold the copy carries 336 times
 the hold sink's current into pz, which the baseline servo takes over, so pz stands off for a
 while after the release (30 mV low 4 us after it in a copy of the csa bench's held channel with pz
-saved, ss_hot, schematic). Two changes were tried and not kept:
+saved, ss_hot, schematic). These changes were tried and not kept:
 
 | change | result |
 |---|---|
 | copy and its sinks cut off pz by transmission gates during hold, baseline servo with 1024 more tail units during hold | 3.87 % after the release (channel bench, ss_hot, schematic) |
 | a guard sinking from the input as exp(dV/nUt) when cz falls below czref, 16 reset units as its sensor, in place of the hold sink | csa_out at its floor until 25 us after the ramp, 9 us after the release (tt); csa_out held at 25 mV under a 5 nA step of leakage against the signal |
+| a hold sink of 16 units in place of 64 | 0.797 % at ss_hot, but 44.36 % at ss_cold, where the 4 fC hit 15.5 us after the release read 18.8 mV against 20 to 50 mV; the csa bench's held operating point did not converge at ss_cold |
+| a hold sink of 8 units | 22.37 % at ss_hot |
+| a hold sink of 32 units | 0.983 % at ss_hot, not run at ss_cold |
+| 64 units, and the baseline servo's integrator preset during hold to the gate voltage of a replica of its source and sink (1.5 uA during hold only) | 1.032 % at ss_hot, 78.7 % at ss_cold with the 4 fC hit at 11.7 mV; the csa bench's held operating point did not converge at ss_cold |
+
+Each line is one `signoff sim` of the channel bench at one corner (schematic), run on commit
+f53f9d1 with the change applied. The figure at ss_hot falls with the hold sink's size, because
+the copy carries 336 times its current into pz during hold, while ss_cold needs the whole sink:
+there csa_out is still 160 mV above its rest 11.5 us after the release (startup bench, ss_cold,
+schematic), the follower's 5 uA is shared by the reset and its 336 copies, and the reset clears
+the clamp's overshoot no faster than that allows. With the integrator preset, ss_hot improved
+and ss_cold failed, so at ss_cold the integrator's own response during hold takes up part of
+what the copy puts into pz while csa_out comes down. No single size of the hold sink meets the
+row at both corners, and the design keeps 64 units with the row open.
 
 ## Figures
 
