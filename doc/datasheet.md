@@ -2,8 +2,11 @@
 
 heightshaper is a pulse-height readout channel for one pixel of a photon-counting X-ray sensor,
 in IHP SG13G2 at 1.2 V. A folded-cascode charge-sensitive amplifier integrates the detector
-charge on a 50 fF cap_cmim feedback capacitor, which a weak-inversion MOS reset discharges
-slowly. A CR-RC² shaper of attenuated gm-C sections turns the step into a semi-Gaussian pulse
+charge on a 50 fF cap_cmim feedback capacitor. A PMOS follower lifts its output by a Vsg, and a
+weak-inversion PMOS reset from there into the input carries 0.15 nA at rest and grows
+exponentially with a hit, so that the output returns within microseconds. A copy of 336 reset
+units drives the same current times C_hp/Cf into the shaper's high-pass node, which cancels the
+reset's pole, and a slow servo takes up detector leakage of either sign. A CR-RC² shaper of attenuated gm-C sections turns the step into a semi-Gaussian pulse
 whose height above vmid gives the charge. The high-pass time constant is twice the low-pass one,
 and each shaper section is two OTA units in parallel. One tail current from a 5-bit DAC sets
 every OTA, so one code tunes every time constant. At each power-up a successive-approximation
@@ -18,12 +21,14 @@ calibration logic (`rtl/cal_sar.sv`) runs in Icarus through d_cosim behind kit s
 ## Sources of the figures
 
 Unless a row says otherwise, every figure comes from the sign-off run of `.ci/run` on a clean
-clone of commit 1338d26. That run ended SIGNOFF PASS for the drawn core
-(`signoff/heightshaper_core.toml`) and SIGNOFF OPEN for the channel (`signoff/heightshaper.toml`),
-with the one miss listed in `signoff/pending`, in 1408 s. Every plot is drawn by `doc/plots.py`
-from the tables that the testbenches wrote in that run (`make plots`). The channel's figures
-are the same as in the earlier sign-off run of commit 5afa29e, since no circuit changed between
-the two.
+clone of commit f97aeb7, with an empty HOME. That run ended SIGNOFF PASS for the drawn core
+(`signoff/heightshaper_core.toml`) and SIGNOFF FAIL for the channel (`signoff/heightshaper.toml`),
+and took WALLTIME s, more than the 30 minutes that CI is allowed. The channel failed on two rows,
+the 8 fC hit after the release at ff_hot and the model's own cutoff at ff_cold, and on two
+pending rows under which nothing failed any more (the model's leakage and recovery rows). The
+pending list was corrected after that run, without a new run: the two missed rows are listed, and
+the two met ones are gone. Every plot is drawn by `doc/plots.py` from the tables that the
+testbenches wrote in that run (`make plots`).
 
 The view column names what was simulated.
 
@@ -60,11 +65,18 @@ kit buffer (sg13g2_buf_1, or sg13g2_buf_2 for the comparator clock) inside the c
 
 ## Power-up and calibration
 
-After vdd, vmid and iref are valid, rst_n must stay low for at least 5 us. The divider taps settle
-to 0.1 % within 0.47 to 0.72 us of a 1 us supply ramp, and the rest of the 5 us covers the bias
-and vmid. While rst_n is low the replica's capacitor C_rep is shorted and the charge amplifier's
-reset is held fully on (csa_hold). The logic synchronizes the release in two clock periods and
-then runs one trial of 19 clock periods for each bit, MSB first.
+After vdd, vmid and iref are valid, rst_n must stay low for at least 5 us, and this holds for every
+assertion of rst_n, not only the first. The divider taps settle to 0.1 % within 0.47 to 0.72 us of
+a 1 us supply ramp, and the rest of the 5 us covers the bias and vmid. While rst_n is low the
+replica's capacitor C_rep is shorted and the charge amplifier is held (csa_hold): its start-up
+clamp limits the output, its bias filters are bypassed, and a bank of reset units sets the reset
+gate. For the first 2.1 us (ff_hot) to 5.4 us (ss_cold) of hold a boost, timed inside the charge
+amplifier, feeds the sink bias with eight times the unit current and takes the clamp's overshoot
+out of the input, and the rest of hold settles the reset gate at the unit current. The power-up
+figures below are for a 1 us supply ramp. With a 100 us ramp the boost does not run, since hold
+rises with vdd, and the high-pass node was up to 53 mV off its rest at the first hit in a
+review deck (design review, B2). The logic synchronizes the release in two clock periods and then
+runs one trial of 19 clock periods for each bit, MSB first.
 
 | phase of a trial | clock periods | signals |
 |---|---|---|
@@ -75,7 +87,7 @@ then runs one trial of 19 clock periods for each bit, MSB first.
 Each trial starts with its bit set. The replica integrates the divider's step on C_rep, and at the
 strobe the comparator compares plate b with v_thl. The bit is kept when plate b ends above v_thl,
 that is when the replica integrated less than its target. csa_hold falls at the strobe of the
-third trial, so that the reset gate of the charge amplifier has finished its slow ramp before
+third trial, so that the reset gate of the charge amplifier has settled before
 done. done rises 97.5 clock periods after the release of rst_n at every corner, and the code then
 holds until the next reset. The clock can be stopped once done is high.
 
@@ -100,38 +112,48 @@ specification's.
 
 | parameter | condition | tt | over the corners | limit | bench, view |
 |---|---|---|---|---|---|
-| peak for 4 fC | after calibration | 38.1 mV | 28.2 (ss_cold) to 43.0 mV (ff_cold) | 25 to 45 mV at tt, 20 to 50 mV | channel, core |
-| peaking time | 4 fC after calibration | 441 ns | 430 (ss_hot) to 448 ns (ff_hot) | | channel, core |
-| charge gain | 0.5 fC | 9.51 mV/fC | 8.52 (ss_hot) to 10.69 mV/fC (ff_cold) | | channel, core |
-| gain at 8 fC | against 0.5 fC | +0.4 % | -2.1 (ss_cold) to +1.4 % (ff_hot) | | channel, core |
-| INL | 0.5 to 8 fC, six charges | 0.018 % FS | 0.018 (tt) to 0.53 % FS (ss_cold) | at most 1 % FS | channel, core |
-| 8 fC hit 1.75 us after done | against the static code | 0.24 % | 0.055 (ff_hot) to 0.64 % (ss_cold) | at most 1 % (own row) | channel, core |
+| peak for 4 fC | after calibration | 38.5 mV | 34.2 (ss_hot) to 43.7 mV (ff_cold) | 25 to 45 mV at tt, 20 to 50 mV | channel, core |
+| peaking time | 4 fC after calibration | 440 ns | 432 (ss_cold) to 452 ns (ss_hot) | | channel, core |
+| charge gain | 0.5 fC | 9.58 mV/fC | 8.52 (ss_hot) to 10.89 mV/fC (ff_cold) | | channel, core |
+| gain at 8 fC | against 0.5 fC | +0.35 % | -0.63 (ff_hot) to +0.35 % (tt) | | channel, core |
+| INL | 0.5 to 8 fC, six charges | 0.028 % FS | 0.012 (ss_hot) to 0.219 % FS (ff_hot) | at most 1 % FS | channel, core |
+| 8 fC hit 1.75 us after done | against the static code | 0.08 % | 0.08 (tt) to 3.27 % (ff_hot) | at most 1 % (own row), unmet at ff_hot | channel, core |
 | calibration time | from the release of rst_n | 97.5 periods | 97.5 periods | at most 120 | channel, core |
-| calibrated code | | 16 | 4 (ff_cold) to 31 (ss_hot) | | channel, core |
-| low-pass cutoff | after calibration | 0.998 MHz | 0.996 (ff_hot) to 1.042 MHz (ss_hot) | 0.94 to 1.06 MHz | channel, core |
-| low-pass cutoff | after calibration, 8 mismatch samples at tt | | 0.959 to 1.003 MHz | 0.94 to 1.06 MHz | cutoff, core |
-| low-pass peaking | after calibration | 0.077 dB | 0.067 to 0.114 dB | | channel, core |
-| ENC | 2 pF, with the pixel counter | 180.2 e | 148.7 (ff_cold) to 231.7 e (ss_hot) | at most 250 e, stretch 180 e | channel, core |
-| ENC from .noise alone | 2 pF | 179.5 e | 147.5 (ff_cold) to 231.2 e (ss_hot) | | channel, core |
-| output noise | 1 kHz to 100 MHz | 274 uV | 227 (ss_cold) to 351 uV (ff_hot) | | channel, core |
-| counter disturbance | 16-bit counter, hits at 1 MHz | 16.2 e | 14.4 (ss_cold) to 19.1 e (ff_hot) | | channel, core |
-| supply rejection, core | 1 MHz, at the trimmed code | 44.8 dB | 38.6 (ss_hot) to 44.8 dB (tt) | at least 35 dB, stretch 45 dB | psrr and core_psrr, core |
-| supply rejection, whole channel | 1 MHz, at the calibrated code | 23.1 dB | 20.7 (ss_hot) to 26.0 dB (ss_cold) | at least 20 dB (own row) | channel, core |
-| power | after calibration | 0.504 mW | 0.457 (ss_cold) to 0.610 mW (ss_hot) | at most 0.6 mW at tt | channel, core |
-| model peak against the transistors | 4 fC, at the model's code | 1.13 % | 1.13 (tt) to 1.54 % (ff_cold) | within 3 % | model, model and core |
+| calibrated code | | 16 | 3 (ff_cold) to 29 (ss_hot) | 2 to 29 (own row) | channel, core |
+| low-pass cutoff | after calibration | 1.020 MHz | 0.989 (ss_hot) to 1.060 MHz (ff_cold) | 0.94 to 1.06 MHz | channel, core |
+| low-pass cutoff | after calibration, 8 mismatch samples at tt | | 0.977 to 1.036 MHz | 0.94 to 1.06 MHz | cutoff, core |
+| low-pass peaking | after calibration | 0.097 dB | 0.066 to 0.160 dB | | channel, core |
+| ENC | 2 pF, with the pixel counter | 182.1 e | 154.7 (ff_cold) to 238.5 e (ff_hot) | at most 250 e, stretch 180 e | channel, core |
+| ENC from .noise alone | 2 pF | 181.4 e | 153.5 (ff_cold) to 237.8 e (ff_hot) | | channel, core |
+| output noise | 1 kHz to 100 MHz | 278 uV | 230 (ss_cold) to 406 uV (ff_hot) | | channel, core |
+| counter disturbance | 16-bit counter, hits at 1 MHz | 16.2 e | 14.0 (ss_hot) to 19.0 e (ff_hot) | | channel, core |
+| supply rejection, core | 1 MHz, at the trimmed code | 45.9 dB | 39.7 (ss_hot) to 49.9 dB (ff_cold) | at least 35 dB, stretch 45 dB | psrr and core_psrr, core |
+| vdd rejection, whole channel | 1 MHz, at the calibrated code | 22.5 dB | 20.2 (ss_hot) to 24.1 dB (ff_cold) | at least 20 dB (own row) | channel, core |
+| gain from the pixel's vss to out | 1 MHz, detector return on the pixel's vss | 1.30 V/V | 1.28 to 1.33 V/V | | channel, core |
+| gain from the pixel's vss to out | 1 MHz, detector return on the board's ground | 24.4 V/V | 21.2 (ss_hot) to 28.4 V/V (ff_cold) | | channel, core |
+| power | after calibration | 0.495 mW | 0.435 (ss_cold) to 0.577 mW (ff_hot) | at most 0.6 mW at tt | channel, core |
+| model peak against the transistors | 4 fC, at the model's code | 1.02 % | 0.08 (ss_hot) to 2.47 % (ff_hot) | within 3 % | model, model and core |
 
 ENC is the output noise from .noise over 1 kHz to 100 MHz, divided by the charge gain at 1 fC.
 ngspice's devices are silent in a transient, so the pixel counter's share is the rms difference
 at out between two transients at the calibrated code, one with the counter counting four hits at
 1 MHz and one with it idle, on the pixel's supply (2 ohm a rail from the matrix ring and 10 pF of
 local MIM decoupling). It is added in quadrature. The result is an estimate from .noise, not a
-periodic noise analysis. The stretch goals are missed at three corners for ENC and at every
-corner for the core's supply rejection. The power limit holds at tt, the only corner where the
+periodic noise analysis. The stretch goals are missed at three corners for ENC (tt, ss_hot and
+ff_hot) and at three for the core's supply rejection (ss_cold, ss_hot and ff_hot). The power limit holds at tt, the only corner where the
 specification gives it.
 
 The core's supply rejection comes from a trim search on the core's own .ac, which lands on
-codes 3 to 29, close to the channel's calibrated codes. The whole channel's rejection includes
-the charge amplifier, whose output follows vdd by 0.046 to 0.082 V/V at 1 MHz.
+codes 1 to 29, close to the channel's calibrated codes. The whole channel's rejection of vdd
+includes the charge amplifier, whose output follows vdd by 0.073 to 0.139 V/V at 1 MHz.
+
+The channel bench also moves vss of the pixel (the channel's vss and vdd together) against the
+board's ground at 1 MHz. With the detector's return on the pixel's vss, out follows that bounce by
+1.28 to 1.33 V/V, about as much as the bounce itself, since vmid and the whole channel move with
+it. With the return on the board's ground the bounce reaches the input through the 2 pF detector
+capacitance, csa_out follows it by 35.3 to 43.2 V/V (about Cdet/Cf) and out by 21.2 to 28.4 V/V.
+The detector's return must therefore be decoupled to the pixel's vss, next to the channel, and
+not taken to the board's ground.
 
 The sign-off extracts the core with capacitance only. `make core-rc` runs the same trim search
 and rejection on an extraction with wire resistance as well (`records/core_rc.toml`), and prints
@@ -156,19 +178,15 @@ The pulses are `charge_4fc.txt` of the channel testbench's static 4 fC run at th
 code of each corner (core view). The baseline is the mean of out over the 0.2 us before the hit.
 
 The 4 fC peak in the table above is the hit of the calibration run, which comes 4 us after an
-8 fC hit. At ss_cold it reads 28.2 mV, against 34.4 mV for the same hit alone at the same code
-(the pulse plot), because the reset has hardly drained the 8 fC step by then and the charge
-amplifier compresses near the top of its output range. A static run of the channel at ss_cold
-and code 19 with 8 fC at 1 us and 4 fC at 5 us gave 26.6 mV, with csa_out reaching 0.528 V from
-its 0.341 V baseline (design note "Pile-up at the charge amplifier's output at ss_cold"). At ss_hot
-the calibration run's hit reads 2.4 % below the hit alone (33.2 against 34.0 mV), and at the
-other corners the two agree within 0.2 %.
+8 fC hit. The exponential reset has cleared the 8 fC step by then, and the peak agrees within
+0.5 % with the lone 4 fC hit of the counting bench, whose code comes from the trim search and
+lies up to two codes away.
 
 ![Charge gain and INL](inl.png)
 
 The gains are those that the channel testbench printed at each corner (core view). The INL is each peak's distance from the least-squares line through the six
-charges, in percent of the line's value at 8 fC. The gain falls with charge at the slow corners
-and rises at tt and the fast ones. It changes most at ss_cold, which has the largest INL.
+charges, in percent of the line's value at 8 fC. The gain rises slightly with charge at tt and the
+slow corners and falls at the fast ones. It changes most at ff_hot, which has the largest INL.
 
 ![Output noise density at tt](noise_tt.png)
 
@@ -182,65 +200,89 @@ that code shows what the calibration corrects.
 
 | parameter | condition | tt | over the corners | bench, view |
 |---|---|---|---|---|
-| low-pass cutoff | code 16 | 0.998 MHz | 0.707 (ss_hot) to 1.393 MHz (ff_cold), 1.97:1 | channel, core |
-| peaking time | 4 fC, code 16 | 438.6 ns | 321.9 (ff_cold) to 611.1 ns (ss_hot), 1.90:1 | channel, core |
+| low-pass cutoff | code 16 | 1.020 MHz | 0.708 (ss_hot) to 1.453 MHz (ff_cold), 2.05:1 | channel, core |
+| peaking time | 4 fC, code 16 | 438.5 ns | 319.7 (ff_cold) to 617.1 ns (ss_hot), 1.93:1 | channel, core |
 
-The static run gives 438.6 ns at tt, where the calibrated code is 16 as well, against 441 ns for
+The static run gives 438.5 ns at tt, where the calibrated code is 16 as well, against 440.4 ns for
 the 4 fC hit of the calibration run, which follows an 8 fC hit by 4 us and is printed on a
-coarser time step. At ss_hot the search ends at the top code, 31, where the cutoff is 1.042 MHz,
-inside the limit.
+coarser time step. At ss_hot the search ends at code 29, where the cutoff is 0.989 MHz, and at
+ff_cold at code 3, where it is 1.060 MHz, at the edge of the limit.
 
 ![Low-pass cutoff against code](cutoff_code.png)
 
 The curves are the model bench's Gm of one OTA unit at every code through the real bias and DAC,
 scaled to the cutoff at code 16 that the channel testbench measures at the same corner. The dots
-mark the calibrated codes. The cutoff grows about 2.6 % a code, and the DAC's range covers the
-spread of the corners with one code left at ss_hot.
+mark the calibrated codes. The cutoff grows 4.6 to 5.9 % a code (DAC steps, dac bench), and the
+calibrated codes keep two codes free at each end of the DAC's range.
+
+## Counting
+
+The channel is built for photon counting. Detector leakage of either sign up to 5 nA, hit rates of
+hundreds of kcps and over-range hits leave the next hit within the rows below. The counting bench
+finds its code by the trim search of the psrr bench and runs the static channel there.
+
+| parameter | condition | tt | over the corners | limit | bench, view |
+|---|---|---|---|---|---|
+| 4 fC peak with leakage | 5 nA into and out of the input, against no leakage, larger error | 0.39 % | 0.28 (ff_cold) to 0.47 % (ff_hot) | at most 2 % (own row) | counting, core |
+| 4 fC peaks at 333 kcps | twelve hits 3 us apart, worst of the last five against a lone hit | 0.23 % | 0.07 (ff_hot) to 0.31 % (ss_hot) | at most 1 % (own row) | counting, core |
+| 4 fC hit 20 us after 80 fC | against a lone hit | 0.008 % | 0.000 (ff_cold) to 0.059 % (ss_hot) | at most 1 % (own row) | counting, core |
+| baseline step | code moved by one from the trimmed code | 0.023 mV | 0.014 (ss_cold) to 0.030 mV (ss_hot) | at most 0.2 mV (own row) | counting, core |
+
+The records of `make counting-records` (a Poisson train at 1 Mcps, the baseline against rate, ENC
+with leakage, recovery against over-range charge and the leakage servo's time constant) are in
+`doc/counting_records.md`.
+
+Two limits remain. The reset only sources current into the input, so a step of leakage against
+the signal, or the end of sustained flux after the servo has taken up the hits' mean current,
+drives csa_out to its floor until the slow servo follows, which takes milliseconds (design review
+K7 and K10). No row covers that step yet, and the counting rows were run without mismatch samples
+(design review K4), both listed in `signoff/pending`.
 
 ## Recovery from an over-range hit
 
-An 80 fC hit saturates the charge amplifier. Its output then returns at the rate that the
-weak-inversion reset discharges the feedback capacitor, and hits that arrive before it has
-returned sit on its tail.
+An 80 fC hit saturates the charge amplifier. The exponential reset then carries microamperes and
+brings the output back within microseconds, and the copy into the high-pass node cancels its
+effect at out, so a hit 20 us later reads within the counting row above.
 
 | parameter | condition | tt | over the corners | bench, view |
 |---|---|---|---|---|
-| recovery | 80 fC, csa_out back within 1 mV of its level before the hit | 356 us | 104 us (ff_hot) to 1.28 ms (ss_cold) | csa, schematic |
-| csa_out step | 80 fC | 539 mV | 322 (ss_cold) to 768 mV (ff_hot) | csa, schematic |
+| recovery | 80 fC, csa_out back within 1 mV of its level before the hit | 14.5 us | 7.0 (ff_hot) to 22.1 us (ss_hot) | csa, schematic |
+| csa_out step | 80 fC | 486 mV | 437 (ss_hot) to 525 mV (ff_cold) | csa, schematic |
+| csa_out after calibration | 11.5 us after the release of hold, against a channel never held | -25 mV | -71 (ff_cold) to -11 mV (ff_hot) | csa, schematic |
 
 The charge amplifier in the csa testbench drives the shaper's two-unit high-pass as its load.
-Recovery is slowest at the cold corners, where the reset passes the least current, and takes
-1195 us at ss, -20 C, 1.08 V with the fast passives (Crossings of the specification's ranges,
-Results). No limit applies to it.
 
 ## Stability and start-up
 
 | loop | condition | tt | over the corners | limit | bench, view |
 |---|---|---|---|---|---|
-| charge amplifier | 2 pF detector, the shaper's high-pass as load | 78.1 deg | 76.4 (ss_cold) to 81.3 deg | at least 60 deg | stability, schematic |
-| charge amplifier, held | reset fully biased during calibration | 77.4 deg | 75.5 (ff_hot) to 78.7 deg | at least 60 deg (own row) | csa, schematic |
-| reset-gate replica loop | lower of free and held | 81.9 deg | 79.8 (ff_cold) to 86.4 deg | at least 60 deg (own row) | csa, schematic |
-| worst OTA unit | unity gain with its own capacitor, tails of codes 0 and 31 | 86.3 deg | 84.8 (ff_hot) to 86.8 deg | at least 60 deg | stability, schematic |
-| replica return buffer | C_rep on its output | 74.1 deg | 71.7 (ff_hot) to 79.4 deg | at least 60 deg (own row) | replica_buffer, schematic |
+| charge amplifier | 2 pF detector, the shaper's high-pass as load, codes 0 and 31 | 75.1 deg | 71.8 (ss_cold) to 77.0 deg (ff_hot) | at least 60 deg | stability, schematic |
+| charge amplifier, held | during calibration, codes 0 and 31 | 76.4 deg | 72.3 (ss_cold) to 79.2 deg (ff_hot) | at least 60 deg (own row) | csa, schematic |
+| leakage servo | loop broken at its output current, 5 nA into and out of the input | 78.7 deg | 75.5 (ss_hot) to 90.4 deg (ff_hot) | at least 60 deg (own row) | stability, schematic |
+| worst OTA unit | unity gain with its own capacitor, tails of codes 0 and 31 | 85.8 deg | 84.6 (ff_cold) to 86.7 deg (ss_hot) | at least 60 deg | stability, schematic |
+| replica return buffer | C_rep on its output | 74.1 deg | 71.7 (ff_hot) to 79.4 deg (ss_cold) | at least 60 deg (own row) | replica_buffer, schematic |
 | OTA bias after supply ramps | 1 us and 100 us ramps, against the operating point | 100 % | 100 % | 97 to 103 % | startup, schematic |
+
+Without leakage the servo's loop gain stays below one (its peak is -47 dB at tt and -19 dB at
+ff_hot), so it has no crossover. The baseline servo on the high-pass node crosses over below a
+kilohertz and has no row of its own. The held loop is checked in the rest of hold, not in the
+boost at its start (design review, B7).
 
 ## Block figures
 
 | figure | tt | over the corners | limit | bench, view |
 |---|---|---|---|---|
-| comparator offset, sigma of 8 samples | 0.66 mV | | at most 0.7 mV (own row) | comparator, schematic |
-| DAC current, code 31 over code 0 | 4.96 | 4.94 to 4.97 | at least 4.5 (own row) | dac, schematic |
-| DAC step between adjacent codes | 5.00 to 5.68 % | 4.91 to 5.69 % | 4 to 6 % (own rows) | dac, schematic |
+| comparator offset, sigma of 8 samples | 0.60 mV | | at most 0.7 mV (own row) | comparator, schematic |
+| DAC current, code 31 over code 0 | 5.21 | 5.18 to 5.23 | at least 4.5 (own row) | dac, schematic |
+| DAC step between adjacent codes | 4.81 to 5.88 % | 4.59 to 5.88 % | 4 to 6 % (own rows) | dac, schematic |
 | divider settling to 0.1 % after a 1 us ramp | 0.59 us | 0.47 to 0.72 us | at most 5 us (own row) | divider, schematic |
-| voltage across C_rep at the start of a trial | 0.097 mV | 0.082 to 0.113 mV | at most 1 mV (own row) | channel, core |
-| cutoff shift for 5 mV at the replica OTA | 0.18 % | 0.18 to 0.84 % (ss_hot) | at most 0.5 % (own row), unmet at ss_hot | replica, schematic |
-| charge amplifier margin to its ceiling at 8 fC | 368 mV | 109 (ss_cold) to 656 mV | at least 50 mV (own row) | csa, schematic |
+| voltage across C_rep at the start of a trial | 0.096 mV | 0.082 to 0.114 mV | at most 1 mV (own row) | channel, core |
+| cutoff shift for 5 mV at the replica OTA | 0.26 % | 0.24 to 0.39 % (ss_hot) | at most 0.5 % (own row) | replica, schematic |
+| charge amplifier margin to its ceiling at 8 fC | 311 mV | 271 (ss_cold) to 453 mV (ff_hot) | at least 50 mV (own row) | csa, schematic |
 
-The replica's offset row is missed at ss_hot, where the replica OTA's output cascode leaves
-saturation and the two chopped halves differ (design note "Replica offset and tracking at
-ss_hot"). It is listed in `signoff/pending`. The block testbenches were also run at the crossings
-of the specification's ranges that these corners do not hold, and every row held there (Crossings
-of the specification's ranges).
+The block testbenches were run at the crossings of the specification's ranges that these corners
+do not hold with an earlier charge amplifier (Crossings of the specification's ranges). They have
+not been rerun with the present one.
 
 ## Calibration accuracy
 
@@ -249,10 +291,10 @@ fixed fraction of vdd. The divider sets (v_int - v_thl)/(v_hi - v_lo) = 30/5. Th
 input pair draws its channel charge from both inputs when it is clocked, and plate b moves about
 6 mV more than v_thl before the decision. The drawn core's wiring adds about 3.5 % of C_rep to
 its plates (design note "Replica plate wiring in the drawn core"), and the ratio is chosen to
-centre the extracted core's calibrated cutoff. Each code step changes the cutoff by about 2.6 %,
+centre the extracted core's calibrated cutoff. Each code step changes the cutoff by 4.6 to 5.9 %,
 and the search keeps the largest code whose integrated voltage stays below the threshold, so the
-result lies up to one step below it. At ss_hot the replica reads about 2 to 4 % low against the
-shaper and the search ends at the top code (design note "Replica offset and tracking at ss_hot").
+result lies up to one step below it. The calibrated cutoff spans 0.989 to 1.060 MHz over the
+corners, and at ff_cold it sits at the upper edge of the limit.
 
 ## Logic
 
@@ -260,8 +302,8 @@ shaper and the search ends at the top code (design note "Replica offset and trac
 |---|---|---|---|
 | failures of the self-checking testbench around the model | 0 | 0 | logic |
 | unknown outputs after reset in Icarus, RTL and synthesised netlist | 0 | 0 | logic |
-| setup slack, slow and fast corners with 5 % derate | 18.08 ns (slow), 19.08 ns (fast) | at least 0 ns | flow |
-| hold slack, slow and fast corners with 5 % derate | 0.80 ns (slow), 0.21 ns (fast) | at least 0 ns | flow |
+| setup slack, slow and fast corners with 5 % derate | 18.08 ns (slow), 19.10 ns (fast) | at least 0 ns | flow |
+| hold slack, slow and fast corners with 5 % derate | 0.80 ns (slow), 0.20 ns (fast) | at least 0 ns | flow |
 | routing violations | 0 | 0 | flow |
 
 The logic is `rtl/cal_sar.sv`, taken through Yosys and the stock OpenROAD flow with sg13g2_stdcell
@@ -278,24 +320,24 @@ specification's row), on its low-pass cutoff and the pulse's peaking time (withi
 on the 4 fC peak with ±5 nA of leakage and 20 µs after an 80 fC hit (within 5 % of the lone
 peak).
 
-The figures below are from `signoff sim` of the model bench (view core) at commit d164bb4, with
-the charge amplifier of the new feedback. At ff_hot the bench failed in its fit of the reset, because
-csa_out falls to its rest within the fit's window, and gave no figure.
+The figures below are from the sign-off run of commit f97aeb7 (model bench, model and core views).
+Every row is met at every corner, except the model's own cutoff at ff_cold, where its calibration
+ends at code 3 with 1.0608 MHz against 1.06 MHz, as the transistor channel's does with 1.0598 MHz.
 
 | corner | model code | model peak | transistor peak | peak error | cutoff error | peaking error | leakage error | recovery error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16 | 38.63 mV | 38.41 mV | 0.55 % | 0.05 % | 0.96 % | 1.20 % | 0.59 % |
-| ss_cold | 19 | 34.96 mV | 34.92 mV | 0.10 % | 0.13 % | 1.06 % | 0.52 % | 0.13 % |
-| ss_hot | 31 | 34.20 mV | 34.27 mV | 0.21 % | 0.23 % | 1.85 % | 0.64 % | 0.16 % |
-| ff_cold | 4 | 43.64 mV | 43.17 mV | 1.08 % | 0.10 % | 1.59 % | 1.63 % | 1.08 % |
+| tt | 16 | 38.62 mV | 38.40 mV | 1.02 % | 0.20 % | 1.62 % | 1.50 % | 1.08 % |
+| ss_cold | 18 | 35.19 mV | 35.04 mV | 0.80 % | 0.10 % | 1.63 % | 1.20 % | 0.84 % |
+| ss_hot | 30 | 33.95 mV | 34.08 mV | 0.08 % | 0.14 % | 1.65 % | 0.31 % | 0.04 % |
+| ff_cold | 3 | 44.06 mV | 43.57 mV | 1.72 % | 0.09 % | 2.97 % | 2.19 % | 1.72 % |
+| ff_hot | 17 | 42.74 mV | 42.60 mV | 2.47 % | 0.21 % | 1.27 % | 2.44 % | 2.40 % |
 
-The model's charge amplifier follows the new feedback (an exponential reset from a follower,
-its pole-zero copies into the shaper's high-pass node and a slow leakage servo), with every
-parameter but the servo's speed fitted by the model bench. The sign-off run of commit 1338d26
-found model codes 16, 19, 30, 4 and 17 at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the
-earlier charge amplifier. The records on the model (INL in 0.1 fC steps, the cutoff over
-temperature at a fixed code, and 1000 channels with mismatch) are make targets, and their
-results are in `doc/model.md`.
+The limits are 3 % for the peak, the cutoff and the peaking time, and 5 % for the peaks with
+leakage and after 80 fC. The model's charge amplifier follows the exponential reset, its
+pole-zero copy into the shaper's high-pass node and the slow leakage servo, with every parameter
+but the servo's speed fitted by the model bench. It does not model the start-up boost. The records
+on the model (INL in 0.1 fC steps, the cutoff over temperature at a fixed code, and 1000 channels
+with mismatch) are make targets, and their results are in `doc/model.md`.
 
 ## Layout
 

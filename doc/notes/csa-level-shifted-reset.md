@@ -62,23 +62,17 @@ schematic).
 
 A reset fed by the follower cannot bring the input up after a supply ramp, because the copy shares
 the follower's source with it. The start-up clamp therefore stays (csa-reset-and-clamp.md). It
-overshoots, and the reset cannot take charge out of the input, so a sink of 64 units works during
-hold. The reset then carries 65 I0 during hold, which holds csa_out about 125 mV high (tt) and is
-cleared within a few microseconds of the release (csa bench, tt, schematic: csa_out 124.8 mV up at
-the release after the ramp and 1.4 mV up 11.5 us later).
-
-vg carries the gates of 337 units and follows vdd through their gate-to-well capacitance during
-the ramp. A bank of 1024 reset units with their sinks, at the unit's current density, is switched
-onto vg during hold, and cut off at its source, drain and sink afterwards, since its sink units
-alone pass 20 nA at tt and about 1 uA at ff_hot with their gate at vss. A divider of a
+overshoots, and the reset cannot take charge out of the input, so a hold sink takes that charge
+out. vg carries the gates of 337 units and follows vdd through their gate-to-well capacitance
+during the ramp. A bank of 1024 reset units with their sinks, at the unit's current density, is
+switched onto vg during hold, and cut off at its source, drain and sink afterwards, since its sink
+units alone pass 20 nA at tt and about 1 uA at ff_hot with their gate at vss. A divider of a
 two-hundredth of the impedance carries the bank during hold, since the bank pulled czref, and vg
 with it, 78 mV down (csa bench, tt, schematic).
 
-The 8 fC peak just after the release at the end of calibration is 1.58 % off the static one at
-ss_hot (channel bench, schematic), against a limit of 1 %. During hold the copy carries 336 times
-the hold sink's current into pz, which the baseline servo takes over, so pz stands off for a
-while after the release (30 mV low 4 us after it in a copy of the csa bench's held channel with pz
-saved, ss_hot, schematic). These changes were tried and not kept:
+With 64 hold-sink units on for all of hold, the 8 fC peak just after the release at the end of
+calibration was 1.58 % off the static one at ss_hot (channel bench, schematic). These changes were
+tried and not kept:
 
 | change | result |
 |---|---|
@@ -89,19 +83,16 @@ saved, ss_hot, schematic). These changes were tried and not kept:
 | a hold sink of 32 units | 0.983 % at ss_hot, not run at ss_cold |
 | 64 units, and the baseline servo's integrator preset during hold to the gate voltage of a replica of its source and sink (1.5 uA during hold only) | 1.032 % at ss_hot, 78.7 % at ss_cold with the 4 fC hit at 11.7 mV; the csa bench's held operating point did not converge at ss_cold |
 
-Each line is one `signoff sim` of the channel bench at one corner (schematic), run on commit
-f53f9d1 with the change applied. The figure at ss_hot falls with the hold sink's size, because
-the copy carries 336 times its current into pz during hold, while ss_cold needs the whole sink:
-there csa_out is still 160 mV above its rest 11.5 us after the release (startup bench, ss_cold,
-schematic), the follower's 5 uA is shared by the reset and its 336 copies, and the reset clears
-the clamp's overshoot no faster than that allows. With the integrator preset, ss_hot improved
-and ss_cold failed, so at ss_cold the integrator's own response during hold takes up part of
-what the copy puts into pz while csa_out comes down. No single size of the hold sink meets the
-row at both corners, and the design keeps 64 units with the row open.
+The last four lines are each one `signoff sim` of the channel bench at one corner (schematic), run
+on commit f53f9d1 with the change applied. The unchanged design then gave 1.057 % at ss_hot and
+78.69 % at ss_cold, with the 4 fC hit at 11.7 mV, so the ss_cold failure was not caused by any of
+the changes. A deck of one loaded amplifier after a 1 us ramp showed the cause: at ss_cold vg and
+nsink had not settled by the release. The start-up boost (csa-start-up-boost.md) settles them and
+confines the hold sink to the first microseconds of hold.
 
 ## Figures
 
-Schematic runs of `signoff sim` on this design, one corner at a time.
+Schematic runs of `signoff sim` on this design before the start-up boost, one corner at a time.
 
 | row | tt | ss_cold | ss_hot | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
