@@ -59,8 +59,9 @@ corner and the figures that no limit bounds.
 | model's own calibrated cutoff (own row) | 1.022 MHz | 1.061 MHz (ff_cold) | 0.94 to 1.06 MHz | model, model | no |
 
 The stretch goals are missed. ENC is above 180 e at tt, ss_hot and ff_hot, and the core's supply
-rejection is below 45 dB at ss_cold, ss_hot and ff_hot. The two missed rows and the parts not
-built yet are listed in `signoff/pending` with their reasons.
+rejection is below 45 dB at ss_cold, ss_hot and ff_hot. The two missed rows, the planted divider
+fault that one of them judges, and the parts not built yet are listed in `signoff/pending` with
+their reasons. The run took 4242 s on 8 cores, against 30 minutes allowed for CI.
 
 ## Use
 

@@ -23,11 +23,13 @@ calibration logic (`rtl/cal_sar.sv`) runs in Icarus through d_cosim behind kit s
 Unless a row says otherwise, every figure comes from the sign-off run of `.ci/run` on a clean
 clone of commit f97aeb7, with an empty HOME. That run ended SIGNOFF PASS for the drawn core
 (`signoff/heightshaper_core.toml`) and SIGNOFF FAIL for the channel (`signoff/heightshaper.toml`),
-and took WALLTIME s, more than the 30 minutes that CI is allowed. The channel failed on two rows,
-the 8 fC hit after the release at ff_hot and the model's own cutoff at ff_cold, and on two
+and took 4242 s, more than twice the 30 minutes that CI is allowed (2134 s for the channel's rows
+and 1899 s for its planted faults). The channel failed on two rows, the 8 fC hit after the release
+at ff_hot and the model's own cutoff at ff_cold, on the planted divider fault, which that cutoff
+row judges and which the sign-off therefore counts as unable to catch anything, and on two
 pending rows under which nothing failed any more (the model's leakage and recovery rows). The
-pending list was corrected after that run, without a new run: the two missed rows are listed, and
-the two met ones are gone. Every plot is drawn by `doc/plots.py` from the tables that the
+pending list was corrected after that run, without a new run: the two missed rows and the fault
+are listed, and the two met rows are gone. Every plot is drawn by `doc/plots.py` from the tables that the
 testbenches wrote in that run (`make plots`).
 
 The view column names what was simulated.
