@@ -604,7 +604,8 @@ findings are B1 to B8.
        takes: at ff_hot pz is 48 mV above its rest after the release and needs about 200 us to
        return.
      - major
-     - Open. The 8 fC hit after the release is within the row at ff_hot.
+     - Open. The 8 fC hit after the release misses its row at ff_hot in the sign-off run of
+       f97aeb7 (3.266 %), and the row is listed in ``signoff/pending``.
      - ``channel`` bench at ff_hot (row ``inl_release``)
    * - B4
      - A second reset with rst_n low for 1 us leaves 1.6 us of hold after the boost at ss_cold,
