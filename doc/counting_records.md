@@ -20,10 +20,10 @@ the end.
 | ENC | no leakage | 180.6 e | 163.4 e |
 | ENC | 1 nA of leakage | 201.7 e | 186.2 e |
 | ENC | 5 nA of leakage | 269.1 e | 256.1 e |
-| recovery | csa_out back within 1 mV after 10 fC | RECOVERY_TT_10 | 18.56 us |
-| recovery | after 20 fC | RECOVERY_TT_20 | RECOVERY_SC_20 |
-| recovery | after 40 fC | RECOVERY_TT_40 | RECOVERY_SC_40 |
-| recovery | after 80 fC | RECOVERY_TT_80 | RECOVERY_SC_80 |
+| recovery | csa_out back within 1 mV after 10 fC | 18.56 us | 18.34 us |
+| recovery | after 20 fC | 18.78 us | 18.62 us |
+| recovery | after 40 fC | 17.85 us | 18.41 us |
+| recovery | after 80 fC | 44.20 us | 37.82 us |
 | leakage servo | SERVO_ROWS | | |
 
 At 1 Mcps the shaped pulses overlap. A 4 fC pulse lasts about 2 us at out, so only 12 of the 100
@@ -33,6 +33,12 @@ shaper, not in the charge amplifier: at 333 kcps, with 3 us between hits, the co
 rate_error is met with 0.23 % (tt). Below 1 Mcps the steady baseline at out falls by about 0.4 mV
 at 100 kcps and 1.3 mV at 333 kcps, as expected if the leakage servo takes up a part of the
 hits' mean current (design review K10).
+
+After 10 to 40 fC csa_out is back within 1 mV of its rest in about 18 us at both corners, and
+after 80 fC, which saturates the amplifier, in 38 to 44 us. The records take the last time that
+csa_out is more than 1 mV from its rest on either side, over 100 us after the hit. The csa bench's
+recovery figure (14.5 us at tt for 80 fC) is the last fall through 1 mV above the rest, with the
+amplifier alone on the shaper's high-pass.
 
 ENC with leakage comes from a .noise of the static channel with the leakage applied as a DC
 current into the input, with the detector's own shot noise 2qI added as the noise of a resistor
