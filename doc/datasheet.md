@@ -101,7 +101,8 @@ compared with v_thl at each strobe. The search keeps the MSB, drops the four low
 and ends at code 16, and done rises at 15.75 us.
 
 The channel takes hits once done is high. An 8 fC hit 1.75 us after done differs from the same hit
-at the static code by 0.055 to 0.64 % over the corners. The code is not updated after calibration,
+at the static code by 0.08 to 0.785 % at four corners and by 3.27 % at ff_hot, where the limit of
+1 % is missed (signoff/pending). The code is not updated after calibration,
 so the cutoff follows temperature and supply drift only through the OTA's own tracking.
 
 ## Characteristics
