@@ -89,7 +89,9 @@ reset test), the tests of the measurement code and the layout rule script, then 
 channel). `.ci/run` installs what the tests need and runs `make test`. `make crossings` runs the
 shortest block benches at the crossings of the specification's ranges (`doc/crossings.md`), and
 `make flow` takes the calibration logic through the OpenROAD flow and times it, and
-`make model-records` runs the records on the real-number model (`doc/model.md`). `make core-rc`
+`make model-records` runs the records on the real-number model (`doc/model.md`), `make
+counting-records` the counting channel's records at tt and ss_cold (`doc/counting_records.md`,
+about 45 minutes with two jobs). `make core-rc`
 runs the core's supply rejection on an extraction with wire resistance at every corner and prints
 every OTA tail's current (`doc/datasheet.md`).
 

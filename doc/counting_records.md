@@ -3,8 +3,8 @@
 These records show the channel as a photon counter beyond its rows. `make counting-records` runs
 them (`records/counting.toml`, bench `benches/counting_records.py`) at tt and ss_cold, on the
 static channel at the code of the psrr bench's trim search, with the core from its schematic
-(`signoff sim`). The figures below come from that run on commit f97aeb7, and every record ran to
-the end.
+(`signoff sim`). The figures below come from that run on commit f97aeb7 (about 45 minutes with two
+jobs). Every record ran to the end, and the servo record's figure is not the servo's (below).
 
 | record | condition | tt | ss_cold |
 |---|---|---|---|
@@ -24,7 +24,8 @@ the end.
 | recovery | after 20 fC | 18.78 us | 18.62 us |
 | recovery | after 40 fC | 17.85 us | 18.41 us |
 | recovery | after 80 fC | 44.20 us | 37.82 us |
-| leakage servo | SERVO_ROWS | | |
+| csa_out after a 1 nA leakage step | mean over the last 20 us of a 500 us run, against its rest | +46.1 mV | +41.1 mV |
+| leakage servo's time constant | | not measured | not measured |
 
 At 1 Mcps the shaped pulses overlap. A 4 fC pulse lasts about 2 us at out, so only 12 of the 100
 hits have no other hit in the 2 us after them, and each of those still sits on the tails of the
@@ -33,6 +34,14 @@ shaper, not in the charge amplifier: at 333 kcps, with 3 us between hits, the co
 rate_error is met with 0.23 % (tt). Below 1 Mcps the steady baseline at out falls by about 0.4 mV
 at 100 kcps and 1.3 mV at 333 kcps, as expected if the leakage servo takes up a part of the
 hits' mean current (design review K10).
+
+The servo record failed. After a 1 nA step of leakage the reset takes the current within a few
+microseconds and csa_out rises to a new level, 46 mV (tt) and 41 mV (ss_cold) above its rest, and
+it is still there at the end of the 500 us run, so the servo had not taken the current over by
+then. The bench measures the decay towards csa_out's final level, and since csa_out approaches
+that level from below without overshoot, what it printed (servo_tau_us = 1.7 us at tt, 1.6 us at
+ss_cold) is the reset's response to the step, not the servo's time constant, which is longer than
+the run. The bench does not yet reject that case.
 
 After 10 to 40 fC csa_out is back within 1 mV of its rest in about 18 us at both corners, and
 after 80 fC, which saturates the amplifier, in 38 to 44 us. The records take the last time that
