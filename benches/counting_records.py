@@ -127,6 +127,10 @@ def servo_time_constant(setting, code):
     rest = level_before(rows, START)
     final = [value for time, value in rows if time >= rows[-1][0] - SERVO_FINAL]
     final = sum(final) / len(final)
+    farthest = max(abs(value - rest) for time, value in rows if time > START)
+    if abs(final - rest) > 0.5 * farthest:
+        raise MeasureError(f"csa_out moved {1e3 * (final - rest):.1f} mV with the leakage step and had not come back "
+                           f"halfway by the end of the {SETTLED:g} s run, so the servo had not taken the current over")
     offsets = [[time, abs(value - final)] for time, value in rows if time > START]
     top = max(offsets, key=lambda row: row[1])
     excursion = next(value for time, value in rows if time == top[0]) - rest

@@ -41,7 +41,8 @@ it is still there at the end of the 500 us run, so the servo had not taken the c
 then. The bench measures the decay towards csa_out's final level, and since csa_out approaches
 that level from below without overshoot, what it printed (servo_tau_us = 1.7 us at tt, 1.6 us at
 ss_cold) is the reset's response to the step, not the servo's time constant, which is longer than
-the run. The bench does not yet reject that case.
+the run. The bench now rejects that case: it fails when csa_out has not come back halfway from its
+farthest excursion by the end of the run (checked on this run's waveform at tt, not rerun).
 
 After 10 to 40 fC csa_out is back within 1 mV of its rest in about 18 us at both corners, and
 after 80 fC, which saturates the amplifier, in 38 to 44 us. The records take the last time that
