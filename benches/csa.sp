@@ -80,6 +80,7 @@ xdac_load_open ib_dac_open ib_dac_open vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xbuf_load_open ib_buf_open ib_buf_open vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xbuffer_open hold_open vdd vdd 0 sg13g2_buf_1
 xamplifier_open in_open follower_open hold_open ib_open vdd 0 csa_amplifier
+* boost low: the loop in the rest of hold, after the start-up boost, or outside hold
 xfeedback_open in_open return_open pz_open cz_open czref_open nsink_open hold_open 0 ib_open vdd 0 csa_feedback
 xservo_open in_open cz_open czref_open nsink_open hold_open vdd 0 csa_servo
 cdetector_open in_open 0 2p

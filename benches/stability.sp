@@ -9,6 +9,7 @@ vmid_source vmid 0 {vdd/2}
 * csa loop, broken at the follower output, fed from the bias block below
 xbuffer_hold hold 0 vdd 0 sg13g2_buf_1
 xcsa_amplifier csa_in csa_follower hold ib_csa vdd 0 csa_amplifier
+* boost low: the loop in the rest of hold, after the start-up boost, or outside hold
 xcsa_feedback csa_in csa_return csa_hp csa_cz csa_czref csa_nsink hold 0 ib_csa vdd 0 csa_feedback
 xcsa_servo csa_in csa_cz csa_czref csa_nsink hold vdd 0 csa_servo
 cdetector csa_in 0 2p
@@ -47,6 +48,7 @@ xbias iref ib_csa ib_dac ib_buf vdd 0 bias
 xdac_load ib_dac ib_dac vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xbuf_load ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xamplifier in out hold ib_csa vdd 0 csa_amplifier
+* boost low, as outside hold
 xfeedback in out pz cz czref nsink hold 0 ib_csa vdd 0 csa_feedback
 xservo servo_out cz czref nsink hold vdd 0 csa_servo
 cdetector in 0 2p

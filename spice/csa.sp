@@ -19,8 +19,7 @@ xrfilter ibias pgate vdd rhigh w=0.5u l=736u b=0                ; 2 Mohm, its dr
 xcfilter pgate vdd cap_cmim w=81.6u l=81.6u                     ; 10 pF, referred to vdd like the mirror
 xpbypass ibias hold_b pgate vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; shorts the filter resistor during hold
 * each of the two cells inverts hold itself, so the stability bench can run either on its own
-xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
-xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
+xhinv hold hold_b vdd vss csa_inverter
 
 * cascode and sink bias
 xnbias nbias nbias vss vss sg13_lv_nmos w=6u l=2u ng=3          ; 2.5 uA, same finger as the sinks
@@ -72,8 +71,7 @@ cwire_out csa_out vss 10f
 .subckt csa_feedback in csa_out pz cz czref nsink hold boost ibias vdd vss
 
 xcf in csa_out cap_cmim w=5.77u l=5.77u                        ; 50 fF, 38 mV at out for 4 fC with tau_hp = 2/(2 pi f_c), the larger step lowers the shaper's noise at the input
-xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
-xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
+xhinv hold hold_b vdd vss csa_inverter
 
 * level shift
 * the reset and its pole-zero copy both take their source from cz, so the follower's offset,
@@ -95,7 +93,7 @@ xnunit nsink nsink vss vss sg13_lv_nmos w=153.6u l=16u ng=1024
 * release and csa_out 0.4 V above its rest
 xbinv boost boost_b vdd vss csa_inverter
 xpboost boost_drain ibias vdd vdd sg13_lv_pmos w=14u l=4u ng=7 ; seven units of xpunit
-xnboost_switch boost_drain boost nsink vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnboost_switch boost_drain boost nsink vss sg13_lv_nmos w=1u l=0.13u ng=1 ; nmos, nsink sits below 0.26 V; off, the units' drain rises to vdd and they stop
 
 * reference for cz, 0.64 vdd
 * during hold a divider of a two-hundredth of the impedance carries the reset gate's bank below,
@@ -195,8 +193,7 @@ xnsink_diode_bottom vn_mid vn vss vss sg13_lv_nmos w=0.15u l=16u ng=1
 xnsink_top in vn sink_mid vss sg13_lv_nmos w=0.15u l=16u ng=1
 xnsink_bottom sink_mid vn vss vss sg13_lv_nmos w=0.15u l=16u ng=1
 
-xpinv hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; minimum inverter
-xninv hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; minimum inverter
+xhinv hold hold_b vdd vss csa_inverter
 .ends csa_servo
 
 .subckt csa_baseline pz nsink boost ibias vdd vss
@@ -226,10 +223,10 @@ xnsink pz drive vss vss sg13_lv_nmos w=0.3u l=8u ng=1
 * while boost is high
 xbinv boost boost_b vdd vss csa_inverter
 xppreset preset_mid ibias vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=1 ; replica of the source
-xppreset_switch preset boost_b preset_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xppreset_switch preset boost_b preset_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; drops a few mV at 1.5 uA
 xnpreset preset preset vss vss sg13_lv_nmos w=0.3u l=8u ng=1    ; replica of the sink, as a diode
 xnpreset_off preset boost_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; gives the idle diode a level
-xnpreset_pass drive boost preset vss sg13_lv_nmos w=1u l=0.13u ng=1 ; transmission gate, drive sits near 0.8 V
+xnpreset_pass drive boost preset vss sg13_lv_nmos w=1u l=0.13u ng=1 ; transmission gate, since drive sits at 0.6 to 0.8 V; it only carries the integrator's few nA
 xppreset_pass drive boost_b preset vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends csa_baseline
 
@@ -240,6 +237,7 @@ xppreset_pass drive boost_b preset vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xrdelay hold late vss rhigh w=0.5u l=736u b=0                   ; 2 Mohm
 xcdelay late vss cap_cmim w=36.5u l=36.5u                       ; 2 pF
 xlinv late late_b vdd vss csa_inverter
+* minimum nand of hold and late_b
 xpnand_hold boost_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xpnand_late boost_b late_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnnand_hold boost_b hold nand_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1
