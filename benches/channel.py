@@ -7,6 +7,7 @@ from channel_run import (CSA_OUT, RELEASE, ROOT, Setting, calibrate, hit, lowpas
                          static_channel)
 from measure import (ELECTRON, MeasureError, cutoff_hz, disturbance_rms, enc_electrons, figures,
                      inl_percent, peaking_db, read_table, require)
+from stability import csa_loop
 
 RELEASE_HIT = (RELEASE + 11.5e-6, 8e-15)
 FUNCTION_HIT = (RELEASE + 15.5e-6, 4e-15)
@@ -167,6 +168,10 @@ def main():
     print(f"csa_supply_gain = {csa_supply:.4f}")
     print(f"channel_supply_gain = {channel_supply:.4f}")
     print(f"channel_rejection_db = {20 * math.log10(shaper / channel_supply):.2f}")
+
+    margin, crossover = csa_loop(setting, "calibrated", code, 0)
+    print(f"csa_pm_deg = {margin:.2f}")
+    print(f"csa_crossover_mhz = {crossover / 1e6:.3f}")
 
     for return_path, detector in (("pixel", "vss_pixel"), ("board", "0")):
         channel_ground, csa_ground = ground_gains(setting, code, detector)

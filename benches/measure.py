@@ -1,5 +1,6 @@
 """Figures computed from simulation results: code, cutoff, INL and ENC."""
 
+import cmath
 import math
 import re
 
@@ -399,3 +400,48 @@ def worst_error_pct(peaks, reference):
     if not peaks or not reference > 0:
         raise MeasureError("an error needs peaks and a positive reference")
     return max(100 * abs(peak - reference) / reference for peak in peaks)
+
+
+def double_injection(voltage_ratios, current_ratios):
+    """Loop gain from Middlebrook's voltage and current injections at one cut, point by point.
+
+    Each ratio is the returned signal over the forward one, negated, so a loop in negative feedback
+    reads positive at low frequency. The result is exact whatever the impedances on either side.
+    """
+    if len(voltage_ratios) != len(current_ratios) or not voltage_ratios:
+        raise MeasureError("double injection needs matching, non-empty voltage and current ratios")
+    loop = []
+    for tv, ti in zip(voltage_ratios, current_ratios):
+        denominator = tv + ti + 2
+        if denominator == 0:
+            raise MeasureError("double injection: the two injections cancel")
+        loop.append((tv * ti - 1) / denominator)
+    return loop
+
+
+def phase_margin(frequencies, loop):
+    """Worst phase margin over the frequencies where the loop gain's magnitude falls through one.
+
+    The phase is unwrapped from the lowest frequency, so a loop that starts in negative feedback
+    must start within 180 deg of zero. Returns the margin in degrees and its crossover in Hz.
+    """
+    if len(frequencies) != len(loop) or len(frequencies) < 3:
+        raise MeasureError("phase margin needs matching frequency and loop lists of 3 or more points")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies must rise")
+    if any(value == 0 for value in loop):
+        raise MeasureError("phase margin: the loop gain is zero at some frequency")
+    phases = [math.degrees(cmath.phase(loop[0]))]
+    for value in loop[1:]:
+        step = math.degrees(cmath.phase(value)) - phases[-1]
+        phases.append(phases[-1] + step - 360 * round(step / 360))
+    margins = []
+    for k in range(1, len(loop)):
+        high, low = abs(loop[k - 1]), abs(loop[k])
+        if high >= 1 > low:
+            share = math.log(high) / (math.log(high) - math.log(low))
+            crossover = math.exp(math.log(frequencies[k - 1]) + share * math.log(frequencies[k] / frequencies[k - 1]))
+            margins.append((180 + phases[k - 1] + share * (phases[k] - phases[k - 1]), crossover))
+    if not margins:
+        raise MeasureError("the loop gain never falls through one")
+    return min(margins)

@@ -1,42 +1,10 @@
-stability: loop gain of the feedback amplifiers
 * the operating point at code 31 found no solution at ss_cold without a shunt on the nodes; 1e12 ohm
 * moves the servos' integrator nodes by picoamps
 .options method=gear reltol=1e-4 rshunt=1e12
 
 vsupply vdd 0 {vdd}
 vmid_source vmid 0 {vdd/2}
-
-* csa loop, broken at the follower output, fed from the bias block below
 xbuffer_hold hold 0 vdd 0 sg13g2_buf_1
-xcsa_amplifier csa_in csa_follower hold ib_csa vdd 0 csa_amplifier
-* boost low: the loop in the rest of hold, after the start-up boost, or outside hold
-xcsa_feedback csa_in csa_return csa_hp csa_cz csa_czref csa_nsink hold 0 ib_csa vdd 0 csa_feedback
-xcsa_servo csa_in csa_cz csa_czref csa_nsink hold vdd 0 csa_servo
-cdetector csa_in 0 2p
-* next stage: the shaper's c_hp into ota0's two units, which hold hp at vmid
-xchp csa_follower csa_hp cap_cmim w=105.8u l=105.8u
-xota_hp1 vmid csa_hp csa_hp vtn vdd 0 ota
-xota_hp2 vmid csa_hp csa_hp vtn vdd 0 ota
-lbreak csa_follower csa_return 1g
-cinject csa_return csa_drive 1
-vinject csa_drive 0 dc 0 ac 1
-
-* charge amplifier with its own bias block and the shaper's high-pass on pz
-.subckt loaded_csa in out pz hold vdd vmid vtn
-ireference 0 iref 10u
-rreference iref 0 10meg
-xbias iref ib_csa ib_dac ib_buf vdd 0 bias
-xdac_load ib_dac ib_dac vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
-xbuf_load ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xcsa in out pz hold ib_csa vdd 0 csa
-cdetector in 0 2p
-xchp out pz cap_cmim w=105.8u l=105.8u
-xota_1 vmid pz pz vtn vdd 0 ota
-xota_2 vmid pz pz vtn vdd 0 ota
-.ends
-
-* the closed csa beside it, to show that the break leaves the operating point where it was
-xclosed closed_in closed_out closed_pz hold vdd vmid vtn loaded_csa
 
 * leakage servo, its output current taken through a probe into the input, which takes an ac
 * current; the loop gain is then -i_servo / (i_injected + i_servo). the injections are off outside
@@ -199,38 +167,6 @@ xlowpass_c2_10 lowpass_out 0 cap_cmim w=20u l=20u
 cload_lowpass lowpass_out 0 100f
 
 .control
-op
-let csa_closed_mv = 1000 * v(closed_out)
-let csa_opened_mv = 1000 * v(csa_follower)
-print csa_closed_mv csa_opened_mv
-let level = v(vdd)
-set level = $&level
-
-* csa loop at codes 0 and 31
-ac dec 50 100 10g
-let csa_loop = -v(csa_follower) / v(csa_return)
-let csa_loop_db = db(csa_loop)
-let csa_loop_deg = cph(csa_loop) * 180 / pi
-meas ac csa_crossover when csa_loop_db=0 fall=1
-meas ac csa_phase find csa_loop_deg at=csa_crossover
-meas ac csa_midband_db find csa_loop_db at=100k
-let csa_pm_code0_deg = 180 + csa_phase
-let csa_crossover_code0_mhz = csa_crossover / 1e6
-print csa_pm_code0_deg csa_crossover_code0_mhz csa_midband_db
-set csa_code0 = $&csa_pm_code0_deg
-alter vcode dc = $level
-ac dec 50 100 10g
-let csa_loop = -v(csa_follower) / v(csa_return)
-let csa_loop_db = db(csa_loop)
-let csa_loop_deg = cph(csa_loop) * 180 / pi
-meas ac csa_crossover when csa_loop_db=0 fall=1
-meas ac csa_phase find csa_loop_deg at=csa_crossover
-let csa_pm_code31_deg = 180 + csa_phase
-let csa_crossover_code31_mhz = csa_crossover / 1e6
-let csa_pm_deg = min($csa_code0, csa_pm_code31_deg)
-print csa_pm_code31_deg csa_crossover_code31_mhz csa_pm_deg
-alter vcode dc = 0
-
 * servo loop with no leakage and with 5 nA out of and into the input, at code 0. a loop gain
 * that stays below one has no margin to report; its peak is printed instead
 alter iinject_none acmag=1
@@ -365,4 +301,3 @@ let lowpass_peaking_code31_db = peaking
 print ota_pm_deg ota_pm_code0_deg ota_pm_code31_deg
 print lowpass_fc_code0_mhz lowpass_peaking_code0_db lowpass_fc_code31_mhz lowpass_peaking_code31_db
 .endc
-.end
