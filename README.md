@@ -54,7 +54,7 @@ corner and the figures that no limit bounds.
 | 4 fC peaks at 333 kcps (own row) | 0.23 % | 0.31 % (ss_hot) | at most 1 % | counting, core | yes |
 | 4 fC hit 20 us after 80 fC (own row) | 0.008 % | 0.059 % (ss_hot) | at most 1 % | counting, core | yes |
 | baseline step for one code (own row) | 0.023 mV | 0.030 mV (ss_hot) | at most 0.2 mV | counting, core | yes |
-| calibrated code (own row) | 16 | 3 (ff_cold), 29 (ss_hot) | 2 to 29 | channel, core | yes |
+| calibrated code (own row) | 16 | 3 (ff_cold), 29 (ss_hot) | 2 to 29 | channel, core | yes, but missed at ss_hot when the last trials end at the comparator's switching point |
 | 8 fC hit 1.75 us after done (own row) | 0.08 % | 3.27 % (ff_hot) | at most 1 % | channel, core | no |
 | model's own calibrated cutoff (own row) | 1.022 MHz | 1.061 MHz (ff_cold) | 0.94 to 1.06 MHz | model, model | no |
 

@@ -215,8 +215,10 @@ ff_cold at code 3, where it is 1.060 MHz, at the edge of the limit.
 
 The curves are the model bench's Gm of one OTA unit at every code through the real bias and DAC,
 scaled to the cutoff at code 16 that the channel testbench measures at the same corner. The dots
-mark the calibrated codes. The cutoff grows 4.6 to 5.9 % a code (DAC steps, dac bench), and the
-calibrated codes keep two codes free at each end of the DAC's range.
+mark the calibrated codes. The cutoff grows 4.6 to 5.9 % a code (DAC steps, dac bench). The
+calibrated codes of the sign-off run keep two codes free at each end of the DAC's range. At ss_hot
+a calibration whose last trials end at the comparator's switching point can end one code higher
+and leave only one code free (Calibration accuracy).
 
 ## Counting
 
@@ -296,8 +298,16 @@ input pair draws its channel charge from both inputs when it is clocked, and pla
 its plates (design note "Replica plate wiring in the drawn core"), and the ratio is chosen to
 centre the extracted core's calibrated cutoff. Each code step changes the cutoff by 4.6 to 5.9 %,
 and the search keeps the largest code whose integrated voltage stays below the threshold, so the
-result lies up to one step below it. The calibrated cutoff spans 0.989 to 1.060 MHz over the
-corners, and at ff_cold it sits at the upper edge of the limit.
+result lies up to one step below it. The comparator decides slowly near its switching point. Its
+latch nodes part 43 to 46 ns after the comparator clock with plate b 2 mV from the switching point,
+48 to 52 ns at 1 mV and 58 to 64 ns at 0.1 mV (tt, ss_cold and ff_hot, with plate b on 6 pF, the
+channel's divider and the buf_2 clock buffer), while the logic reads cmp at the next rising edge,
+50 ns after that clock. When plate b ends that close to v_thl, the bit takes the previous trial's
+decision, and the result can be one code above. A whole-channel calibration at
+ss_hot with a 1 us ramp, rst_n released 5 us after it, 2 ohm rails and the clock through 50 ohm
+ended so at code 30, where the sign-off run gives 29, and its cutoff stayed within the limit. The
+calibrated cutoff spans 0.989 to 1.060 MHz over the corners, and at ff_cold it sits at the upper
+edge of the limit.
 
 ## Logic
 

@@ -113,7 +113,7 @@ after synthesis, for the reset test.
 |---|---|
 | clock | clk on in_vector[2], 100 ns, 0.2 ns uncertainty |
 | rst_n | false path, since its release passes the synchronizer |
-| cmp | 30 ns after the falling edge that clocks the comparator |
+| cmp | 30 ns after the falling edge that clocks the comparator, which holds only when plate b ends well away from v_thl. Within about 2 mV of the switching point the decision comes 43 to 64 ns after that edge, at or past the next rising edge |
 | outputs | 20 ns before the rising edge, 5 fF each |
 | inputs | driven by sg13g2_buf_1 |
 | derate | 0.95 early, 1.05 late, on cells and wires |
