@@ -51,7 +51,7 @@ corner and the figures that no limit bounds.
 | logic slack with a 5 % derate, setup and hold | 18.08 ns, 0.20 ns | slow for setup, fast for hold | at least 0 | flow, routed netlist | yes |
 | logic route violations | 0 | | none | flow, routed netlist | yes |
 | 4 fC peak with 5 nA of leakage, either sign (own row) | 0.39 % | 0.47 % (ff_hot) | at most 2 % | counting, core | yes |
-| 4 fC peaks at 333 kcps (own row) | 0.23 % | 0.31 % (ss_hot) | at most 1 % | counting, core | yes |
+| 4 fC peaks at 333 kcps, each from out just before it (own row) | 0.23 % | 0.31 % (ss_hot) | at most 1 % | counting, core | yes |
 | 4 fC hit 20 us after 80 fC (own row) | 0.008 % | 0.059 % (ss_hot) | at most 1 % | counting, core | yes |
 | baseline step for one code (own row) | 0.023 mV | 0.030 mV (ss_hot) | at most 0.2 mV | counting, core | yes |
 | calibrated code (own row) | 16 | 3 (ff_cold), 29 (ss_hot) | 2 to 29 | channel, core | yes, but missed at ss_hot when the last trials end at the comparator's switching point |

@@ -229,9 +229,14 @@ finds its code by the trim search of the psrr bench and runs the static channel 
 | parameter | condition | tt | over the corners | limit | bench, view |
 |---|---|---|---|---|---|
 | 4 fC peak with leakage | 5 nA into and out of the input, against no leakage, larger error | 0.39 % | 0.28 (ff_cold) to 0.47 % (ff_hot) | at most 2 % (own row) | counting, core |
-| 4 fC peaks at 333 kcps | twelve hits 3 us apart, worst of the last five against a lone hit | 0.23 % | 0.07 (ff_hot) to 0.31 % (ss_hot) | at most 1 % (own row) | counting, core |
+| 4 fC peaks at 333 kcps | twelve hits 3 us apart, each peak from out just before it, worst of the last five against a lone hit | 0.23 % | 0.07 (ff_hot) to 0.31 % (ss_hot) | at most 1 % (own row) | counting, core |
 | 4 fC hit 20 us after 80 fC | against a lone hit | 0.008 % | 0.000 (ff_cold) to 0.059 % (ss_hot) | at most 1 % (own row) | counting, core |
 | baseline step | code moved by one from the trimmed code | 0.023 mV | 0.014 (ss_cold) to 0.030 mV (ss_hot) | at most 0.2 mV (own row) | counting, core |
+
+The rate row measures each peak from out just before it. Out's baseline sags with the hits' mean
+current (steady baseline shift in `doc/counting_records.md`), so a fixed threshold, which sees each
+peak from out's level before the train, reads more. Measured that way, the worst of the last five
+of the twelve hits is 0.71 % (tt), 0.40 % (ss_hot) and 4.75 % (ff_hot) off the first.
 
 The records of `make counting-records` (a Poisson train at 1 Mcps, the baseline against rate, ENC
 with leakage, recovery against over-range charge and the leakage servo's time constant) are in
