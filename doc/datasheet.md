@@ -100,7 +100,9 @@ and rst_n is released at 6 us. Plate b falls from its reset level during each in
 compared with v_thl at each strobe. The search keeps the MSB, drops the four lower bits in turn
 and ends at code 16, and done rises at 15.75 us.
 
-The channel takes hits once done is high. An 8 fC hit 1.75 us after done differs from the same hit
+After a 1 us supply ramp the channel takes hits once done is high. After a 100 us ramp it is not
+ready when done rises, since out's baseline is then still well above vmid, and the wait that it
+needs has not been measured. An 8 fC hit 1.75 us after done differs from the same hit
 at the static code by 0.08 to 0.785 % at four corners and by 3.27 % at ff_hot, where the limit of
 1 % is missed (signoff/pending). The code is not updated after calibration,
 so the cutoff follows temperature and supply drift only through the OTA's own tracking.
