@@ -46,7 +46,7 @@ The view column names what was simulated.
 |---|---|---|---|
 | in | input | 0.5 to 8 fC of electrons in the linear range | detector node, 2 pF detector capacitance to vss |
 | out | output | baseline at vmid, at most 86 mV above it at 8 fC | shaper output, loaded by at most 100 fF |
-| vmid | input | vdd/2 through up to 10 kohm | baseline reference of the shaper |
+| vmid | input | vdd/2 through up to 10 kohm, from a reference that does not follow vdd | baseline reference of the shaper |
 | iref | input | 10 uA, with 10 Mohm or more in parallel | reference current into an NMOS diode |
 | clk | input | 10 MHz, 1 ns edges, 50 ohm source | needed during calibration only |
 | rst_n | input | logic levels of vdd | active low, calibration starts at its release |
@@ -149,7 +149,9 @@ ff_hot) and at three for the core's supply rejection (ss_cold, ss_hot and ff_hot
 specification gives it.
 
 The core's supply rejection comes from a trim search on the core's own .ac, which lands on
-codes 1 to 29, close to the channel's calibrated codes. The whole channel's rejection of vdd
+codes 1 to 29, close to the channel's calibrated codes. Every supply rejection figure assumes a
+quiet vmid. With vmid made as half of the same vdd through 10 kohm, the core's rejection at 1 MHz
+is 12.2 to 12.6 dB, and the whole channel's on one vdd 11.9 to 12.5 dB. The whole channel's rejection of vdd
 includes the charge amplifier, whose output follows vdd by 0.073 to 0.139 V/V at 1 MHz.
 
 The channel bench also moves vss of the pixel (the channel's vss and vdd together) against the
