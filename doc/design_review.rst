@@ -226,6 +226,12 @@ the bench or row that now covers it.
        netlist already defines its subcircuits. The replica bench shifts the threshold of the
        chopped OTA's input device instead (``delvto``).
      - ``channel``, ``cutoff`` and ``psrr`` benches on the extracted core
+   * - R18
+     - With the extracted core as its load the charge amplifier's loop had 51.3 deg (ss_cold, code 0).
+     - major
+     - Ccomp from 150 to 250 fF.
+     - ``stability`` bench cutting the static channel, rows ``csa_stability``,
+       ``csa_channel_stability``, ``csa_calibrated_stability``
 
 Review of the high-pass change
 ------------------------------
