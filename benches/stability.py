@@ -10,10 +10,11 @@ from measure import MeasureError, double_injection, figures, phase_margin, read_
 
 MID_CODE = 16
 SWEEP = "dec 30 100k 1g"
-# the held channel's operating point is the end of a 40 us transient with every source at its
-# level: at ff_hot gmin and source stepping found none, and ngspice's own transient fallback stopped
-# on a time step too small
-HELD_OPERATING_POINT = "optran 0 0 0 50n 40u 0"
+# where the held channel's operating point fails, it is taken as the end of a 40 us transient with
+# every source at its level: at ff_hot gmin and source stepping found none, and ngspice's own
+# transient fallback stopped on a time step too small. at ss_cold, where both converge, the
+# transient's end gave 0.5 deg more than the operating point
+TRANSIENT_OPERATING_POINT = "optran 0 0 0 50n 40u 0"
 
 
 def subcircuit(text, name):
@@ -50,10 +51,10 @@ def cut_channel(setting):
     return f"{csa}\n{channel}\n"
 
 
-def csa_loop(setting, name, code, hold):
+def csa_loop(setting, name, code, hold, transient=False):
     """Phase margin and crossover of the charge amplifier's loop in the static channel, cut at its
     follower, at one code with hold low or high. The core is whatever signoff's netlist holds: its
-    extraction under a sign-off run.
+    extraction under a sign-off run. `transient` takes the operating point from a transient.
     """
     levels = setting.folder / "channel_cut.sp"
     levels.write_text(cut_channel(setting))
@@ -64,14 +65,13 @@ def csa_loop(setting, name, code, hold):
     body = body.replace(whole, whole[:-len(" channel")] + " cut_amplifier cut_load channel_cut")
     voltage_table = setting.folder / f"loop_{name}_voltage.txt"
     current_table = setting.folder / f"loop_{name}_current.txt"
-    # the held channel's operating point found no solution at ff_hot without a shunt on every node;
-    # 1e12 ohm moves the servos' integrator nodes by picoamps
+    # the block loops' shunt, 1e12 ohm on every node, which moves the servos' integrator nodes by picoamps
     body += f"""
 .options rshunt=1e12
 vinject cut_load cut_amplifier dc 0 ac 1
 iinject 0 cut_load dc 0 ac 0
 .control
-{HELD_OPERATING_POINT if hold else ""}
+{TRANSIENT_OPERATING_POINT if transient else ""}
 set wr_singlescale
 save v(cut_amplifier) v(cut_load) i(vinject)
 ac {SWEEP}
@@ -102,8 +102,13 @@ def block_loops(setting):
 
 def main():
     setting = Setting()
-    states = {"code0": (0, 0), "code31": (31, 0), "held": (MID_CODE, 1)}
-    margins = {name: csa_loop(setting, name, code, hold) for name, (code, hold) in states.items()}
+    margins = {"code0": csa_loop(setting, "code0", 0, 0), "code31": csa_loop(setting, "code31", 31, 0)}
+    try:
+        margins["held"] = csa_loop(setting, "held", MID_CODE, 1)
+        print("csa_held_transient_op = 0")
+    except MeasureError:
+        margins["held"] = csa_loop(setting, "held", MID_CODE, 1, transient=True)
+        print("csa_held_transient_op = 1")
     for name, (margin, crossover) in margins.items():
         print(f"csa_pm_{name}_deg = {margin:.2f}")
         print(f"csa_crossover_{name}_mhz = {crossover / 1e6:.3f}")
