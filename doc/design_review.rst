@@ -229,7 +229,7 @@ the bench or row that now covers it.
    * - R18
      - With the extracted core as its load the charge amplifier's loop had 51.3 deg (ss_cold, code 0).
      - major
-     - Ccomp from 150 to 250 fF.
+     - Ccomp 200 fF, follower at 30 uA.
      - ``stability`` bench cutting the static channel, rows ``csa_stability``,
        ``csa_channel_stability``, ``csa_calibrated_stability``
 

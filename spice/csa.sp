@@ -53,11 +53,11 @@ xnicas fold vnic drain vss sg13_lv_nmos w=40u l=2u ng=8         ; input cascode,
 xpcas amp vcp fold vdd sg13_lv_pmos w=40u l=1u ng=8             ; 16 uA cascode in weak inversion, low vdsat
 xnsinkcas amp vnc sinkmid vss sg13_lv_nmos w=32u l=1u ng=8      ; sink cascode in weak inversion, saturates at the low amp level of ff hot
 xnsink sinkmid nbias_quiet vss vss sg13_lv_nmos w=40u l=2u ng=20 ; 16 uA sink, wide for low vdsat
-xccomp amp vss cap_cmim w=12.9u l=12.9u                         ; 250 fF dominant pole. the core's wiring on pz and csa_out slows the follower, and 150 fF left 51 deg at ss cold
+xccomp amp vss cap_cmim w=11.55u l=11.55u                       ; 200 fF dominant pole, with the 30 uA follower 65 deg at ss cold against the core's wiring on pz and csa_out
 
 * follower inside the loop
-xnfollow vdd amp csa_out csa_out sg13_lv_nmos w=30u l=1u ng=6   ; 20 uA, isolated p-well on its source for gain, vgs lifts amp above the sink at ff hot
-xnfsink csa_out nbias vss vss sg13_lv_nmos w=48u l=2u ng=24     ; 20 uA follower sink
+xnfollow vdd amp csa_out csa_out sg13_lv_nmos w=45u l=1u ng=9   ; 30 uA, isolated p-well on its source for gain, vgs lifts amp above the sink at ff hot
+xnfsink csa_out nbias vss vss sg13_lv_nmos w=72u l=2u ng=36     ; 30 uA follower sink, its pole above the loop's crossover with the core's 0.8 pF on pz and csa_out
 ciso csa_out vdd 100f                                           ; isolated p-well junction, estimate
 
 * wire estimates

@@ -15,8 +15,7 @@ C_hp and their wiring. Above a few megahertz C_hp is close to a short, so the fo
 capacitance together with pz's own, and OTA0, which holds hp only loosely at low codes, does not
 take it off. The follower's pole falls toward the 16 to 19 MHz crossover.
 
-The dominant-pole capacitor on the folded output was raised from 150 fF to 250 fF, which moves
-the crossover to 10 to 14 MHz. Tried on the same cut at code 0:
+Tried on the same cut at code 0:
 
 | change | tt | ss_cold | ff_cold |
 |---|---|---|---|
@@ -26,9 +25,14 @@ the crossover to 10 to 14 MHz. Tried on the same cut at code 0:
 | 200 fF | 63.3 deg | 59.5 deg | 62.5 deg |
 | 225 fF | 66.3 deg | 62.8 deg | 65.7 deg |
 | 250 fF | 68.8 deg | 65.6 deg | 68.2 deg |
+| 200 fF, follower at 30 uA | 67.7 deg | 64.6 deg | 67.1 deg |
+| 175 fF, follower at 40 uA | | 64.8 deg | 67.2 deg |
 
-A faster follower costs supply current and lifts the folded output by its larger Vgs, while the
-larger capacitor only slows a loop whose crossover is already twenty times the shaper's cutoff.
-The stability bench now cuts the static channel, so that the sign-off judges the loop on the
-extracted core at codes 0 and 31 and held at code 16, and the channel bench at its calibrated
-code.
+250 fF alone was taken through the whole sign-off (commit 9eec950). Every stability row held, but
+the slower amplifier moved the transistor pulse against the real-number model: the model's peak
+was 3.045 % off at ff_hot against the 3 % of model_match, its peaking time 3.044 % off at ff_cold,
+and the 8 fC hit after the release 1.025 % off at ss_cold. The follower at 30 uA with 200 fF,
+the follower current of the plan, keeps the crossover at 15 to 16 MHz and gave 2.90 % and 0.88 %
+on the last two, but the model's peaking time at ff_cold was still 3.08 % off. The model's
+second-order low-pass had about 30 ns less group delay than the transistors' at ff_cold, and it
+now has a first-order lag fitted with it (Real-number model, Equations).
