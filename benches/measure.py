@@ -346,6 +346,85 @@ def lowpass_cutoff_hz(omega0, quality):
     return omega0 * math.sqrt(share) / (2 * math.pi)
 
 
+def lagged_lowpass_fit(frequencies, responses):
+    """Gain, natural frequency (rad/s), quality factor and lag (s) of a second-order low-pass behind a
+    first-order one, g / ((1 + s/(w0 Q) + s^2/w0^2)(1 + s lag)), fitted to its complex response.
+
+    The lag is the denominator's real root; where all three roots are real it is the fastest."""
+    (gain, first, second, third), reference = _rational_fit(
+        frequencies, responses, lambda s, h: [1, -s * h, -s * s * h, -s ** 3 * h],
+        lambda x, s: 1 + x[1] * s + x[2] * s * s + x[3] * s ** 3, "low-pass")
+    if not (gain > 0 and first > 0 and second > 0 and third > 0):
+        raise MeasureError("the response is not a third-order low-pass")
+
+    def cubic(x):
+        return 1 + x * (first + x * (second + x * third))
+
+    # every root lies within the Cauchy bound, and the cubic is negative below its most negative root
+    low = -(1 + max(first, second, 1) / third)
+    high = 0.0
+    roots = []
+    steps = 4000
+    for k in range(steps):
+        a = low + (high - low) * k / steps
+        b = low + (high - low) * (k + 1) / steps
+        if cubic(a) * cubic(b) <= 0:
+            for _ in range(200):
+                middle = (a + b) / 2
+                if cubic(a) * cubic(middle) <= 0:
+                    b = middle
+                else:
+                    a = middle
+            roots.append((a + b) / 2)
+    if not roots:
+        raise MeasureError("the fitted low-pass has no real pole")
+    lag = -1 / min(roots)
+    quadratic_second = third / lag
+    quadratic_first = first - lag
+    if not (quadratic_first > 0 and quadratic_second > 0):
+        raise MeasureError("the fitted low-pass has no second-order section beside its lag")
+    return (gain, reference / math.sqrt(quadratic_second), math.sqrt(quadratic_second) / quadratic_first,
+            lag / reference)
+
+
+def lagged_lowpass_cutoff_hz(omega0, quality, lag):
+    """-3 dB frequency of a second-order low-pass (omega0 in rad/s, quality Q) behind a lag (s)."""
+    if not (omega0 > 0 and quality > 0 and lag >= 0):
+        raise MeasureError("a lagged low-pass needs a positive natural frequency and quality factor and no negative lag")
+
+    def power(omega):
+        u = (omega / omega0) ** 2
+        return 1 / (((1 - u) ** 2 + u / quality ** 2) * (1 + (omega * lag) ** 2))
+
+    # above its peak the gain falls monotonically, and the peak itself lies above -3 dB
+    low, high = 0.0, omega0
+    while power(high) >= 0.5:
+        high *= 2
+    for _ in range(200):
+        middle = (low + high) / 2
+        if power(middle) >= 0.5:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2 / (2 * math.pi)
+
+
+def natural_frequency_for_cutoff(cutoff, quality, lag):
+    """Natural frequency (rad/s) at which a second-order low-pass behind a lag has the given cutoff (Hz)."""
+    if not cutoff > 0:
+        raise MeasureError("a cutoff must be positive")
+    low, high = 2 * math.pi * cutoff / 16, 2 * math.pi * cutoff * 16
+    if not lagged_lowpass_cutoff_hz(low, quality, lag) < cutoff < lagged_lowpass_cutoff_hz(high, quality, lag):
+        raise MeasureError("no natural frequency gives that cutoff behind that lag")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if lagged_lowpass_cutoff_hz(middle, quality, lag) < cutoff:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def peak_time(rows):
     """Time of the largest value of a (time, value) waveform, at the vertex of the parabola through
     the largest sample and its two neighbours."""

@@ -7,8 +7,9 @@ import sys
 
 from channel_run import CSA_OUT, PERIOD, PLATE_B, ROOT, Setting, core_node, hit, simulate, static_channel
 from model_records import model_sources
-from measure import (MeasureError, cutoff_hz, decay_fit, error_pct, figures, highpass_zero_fit, local_peaks, lowpass_cutoff_hz,
-                     lowpass_fit, peak_time, polynomial_fit, read_table, require, reset_fit, rising_crossing)
+from measure import (MeasureError, cutoff_hz, decay_fit, error_pct, figures, highpass_zero_fit, lagged_lowpass_cutoff_hz,
+                     lagged_lowpass_fit, local_peaks, natural_frequency_for_cutoff, peak_time, polynomial_fit, read_table,
+                     require, reset_fit, rising_crossing)
 
 # the shaper's high-pass node, a port of the core
 HIGH_PASS = "xchannel.pz"
@@ -432,7 +433,7 @@ tran 1n {TRIAL_END + 0.1e-6}
     # holds in its own equation, so the fit takes it apart from the coupling
     result["floor"], result["coupling"], result["tau_hp"] = highpass_zero_fit(
         frequencies, [complex(row[1], row[3]) for row in rows])
-    _, result["omega0"], result["quality"] = lowpass_fit(frequencies, lowpass)
+    _, result["omega0"], result["quality"], result["lag"] = lagged_lowpass_fit(frequencies, lowpass)
     result["cutoff"] = cutoff_hz(frequencies, [abs(h) for h in lowpass])
     return result
 
@@ -609,11 +610,13 @@ def main():
     replica_gain, replica_slope = replica_gain_law(codes, gains, shaper_code)
 
     # capacitances referred to the ota units' gm at that code: tau_hp = (c_hp + c_hp_node)/G,
-    # w0 = G/sqrt(c_lp1 c_out) and Q = sqrt(c_out/c_lp1). the low-pass keeps the fitted Q and takes
-    # its w0 from the measured cutoff, because the fit trades the excess phase against the magnitude there
+    # w0 = G/sqrt(c_lp1 c_out) and Q = sqrt(c_out/c_lp1). the low-pass is fitted as a second-order
+    # section behind a first-order lag, which carries the excess phase that a second-order fit can
+    # only trade against the magnitude. it keeps the fitted Q and lag and takes its w0 from the
+    # measured cutoff
     section = shaper_units * gm[shaper_code]
-    quality, tau_hp, coupling = shaper["quality"], shaper["tau_hp"], shaper["coupling"]
-    omega0 = 2 * math.pi * shaper["cutoff"] / lowpass_cutoff_hz(2 * math.pi, quality)
+    quality, tau_hp, coupling, lag = shaper["quality"], shaper["tau_hp"], shaper["coupling"], shaper["lag"]
+    omega0 = natural_frequency_for_cutoff(shaper["cutoff"], quality, lag)
     values = {
         "time_step": TIME_STEP,
         "csa_gain": amplifier["csa_gain"],
@@ -634,6 +637,7 @@ def main():
         "c_hp_node": (1 - coupling) * tau_hp * section,
         "c_lp1": section / (omega0 * quality),
         "c_out": section * quality / omega0,
+        "lowpass_lag": lag,
         "c_rep": c_rep,
         "replica_gain": replica_gain,
         "replica_gain_slope": replica_slope,
@@ -653,7 +657,7 @@ def main():
 
     # the model's low-pass from its parameters, beside the one measured on the model
     equation_omega0 = shaper_units * gm[code] / math.sqrt(values["c_lp1"] * values["c_out"])
-    equation_cutoff = lowpass_cutoff_hz(equation_omega0, math.sqrt(values["c_out"] / values["c_lp1"]))
+    equation_cutoff = lagged_lowpass_cutoff_hz(equation_omega0, math.sqrt(values["c_out"] / values["c_lp1"]), lag)
 
     print(f"unit_ff = {unit * 1e15:.2f}")
     print(f"csa_gain_mv_per_fc = {amplifier['csa_gain'] * 1e-12:.4f}")
@@ -682,6 +686,7 @@ def main():
     print(f"f0_fit_mhz = {shaper['omega0'] / (2 * math.pi) / 1e6:.4f}")
     print(f"f0_mhz = {omega0 / (2 * math.pi) / 1e6:.4f}")
     print(f"quality = {quality:.4f}")
+    print(f"lowpass_lag_ns = {lag * 1e9:.2f}")
     print(f"coupling = {coupling:.4f}")
     print(f"highpass_floor = {shaper['floor']:.5f}")
     print(f"pole_zero_floor = {copies * reset_current / abs(reset_slope) / section:.5f}")

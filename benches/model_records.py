@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError, figures, inl_percent, lowpass_cutoff_hz, require
+from measure import MeasureError, figures, inl_percent, lagged_lowpass_cutoff_hz, require
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ROOT / "model/sources.f"
@@ -44,13 +44,14 @@ def write_parameters(path, values, heading):
 
 
 def model_cutoff_hz(values, code):
-    """-3 dB frequency of the model's low-pass at a code: w0 = G/sqrt(c_lp1 c_out), Q = sqrt(c_out/c_lp1)."""
-    missing = [name for name in ("shaper_units", f"gm_{code}", "c_lp1", "c_out") if name not in values]
+    """-3 dB frequency of the model's low-pass at a code: w0 = G/sqrt(c_lp1 c_out), Q = sqrt(c_out/c_lp1),
+    behind its lag."""
+    missing = [name for name in ("shaper_units", f"gm_{code}", "c_lp1", "c_out", "lowpass_lag") if name not in values]
     if missing:
         raise MeasureError("parameters missing: " + ", ".join(missing))
     section = values["shaper_units"] * values[f"gm_{code}"]
     omega0 = section / math.sqrt(values["c_lp1"] * values["c_out"])
-    return lowpass_cutoff_hz(omega0, math.sqrt(values["c_out"] / values["c_lp1"]))
+    return lagged_lowpass_cutoff_hz(omega0, math.sqrt(values["c_out"] / values["c_lp1"]), values["lowpass_lag"])
 
 
 def model_sources():
@@ -161,6 +162,7 @@ def channel_parameters(values, sigmas, draw):
     channel["time_step"] = MISMATCH_TIME_STEP
     channel["c_lp1"] = values["c_lp1"] / (omega0 * quality)
     channel["c_out"] = values["c_out"] * quality / omega0
+    channel["lowpass_lag"] = values["lowpass_lag"] / omega0
     channel["c_hp"] = values["c_hp"] * tau / omega0
     channel["c_hp_node"] = values["c_hp_node"] * tau / omega0
     channel["replica_gain"] = values["replica_gain"] * omega0 * tracking

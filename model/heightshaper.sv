@@ -54,7 +54,7 @@ module heightshaper_model #(
     real time_step, csa_gain, csa_rise, csa_ceiling;
     real reset_current, reset_slope, follower_current, clamp_level, clamp_conductance;
     real servo_rate, servo_current, servo_slope, servo_offset, pole_zero_ratio;
-    real shaper_units, c_hp, c_hp_node, c_lp1, c_out, c_rep;
+    real shaper_units, c_hp, c_hp_node, c_lp1, c_out, lowpass_lag, c_rep;
     real replica_gain, replica_gain_slope, replica_code, replica_offset, divider_step, divider_threshold;
     real comparator_kick, comparator_offset;
     real gm_table [0:31], gm2_table [0:31], gm3_table [0:31];
@@ -83,6 +83,7 @@ module heightshaper_model #(
         c_hp_node = value("c_hp_node");
         c_lp1 = value("c_lp1");
         c_out = value("c_out");
+        lowpass_lag = value("lowpass_lag");
         c_rep = value("c_rep");
         replica_gain = value("replica_gain");
         replica_gain_slope = value("replica_gain_slope");
@@ -187,6 +188,7 @@ module heightshaper_model #(
         .c_hp_node   (c_hp_node),
         .c_lp1       (c_lp1),
         .c_out       (c_out),
+        .lag         (lowpass_lag),
         .out         (out)
     );
 

@@ -30,7 +30,7 @@ module model_run;
     shaper probe (
         .tick(dut.tick), .time_step(dut.time_step), .in(drive), .pole_zero(0.0), .units(dut.shaper_units),
         .gm(dut.gm), .gm2(dut.gm2), .gm3(dut.gm3), .c_hp(dut.c_hp), .c_hp_node(dut.c_hp_node),
-        .c_lp1(dut.c_lp1), .c_out(dut.c_out), .out(probe_out));
+        .c_lp1(dut.c_lp1), .c_out(dut.c_out), .lag(dut.lowpass_lag), .out(probe_out));
 
     // out over hp at one frequency in MHz, from their swings over two periods after settling
     task automatic lowpass_gain(input real frequency, output real gain);

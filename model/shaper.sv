@@ -13,10 +13,11 @@ module shaper (
     input  real  c_hp_node,
     input  real  c_lp1,
     input  real  c_out,
+    input  real  lag,
     output real  out
 );
 
-    real hp = 0.0, lp1 = 0.0, in_last = 0.0;
+    real hp = 0.0, lp1 = 0.0, lp2 = 0.0, in_last = 0.0;
 
     initial out = 0.0;
 
@@ -45,12 +46,14 @@ module shaper (
 
     // high-pass: c_hp from in to hp, c_hp_node from hp to ground, ota0 from hp to vmid, and the
     // pole-zero current into hp
-    // low-pass: ota1 drives c_lp1 from hp - out, ota2 drives c_out from lp1 - out
+    // low-pass: ota1 drives c_lp1 from hp - lp2, ota2 drives c_out from lp1 - lp2
+    // out: lp2 behind the first-order lag that holds the real shaper's excess phase
     always @(posedge tick) begin
         hp <= hp + (c_hp * (in - in_last) + time_step * (section(-hp) + pole_zero)) / (c_hp + c_hp_node);
         in_last <= in;
-        lp1 <= lp1 + time_step * section(hp - out) / c_lp1;
-        out <= out + time_step * section(lp1 - out) / c_out;
+        lp1 <= lp1 + time_step * section(hp - lp2) / c_lp1;
+        lp2 <= lp2 + time_step * section(lp1 - lp2) / c_out;
+        out <= (lag > time_step) ? out + time_step * (lp2 - out) / lag : lp2;
     end
 
 endmodule

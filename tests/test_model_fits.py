@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import model  # noqa: E402
 from measure import (MeasureError, cutoff_hz, decay_fit, error_pct, highpass_fit, least_squares,  # noqa: E402
-                     lowpass_cutoff_hz, lowpass_fit, peak_time, polynomial_fit, reset_fit, rising_crossing)
+                     lowpass_cutoff_hz, lowpass_fit, peak_time, polynomial_fit, reset_fit, rising_crossing,
+                     lagged_lowpass_fit, lagged_lowpass_cutoff_hz, natural_frequency_for_cutoff)
 
 
 def decades(start, stop, per_decade=20):
@@ -399,3 +400,52 @@ def test_delivered_gain_undoes_the_rise_and_the_coupling():
         model.delivered_gain(dict(amplifier, high_pass_decay=10e-9), 0.985)
     with pytest.raises(MeasureError):
         model.delivered_gain(amplifier, 0.0)
+
+
+def lagged(frequencies, gain, omega0, quality, lag):
+    return [value / (1 + 2j * math.pi * f * lag) for f, value in zip(frequencies, lowpass(frequencies, gain, omega0, quality))]
+
+
+@pytest.mark.parametrize("quality, lag", [(0.79, 33e-9), (0.6, 10e-9), (1 / math.sqrt(2), 80e-9)])
+def test_lagged_lowpass_fit_known_section(quality, lag):
+    frequencies = decades(1e4, 2e6)
+    omega0 = 2 * math.pi * 0.98e6
+    gain, natural, found, found_lag = lagged_lowpass_fit(frequencies, lagged(frequencies, 0.998, omega0, quality, lag))
+    assert gain == pytest.approx(0.998, rel=1e-6)
+    assert natural == pytest.approx(omega0, rel=1e-6)
+    assert found == pytest.approx(quality, rel=1e-6)
+    assert found_lag == pytest.approx(lag, rel=1e-5)
+
+
+def test_lagged_lowpass_fit_rejects_a_highpass_and_garbled_input():
+    frequencies = decades(1e4, 2e6)
+    with pytest.raises(MeasureError):
+        lagged_lowpass_fit(frequencies, highpass(frequencies, 1, 337e-9))
+    with pytest.raises(MeasureError):
+        lagged_lowpass_fit(frequencies[:3], lagged(frequencies[:3], 1, 6e6, 0.7, 30e-9))
+    with pytest.raises(MeasureError):
+        lagged_lowpass_fit(frequencies, [float("nan")] * len(frequencies))
+
+
+def test_lagged_cutoff_without_a_lag_is_the_sections_own():
+    for quality in (0.5, 1 / math.sqrt(2), 0.79, 1.2):
+        assert lagged_lowpass_cutoff_hz(2 * math.pi * 1e6, quality, 0) == pytest.approx(
+            lowpass_cutoff_hz(2 * math.pi * 1e6, quality), rel=1e-9)
+
+
+def test_lagged_cutoff_of_a_lag_alone_and_behind_a_section():
+    # a section far above the lag leaves the lag's own corner, 1/(2 pi lag)
+    assert lagged_lowpass_cutoff_hz(2 * math.pi * 1e9, 0.5, 1e-6) == pytest.approx(1 / (2 * math.pi * 1e-6), rel=1e-3)
+    behind = lagged_lowpass_cutoff_hz(2 * math.pi * 1e6, 1 / math.sqrt(2), 33e-9)
+    assert 0.95e6 < behind < 0.99e6
+    with pytest.raises(MeasureError):
+        lagged_lowpass_cutoff_hz(2 * math.pi * 1e6, 0.7, -1e-9)
+
+
+def test_natural_frequency_for_cutoff_inverts_the_cutoff():
+    for quality, lag in ((0.79, 33e-9), (0.5, 0), (1.2, 10e-9)):
+        omega0 = natural_frequency_for_cutoff(1.06e6, quality, lag)
+        assert lagged_lowpass_cutoff_hz(omega0, quality, lag) == pytest.approx(1.06e6, rel=1e-9)
+    assert natural_frequency_for_cutoff(1.06e6, 0.79, 33e-9) > natural_frequency_for_cutoff(1.06e6, 0.79, 0)
+    with pytest.raises(MeasureError):
+        natural_frequency_for_cutoff(0, 0.79, 33e-9)

@@ -31,20 +31,30 @@ def test_read_parameters_rejects_garbled_lines(tmp_path):
 
 def test_model_cutoff_of_a_butterworth_section():
     # c_out = c_lp1 / 2 gives Q = 1/sqrt(2), whose cutoff is w0 = G / sqrt(c_lp1 c_out)
-    values = {"shaper_units": 2, "gm_16": 26e-6, "c_lp1": 12e-12, "c_out": 6e-12}
+    values = {"shaper_units": 2, "gm_16": 26e-6, "c_lp1": 12e-12, "c_out": 6e-12, "lowpass_lag": 0.0}
     expected = 2 * 26e-6 / math.sqrt(72e-24) / (2 * math.pi)
-    assert model_records.model_cutoff_hz(values, 16) == pytest.approx(expected, rel=1e-12)
-    assert model_records.model_cutoff_hz(dict(values, gm_16=52e-6), 16) == pytest.approx(2 * expected, rel=1e-12)
+    assert model_records.model_cutoff_hz(values, 16) == pytest.approx(expected, rel=1e-9)
+    assert model_records.model_cutoff_hz(dict(values, gm_16=52e-6), 16) == pytest.approx(2 * expected, rel=1e-9)
+
+
+def test_model_cutoff_falls_behind_a_lag():
+    values = {"shaper_units": 2, "gm_16": 26e-6, "c_lp1": 12e-12, "c_out": 6e-12, "lowpass_lag": 0.0}
+    alone = model_records.model_cutoff_hz(values, 16)
+    lagged = model_records.model_cutoff_hz(dict(values, lowpass_lag=30e-9), 16)
+    assert 0.9 * alone < lagged < 0.99 * alone
 
 
 def test_model_cutoff_needs_its_code():
     with pytest.raises(MeasureError):
-        model_records.model_cutoff_hz({"shaper_units": 2, "c_lp1": 12e-12, "c_out": 6e-12}, 3)
+        model_records.model_cutoff_hz({"shaper_units": 2, "c_lp1": 12e-12, "c_out": 6e-12, "lowpass_lag": 0.0}, 3)
+    with pytest.raises(MeasureError):
+        model_records.model_cutoff_hz({"shaper_units": 2, "gm_3": 26e-6, "c_lp1": 12e-12, "c_out": 6e-12}, 3)
 
 
 def test_channel_parameters_without_spread_keep_the_corner():
     values = {"c_lp1": 12e-12, "c_out": 7e-12, "c_hp": 17e-12, "c_hp_node": 0.1e-12, "replica_gain": 0.88,
-              "replica_gain_slope": -0.002, "comparator_offset": 0.0, "time_step": 0.25e-9, "gm_16": 26e-6}
+              "replica_gain_slope": -0.002, "comparator_offset": 0.0, "time_step": 0.25e-9, "gm_16": 26e-6,
+              "lowpass_lag": 30e-9}
     sigmas = {"omega0": 0, "quality": 0, "tau": 0, "tracking": 0, "offset": 0}
     channel = model_records.channel_parameters(values, sigmas, random.Random(1))
     assert channel == dict(values, time_step=model_records.MISMATCH_TIME_STEP)
@@ -52,7 +62,8 @@ def test_channel_parameters_without_spread_keep_the_corner():
 
 def test_channel_parameters_move_the_cutoff_and_the_replica_together():
     values = {"c_lp1": 12e-12, "c_out": 7e-12, "c_hp": 17e-12, "c_hp_node": 0.1e-12, "replica_gain": 0.88,
-              "replica_gain_slope": -0.002, "comparator_offset": 0.0, "time_step": 0.25e-9, "gm_16": 26e-6, "shaper_units": 2}
+              "replica_gain_slope": -0.002, "comparator_offset": 0.0, "time_step": 0.25e-9, "gm_16": 26e-6, "shaper_units": 2,
+              "lowpass_lag": 30e-9}
     sigmas = {"omega0": 0.05, "quality": 0, "tau": 0, "tracking": 0, "offset": 0}
     for seed in range(5):
         channel = model_records.channel_parameters(values, sigmas, random.Random(seed))

@@ -42,6 +42,7 @@ FIXED = {
     "c_hp_node": 0.3e-12,
     "c_lp1": 2 * C_OUT,
     "c_out": C_OUT,
+    "lowpass_lag": 0.0,
     "c_rep": C_REP,
     "replica_gain": REPLICA_GAIN,
     "replica_gain_slope": 0.0,

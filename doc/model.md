@@ -86,11 +86,18 @@ in use is
 
     i(v) = shaper_units (gm v + gm2 v² + gm3 v³)
 
-OTA0 loads hp as a resistor to vmid, OTA1 drives C_lp1 and OTA2 drives C_out.
+OTA0 loads hp as a resistor to vmid, OTA1 drives C_lp1 and OTA2 drives C_out, and out follows
+the second integrator's node lp2 through a first-order lag.
 
     (c_hp + c_hp_node) dv_hp/dt = c_hp dv_csa/dt + i(−v_hp) + i_pz
-    c_lp1 dv_lp1/dt = i(v_hp − v_out)
-    c_out dv_out/dt = i(v_lp1 − v_out)
+    c_lp1 dv_lp1/dt = i(v_hp − v_lp2)
+    c_out dv_lp2/dt = i(v_lp1 − v_lp2)
+    lowpass_lag dv_out/dt = v_lp2 − v_out
+
+The lag holds the transistor low-pass's excess phase, which a second-order section can only trade
+against its magnitude. At ff_cold the measured low-pass has 238 ns of group delay at 10 kHz, a
+second-order section with the same cutoff and fitted Q 207 ns, and the fitted section behind a
+33 ns lag 239 ns (model bench at ff_cold, 200 fF charge amplifier).
 
 The replica integrates while rep_reset and strobe are low, and is cleared while rep_reset is
 high. The chop swaps the OTA's inputs and C_rep's plates together, so the step keeps its sign,
@@ -119,7 +126,7 @@ against a ceiling of 0.69 V), but never within the range of the fit. The replica
 the step and its offset, and keeps the plain cubic.
 
 For a Butterworth check, the low-pass has ω0 = G/√(c_lp1 c_out) and Q = √(c_out/c_lp1) with
-G = shaper_units gm, and the high-pass has τ_hp = (c_hp + c_hp_node)/G.
+G = shaper_units gm, behind its lag, and the high-pass has τ_hp = (c_hp + c_hp_node)/G.
 
 ## Parameters
 
@@ -144,7 +151,8 @@ name stops the model with `$fatal`.
 | clamp_conductance | S | clamp's conductance above its turn-on | 0 (no clamp) |
 | shaper_units | | OTA units a shaper section | count of the first integrator's units in `spice/shaper.sp` |
 | c_hp, c_hp_node | F | high-pass coupling and hp to ground | fit of v(hp)/v(csa_out) to (g + k s τ)/(1 + s τ), 10 kHz to 2 MHz, with k = c_hp/(c_hp + c_hp_node); g is the pole-zero copies' conductance over G, which the model holds in its own equation, and the bench prints it (`highpass_floor`) beside the model's N I_0/(s G) (`pole_zero_floor`) |
-| c_lp1, c_out | F | first and second integrator | Q from the fit of v(out)/v(hp), 10 kHz to 2 MHz, ω0 from the -3 dB point of the same response |
+| c_lp1, c_out | F | first and second integrator | Q from the fit of v(out)/v(hp), 10 kHz to 2 MHz, to a second-order section behind a first-order lag, ω0 such that the section and the lag together have the -3 dB point of the same response |
+| lowpass_lag | s | excess phase of the low-pass | the real pole of the same fit |
 | c_rep | F | integration capacitor | unit count of `spice/replica.sp` times one cap_cmim unit |
 | replica_gain | | integrated voltage against the model's own drive at replica_code, offset and curvature included | straight line through replica trials at three codes |
 | replica_gain_slope | 1/code | change of replica_gain per code | the same line |
@@ -176,10 +184,11 @@ sign-off gives, from the blocks that it lists in `cell`, the core extracted:
    exp(−t/τ_f), so each trial slope gives τ_f from a straight line through its logarithm, and the
    slope whose decay fits csa_out best is refined by golden-section search.
 4. At the code that this trial predicts, the .ac of the static channel gives the high-pass and
-   the low-pass, each fitted to its ideal section in Levy's form with Sanathanan-Koerner
-   weighting, and the low-pass's -3 dB point. The fitted time constants become capacitances
-   referred to gm at that code, with the low-pass's natural frequency set so that its cutoff at
-   the fitted Q is the measured one. Operating points of the static channel at the same code
+   the low-pass, the high-pass fitted to its ideal section and the low-pass to a second-order
+   section behind a first-order lag, both in Levy's form with Sanathanan-Koerner weighting, and
+   the low-pass's -3 dB point. The fitted time constants become capacitances referred to gm at
+   that code, with the low-pass's natural frequency set so that its cutoff at the fitted Q and lag
+   is the measured one. Operating points of the static channel at the same code
    with 0 and ±5 nA at the input give csa_out's standing shifts, from which the servo's offset is
    taken.
 5. Replica trials at that code and at codes 4 below and above it (kept inside 0 to 31) each give
