@@ -19,6 +19,9 @@ def core_at(setting, code):
                        for bit, value in zip((4, 3, 2, 1, 0), bits))
     return f"""
 .param powered=1 clocked=0 clock_cycles=1 t_release=1n
+* a shunt of 1e12 ohm on every node: without it gmin stepping met a singular matrix at ff_cold and
+* code 1 before it converged. it moves the cutoff by a few ppm
+.options rshunt=1e12
 
 * core with its tuning, the replica in reset as after calibration
 xcore csa_out pz out vmid itail v_hi v_lo v_int ib_buf rep_reset chop strobe plate_b vdd 0 core
