@@ -80,6 +80,10 @@ xdac_load_open ib_dac_open ib_dac_open vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xbuf_load_open ib_buf_open ib_buf_open vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xbuffer_open hold_open vdd vdd 0 sg13g2_buf_1
 xamplifier_open in_open follower_open hold_open ib_open vdd 0 csa_amplifier
+* the fold node's usual level as a start for every operating point of the deck. without it the
+* first transient stopped on a time step too small at ff_hot (ib_open), and at tt the held loop's
+* operating point at code 31 left the open amplifier with its fold node at the floor
+.nodeset v(xamplifier_open.fold)={vdd-0.18}
 * boost low: the loop in the rest of hold, after the start-up boost, or outside hold
 xfeedback_open in_open return_open pz_open cz_open czref_open nsink_open hold_open 0 ib_open vdd 0 csa_feedback
 xservo_open in_open cz_open czref_open nsink_open hold_open vdd 0 csa_servo
@@ -146,6 +150,10 @@ set level = $&level
 * the held channel is released for these operating points, which do not need it: held, its
 * operating point at code 0 did not converge at ss cold
 alter @vhold[pwl] = [ 0 0 1e-6 0 ]
+* the ramp channel is powered for them too: with its supply at 0 V gmin stepping failed at code 31
+* and ngspice's transient fallback left the open amplifier at a rail (tt, ss_cold and ff_hot)
+alter @vsupply_ramp[pwl] = [ 0 $level 1e-6 $level ]
+alter @iref_ramp[pwl] = [ 0 10e-6 1e-6 10e-6 ]
 alter vbit4 dc=0
 ac dec 50 1 1g
 let held_loop = -v(follower_open) / v(return_open)
