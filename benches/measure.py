@@ -324,28 +324,6 @@ def highpass_zero_fit(frequencies, responses):
     return floor, gain_tau / tau, tau / reference
 
 
-def lowpass_fit(frequencies, responses):
-    """Gain, natural frequency (rad/s) and quality factor of a second-order low-pass
-    g / (1 + s/(w0 Q) + s^2/w0^2), fitted to its complex response."""
-    (gain, first, second), reference = _rational_fit(frequencies, responses, lambda s, h: [1, -s * h, -s * s * h],
-                                                     lambda x, s: 1 + x[1] * s + x[2] * s * s, "low-pass")
-    if not (gain > 0 and first > 0 and second > 0):
-        raise MeasureError("the response is not a second-order low-pass")
-    return gain, reference / math.sqrt(second), math.sqrt(second) / first
-
-
-def lowpass_cutoff_hz(omega0, quality):
-    """-3 dB frequency of a second-order low-pass with natural frequency omega0 (rad/s) and quality Q.
-
-    |H|^2 = 1/((1 - u)^2 + u/Q^2) = 1/2 with u = (w/w0)^2.
-    """
-    if not (omega0 > 0 and quality > 0):
-        raise MeasureError("a low-pass needs a positive natural frequency and quality factor")
-    damping = 1 / quality ** 2 - 2
-    share = (-damping + math.sqrt(damping ** 2 + 4)) / 2
-    return omega0 * math.sqrt(share) / (2 * math.pi)
-
-
 def lagged_lowpass_fit(frequencies, responses):
     """Gain, natural frequency (rad/s), quality factor and lag (s) of a second-order low-pass behind a
     first-order one, g / ((1 + s/(w0 Q) + s^2/w0^2)(1 + s lag)), fitted to its complex response.

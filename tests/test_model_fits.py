@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import model  # noqa: E402
 from measure import (MeasureError, cutoff_hz, decay_fit, error_pct, highpass_fit, least_squares,  # noqa: E402
-                     lowpass_cutoff_hz, lowpass_fit, peak_time, polynomial_fit, reset_fit, rising_crossing,
-                     lagged_lowpass_fit, lagged_lowpass_cutoff_hz, natural_frequency_for_cutoff)
+                     peak_time, polynomial_fit, reset_fit, rising_crossing, lagged_lowpass_fit, lagged_lowpass_cutoff_hz,
+                     natural_frequency_for_cutoff)
 
 
 def decades(start, stop, per_decade=20):
@@ -114,26 +114,6 @@ def test_highpass_fit_rejects_a_lowpass_and_garbled_input():
         highpass_fit(frequencies, [0j] * len(frequencies))
 
 
-@pytest.mark.parametrize("quality", [0.5, 1 / math.sqrt(2), 0.79, 1.2])
-def test_lowpass_fit_known_section(quality):
-    frequencies = decades(1e4, 2e6)
-    omega0 = 2 * math.pi * 0.85e6
-    gain, natural, found = lowpass_fit(frequencies, lowpass(frequencies, 0.997, omega0, quality))
-    assert gain == pytest.approx(0.997, rel=1e-9)
-    assert natural == pytest.approx(omega0, rel=1e-9)
-    assert found == pytest.approx(quality, rel=1e-9)
-
-
-def test_lowpass_fit_rejects_a_highpass_and_garbled_input():
-    frequencies = decades(1e4, 2e6)
-    with pytest.raises(MeasureError):
-        lowpass_fit(frequencies, highpass(frequencies, 1, 337e-9))
-    with pytest.raises(MeasureError):
-        lowpass_fit([-f for f in frequencies], lowpass(frequencies, 1, 6e6, 0.7))
-    with pytest.raises(MeasureError):
-        lowpass_fit(frequencies, [float("nan")] * len(frequencies))
-
-
 def test_predicted_code_follows_the_search():
     gm = [20e-6 * 1.027 ** code for code in range(32)]
     # the highest code whose integrated ratio stays under the target
@@ -153,24 +133,25 @@ def test_capacitor_units_of_the_shaper():
 
 def test_lowpass_cutoff_of_known_sections():
     omega0 = 2 * math.pi * 1e6
-    assert lowpass_cutoff_hz(omega0, 1 / math.sqrt(2)) == pytest.approx(1e6, rel=1e-12)
+    assert lagged_lowpass_cutoff_hz(omega0, 1 / math.sqrt(2), 0) == pytest.approx(1e6, rel=1e-9)
     # critically damped: two poles at w0, -3 dB where 1 + u = sqrt(2)
-    assert lowpass_cutoff_hz(omega0, 0.5) == pytest.approx(1e6 * math.sqrt(math.sqrt(2) - 1), rel=1e-12)
-    assert lowpass_cutoff_hz(omega0, 0.79) > 1.05e6
+    assert lagged_lowpass_cutoff_hz(omega0, 0.5, 0) == pytest.approx(1e6 * math.sqrt(math.sqrt(2) - 1), rel=1e-9)
+    assert lagged_lowpass_cutoff_hz(omega0, 0.79, 0) > 1.05e6
 
 
-def test_lowpass_cutoff_matches_the_fitted_response():
+def test_lowpass_cutoff_matches_the_response():
     frequencies = decades(1e4, 2e7, 400)
     omega0, quality = 2 * math.pi * 0.85e6, 0.79
-    magnitudes = [abs(h) for h in lowpass(frequencies, 1, omega0, quality)]
-    assert lowpass_cutoff_hz(omega0, quality) == pytest.approx(cutoff_hz(frequencies, magnitudes), rel=1e-3)
+    for lag in (0, 33e-9):
+        magnitudes = [abs(h) for h in lagged(frequencies, 1, omega0, quality, lag)]
+        assert lagged_lowpass_cutoff_hz(omega0, quality, lag) == pytest.approx(cutoff_hz(frequencies, magnitudes), rel=1e-3)
 
 
 def test_lowpass_cutoff_rejects_bad_sections():
     with pytest.raises(MeasureError):
-        lowpass_cutoff_hz(-1e6, 0.7)
+        lagged_lowpass_cutoff_hz(-1e6, 0.7, 0)
     with pytest.raises(MeasureError):
-        lowpass_cutoff_hz(1e6, 0)
+        lagged_lowpass_cutoff_hz(1e6, 0, 0)
 
 
 def test_section_units_of_the_shaper():
@@ -425,12 +406,6 @@ def test_lagged_lowpass_fit_rejects_a_highpass_and_garbled_input():
         lagged_lowpass_fit(frequencies[:3], lagged(frequencies[:3], 1, 6e6, 0.7, 30e-9))
     with pytest.raises(MeasureError):
         lagged_lowpass_fit(frequencies, [float("nan")] * len(frequencies))
-
-
-def test_lagged_cutoff_without_a_lag_is_the_sections_own():
-    for quality in (0.5, 1 / math.sqrt(2), 0.79, 1.2):
-        assert lagged_lowpass_cutoff_hz(2 * math.pi * 1e6, quality, 0) == pytest.approx(
-            lowpass_cutoff_hz(2 * math.pi * 1e6, quality), rel=1e-9)
 
 
 def test_lagged_cutoff_of_a_lag_alone_and_behind_a_section():
