@@ -26,42 +26,44 @@ netlist in every bench that holds it. The other blocks are simulated from their 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit f97aeb7 (SIGNOFF PASS for the
-drawn core, SIGNOFF FAIL for the channel; see `doc/datasheet.md`, Sources of the figures). In the
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 84c5b37 (SIGNOFF PASS for the
+drawn core, SIGNOFF OPEN for the channel; see `doc/datasheet.md`, Sources of the figures). In the
 view column, core means the core from its extracted layout with the other blocks from their
 schematics, and schematic means every block from its schematic. `doc/datasheet.md` gives every
 corner and the figures that no limit bounds.
 
 | figure | tt | worst corner | limit | bench, view | met |
 |---|---|---|---|---|---|
-| peak for 4 fC after calibration | 38.5 mV | 34.2 mV (ss_hot) | 25 to 45 mV at tt, 20 to 50 mV | channel, core | yes |
+| peak for 4 fC after calibration | 38.6 mV | 34.3 mV (ss_hot) | 25 to 45 mV at tt, 20 to 50 mV | channel, core | yes |
 | calibration time | 97.5 periods | 97.5 periods | at most 120 | channel, core | yes |
 | low-pass cutoff after calibration | 1.020 MHz | 1.060 MHz (ff_cold) | 0.94 to 1.06 MHz | channel, core | yes |
 | low-pass cutoff, 8 mismatch samples at tt | 0.977 to 1.036 MHz | | 0.94 to 1.06 MHz | cutoff, core | yes |
-| ENC, 2 pF, with the pixel counter | 182.1 e | 238.5 e (ff_hot) | at most 250 e | channel, core | yes |
-| INL, 0.5 to 8 fC | 0.028 % FS | 0.219 % FS (ff_hot) | at most 1 % FS | channel, core | yes |
+| ENC, 2 pF, with the pixel counter | 182.0 e | 238.3 e (ff_hot) | at most 250 e | channel, core | yes |
+| INL, 0.5 to 8 fC | 0.043 % FS | 0.198 % FS (ff_hot) | at most 1 % FS | channel, core | yes |
 | supply rejection at 1 MHz, core | 45.9 dB | 39.7 dB (ss_hot) | at least 35 dB | psrr and core_psrr, core | yes |
-| power | 0.495 mW | | at most 0.6 mW at tt | channel, core | yes |
-| charge amplifier phase margin, codes 0 and 31 | 75.1 deg | 71.8 deg (ss_cold) | at least 60 deg | stability, schematic | yes |
+| power | 0.508 mW | | at most 0.6 mW at tt | channel, core | yes |
+| charge amplifier phase margin, codes 0 and 31 | 67.7 deg | 64.6 deg (ss_cold) | at least 60 deg | stability, core | yes |
+| charge amplifier phase margin, codes 0 and 31 and held (own row) | 67.7 deg | 64.6 deg (ss_cold) | at least 60 deg | stability, core | yes |
+| charge amplifier phase margin at the calibrated code (own row) | 71.0 deg | 67.8 deg (ff_cold) | at least 60 deg | channel, core | yes |
 | worst OTA phase margin, codes 0 and 31 | 85.8 deg | 84.6 deg (ff_cold) | at least 60 deg | stability, schematic | yes |
 | OTA bias after supply ramps | 100 % | 100 % | 97 to 103 % | startup, schematic | yes |
-| model peak against the transistors | 1.02 % | 2.47 % (ff_hot) | within 3 % | model, model and core | yes |
+| model peak against the transistors | 0.72 % | 2.24 % (ff_hot) | within 3 % | model, model and core | yes |
 | logic testbench failures | 0 | | none | logic, RTL | yes |
 | unknown logic outputs after reset, RTL and routed netlist | 0 | | none | logic, RTL and netlist | yes |
 | logic slack with a 5 % derate, setup and hold | 18.08 ns, 0.20 ns | slow for setup, fast for hold | at least 0 | flow, routed netlist | yes |
 | logic route violations | 0 | | none | flow, routed netlist | yes |
-| 4 fC peak with 5 nA of leakage, either sign (own row) | 0.39 % | 0.47 % (ff_hot) | at most 2 % | counting, core | yes |
-| 4 fC peaks at 333 kcps, each from out just before it (own row) | 0.23 % | 0.31 % (ss_hot) | at most 1 % | counting, core | yes |
-| 4 fC hit 20 us after 80 fC (own row) | 0.008 % | 0.059 % (ss_hot) | at most 1 % | counting, core | yes |
+| 4 fC peak with 5 nA of leakage, either sign (own row) | 0.44 % | 0.47 % (ss_hot) | at most 2 % | counting, core | yes |
+| 4 fC peaks at 333 kcps, each from out just before it (own row) | 0.28 % | 0.36 % (ss_hot) | at most 1 % | counting, core | yes |
+| 4 fC hit 20 us after 80 fC (own row) | 0.005 % | 0.061 % (ss_hot) | at most 1 % | counting, core | yes |
 | baseline step for one code (own row) | 0.023 mV | 0.030 mV (ss_hot) | at most 0.2 mV | counting, core | yes |
 | calibrated code (own row) | 16 | 3 (ff_cold), 29 (ss_hot) | 2 to 29 | channel, core | yes, but missed at ss_hot when the last trials end at the comparator's switching point |
-| 8 fC hit 1.75 us after done (own row) | 0.08 % | 3.27 % (ff_hot) | at most 1 % | channel, core | no |
+| 8 fC hit 1.75 us after done (own row) | 0.07 % | 3.47 % (ff_hot) | at most 1 % | channel, core | no |
 | model's own calibrated cutoff (own row) | 1.022 MHz | 1.061 MHz (ff_cold) | 0.94 to 1.06 MHz | model, model | no |
 
 The stretch goals are missed. ENC is above 180 e at tt, ss_hot and ff_hot, and the core's supply
 rejection is below 45 dB at ss_cold, ss_hot and ff_hot. The two missed rows, the planted divider
 fault that one of them judges, and the parts not built yet are listed in `signoff/pending` with
-their reasons. The run took 4242 s on 8 cores, against 30 minutes allowed for CI.
+their reasons. The run took 3472 s on 8 cores, against 30 minutes allowed for CI.
 
 ## Use
 

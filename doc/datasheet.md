@@ -14,23 +14,23 @@ search sets that code so that a chopped replica of one OTA unit, integrating a f
 cap_cmim capacitor for 16 clock periods, reaches a threshold taken from the same rppd divider.
 
 The core (the shaper with its replica, 0.275 mm²) is drawn by `layout/core.py`, passes DRC and
-LVS, and is simulated from its extracted netlist in the channel, cutoff and psrr testbenches. The
-charge amplifier, bias, DAC, divider and comparator are simulated from their schematics, and the
-calibration logic (`rtl/cal_sar.sv`) runs in Icarus through d_cosim behind kit stdcell buffers.
+LVS, and is simulated from its extracted netlist in every testbench that holds it (channel, cutoff,
+psrr, counting, model and stability). The charge amplifier, bias, DAC, divider and comparator are
+simulated from their schematics, and the calibration logic (`rtl/cal_sar.sv`) runs in Icarus
+through d_cosim behind kit stdcell buffers.
 
 ## Sources of the figures
 
 Unless a row says otherwise, every figure comes from the sign-off run of `.ci/run` on a clean
-clone of commit f97aeb7, with an empty HOME. That run ended SIGNOFF PASS for the drawn core
-(`signoff/heightshaper_core.toml`) and SIGNOFF FAIL for the channel (`signoff/heightshaper.toml`),
-and took 4242 s, more than twice the 30 minutes that CI is allowed (2134 s for the channel's rows
-and 1899 s for its planted faults). The channel failed on two rows, the 8 fC hit after the release
-at ff_hot and the model's own cutoff at ff_cold, on the planted divider fault, which that cutoff
-row judges and which the sign-off therefore counts as unable to catch anything, and on two
-pending rows under which nothing failed any more (the model's leakage and recovery rows). The
-pending list was corrected after that run, without a new run: the two missed rows and the fault
-are listed, and the two met rows are gone. Every plot is drawn by `doc/plots.py` from the tables that the
-testbenches wrote in that run (`make plots`).
+clone of commit 84c5b37, with an empty HOME. That run ended SIGNOFF PASS for the drawn core
+(`signoff/heightshaper_core.toml`) and SIGNOFF OPEN for the channel (`signoff/heightshaper.toml`),
+and took 3472 s against the 30 minutes that CI is allowed (1795 s for the channel's rows and
+1490 s for its planted faults). Everything that failed in it is listed in `signoff/pending`: the
+8 fC hit after the release at ff_hot, the model's own cutoff at ff_cold, and the planted divider
+fault, which that cutoff row judges and which the sign-off therefore counts as unable to catch
+anything. The commit after it only removes two fitting functions that no bench used any more,
+with their tests, which `make test` ran. Every plot is drawn by `doc/plots.py` from the tables
+that the testbenches wrote in that run (`make plots`).
 
 The view column names what was simulated.
 
@@ -103,8 +103,8 @@ and ends at code 16, and done rises at 15.75 us.
 After a 1 us supply ramp the channel takes hits once done is high. After a 100 us ramp it is not
 ready when done rises, since out's baseline is then still well above vmid, and the wait that it
 needs has not been measured. An 8 fC hit 1.75 us after done differs from the same hit
-at the static code by 0.08 to 0.785 % at four corners and by 3.27 % at ff_hot, where the limit of
-1 % is missed (signoff/pending). The code is not updated after calibration,
+at the static code by 0.066 to 0.879 % at four corners and by 3.474 % at ff_hot, where the limit
+of 1 % is missed (signoff/pending). The code is not updated after calibration,
 so the cutoff follows temperature and supply drift only through the OTA's own tracking.
 
 ## Characteristics
@@ -117,27 +117,27 @@ specification's.
 
 | parameter | condition | tt | over the corners | limit | bench, view |
 |---|---|---|---|---|---|
-| peak for 4 fC | after calibration | 38.5 mV | 34.2 (ss_hot) to 43.7 mV (ff_cold) | 25 to 45 mV at tt, 20 to 50 mV | channel, core |
-| peaking time | 4 fC after calibration | 440 ns | 432 (ss_cold) to 452 ns (ss_hot) | | channel, core |
-| charge gain | 0.5 fC | 9.58 mV/fC | 8.52 (ss_hot) to 10.89 mV/fC (ff_cold) | | channel, core |
-| gain at 8 fC | against 0.5 fC | +0.35 % | -0.63 (ff_hot) to +0.35 % (tt) | | channel, core |
-| INL | 0.5 to 8 fC, six charges | 0.028 % FS | 0.012 (ss_hot) to 0.219 % FS (ff_hot) | at most 1 % FS | channel, core |
-| 8 fC hit 1.75 us after done | against the static code | 0.08 % | 0.08 (tt) to 3.27 % (ff_hot) | at most 1 % (own row), unmet at ff_hot | channel, core |
+| peak for 4 fC | after calibration | 38.6 mV | 34.3 (ss_hot) to 43.8 mV (ff_cold) | 25 to 45 mV at tt, 20 to 50 mV | channel, core |
+| peaking time | 4 fC after calibration | 437 ns | 429 (ss_cold) to 451 ns (ss_hot) | | channel, core |
+| charge gain | 0.5 fC | 9.58 mV/fC | 8.52 (ss_hot) to 10.90 mV/fC (ff_cold) | | channel, core |
+| gain at 8 fC | against 0.5 fC | +0.47 % | -0.49 (ff_hot) to +0.47 % (tt) | | channel, core |
+| INL | 0.5 to 8 fC, six charges | 0.043 % FS | 0.026 (ss_hot) to 0.198 % FS (ff_hot) | at most 1 % FS | channel, core |
+| 8 fC hit 1.75 us after done | against the static code | 0.07 % | 0.07 (tt) to 3.47 % (ff_hot) | at most 1 % (own row), unmet at ff_hot | channel, core |
 | calibration time | from the release of rst_n | 97.5 periods | 97.5 periods | at most 120 | channel, core |
 | calibrated code | | 16 | 3 (ff_cold) to 29 (ss_hot) | 2 to 29 (own row) | channel, core |
 | low-pass cutoff | after calibration | 1.020 MHz | 0.989 (ss_hot) to 1.060 MHz (ff_cold) | 0.94 to 1.06 MHz | channel, core |
 | low-pass cutoff | after calibration, 8 mismatch samples at tt | | 0.977 to 1.036 MHz | 0.94 to 1.06 MHz | cutoff, core |
 | low-pass peaking | after calibration | 0.097 dB | 0.066 to 0.160 dB | | channel, core |
-| ENC | 2 pF, with the pixel counter | 182.1 e | 154.7 (ff_cold) to 238.5 e (ff_hot) | at most 250 e, stretch 180 e | channel, core |
-| ENC from .noise alone | 2 pF | 181.4 e | 153.5 (ff_cold) to 237.8 e (ff_hot) | | channel, core |
+| ENC | 2 pF, with the pixel counter | 182.0 e | 154.6 (ff_cold) to 238.3 e (ff_hot) | at most 250 e, stretch 180 e | channel, core |
+| ENC from .noise alone | 2 pF | 181.3 e | 153.4 (ff_cold) to 237.5 e (ff_hot) | | channel, core |
 | output noise | 1 kHz to 100 MHz | 278 uV | 230 (ss_cold) to 406 uV (ff_hot) | | channel, core |
 | counter disturbance | 16-bit counter, hits at 1 MHz | 16.2 e | 14.0 (ss_hot) to 19.0 e (ff_hot) | | channel, core |
 | supply rejection, core | 1 MHz, at the trimmed code | 45.9 dB | 39.7 (ss_hot) to 49.9 dB (ff_cold) | at least 35 dB, stretch 45 dB | psrr and core_psrr, core |
-| vdd rejection, whole channel | 1 MHz, at the calibrated code | 22.5 dB | 20.2 (ss_hot) to 24.1 dB (ff_cold) | at least 20 dB (own row) | channel, core |
+| vdd rejection, whole channel | 1 MHz, at the calibrated code | 22.5 dB | 20.1 (ss_hot) to 24.0 dB (ff_cold) | at least 20 dB (own row) | channel, core |
 | gain from the pixel's vss to out | 1 MHz, detector return on the pixel's vss | 1.30 V/V | 1.28 to 1.33 V/V | | channel, core |
 | gain from the pixel's vss to out | 1 MHz, detector return on the board's ground | 24.4 V/V | 21.2 (ss_hot) to 28.4 V/V (ff_cold) | | channel, core |
-| power | after calibration | 0.495 mW | 0.435 (ss_cold) to 0.577 mW (ff_hot) | at most 0.6 mW at tt | channel, core |
-| model peak against the transistors | 4 fC, at the model's code | 1.02 % | 0.08 (ss_hot) to 2.47 % (ff_hot) | within 3 % | model, model and core |
+| power | after calibration | 0.508 mW | 0.443 (ss_cold) to 0.592 mW (ff_hot) | at most 0.6 mW at tt | channel, core |
+| model peak against the transistors | 4 fC, at the model's code | 0.72 % | 0.14 (ss_hot) to 2.24 % (ff_hot) | within 3 % | model, model and core |
 
 ENC is the output noise from .noise over 1 kHz to 100 MHz, divided by the charge gain at 1 fC.
 ngspice's devices are silent in a transient, so the pixel counter's share is the rms difference
@@ -152,13 +152,13 @@ The core's supply rejection comes from a trim search on the core's own .ac, whic
 codes 1 to 29, close to the channel's calibrated codes. Every supply rejection figure assumes a
 quiet vmid. With vmid made as half of the same vdd through 10 kohm, the core's rejection at 1 MHz
 is 12.2 to 12.6 dB, and the whole channel's on one vdd 11.9 to 12.5 dB. The whole channel's rejection of vdd
-includes the charge amplifier, whose output follows vdd by 0.073 to 0.139 V/V at 1 MHz.
+includes the charge amplifier, whose output follows vdd by 0.072 to 0.138 V/V at 1 MHz.
 
 The channel bench also moves vss of the pixel (the channel's vss and vdd together) against the
 board's ground at 1 MHz. With the detector's return on the pixel's vss, out follows that bounce by
 1.28 to 1.33 V/V, about as much as the bounce itself, since vmid and the whole channel move with
 it. With the return on the board's ground the bounce reaches the input through the 2 pF detector
-capacitance, csa_out follows it by 35.3 to 43.2 V/V (about Cdet/Cf) and out by 21.2 to 28.4 V/V.
+capacitance, csa_out follows it by 35.3 to 43.3 V/V (about Cdet/Cf) and out by 21.2 to 28.4 V/V.
 The detector's return must therefore be decoupled to the pixel's vss, next to the channel, and
 not taken to the board's ground.
 
@@ -193,7 +193,7 @@ lies up to two codes away.
 
 The gains are those that the channel testbench printed at each corner (core view). The INL is each peak's distance from the least-squares line through the six
 charges, in percent of the line's value at 8 fC. The gain rises slightly with charge at tt and the
-slow corners and falls at the fast ones. It changes most at ff_hot, which has the largest INL.
+slow corners. At ff_cold it rises 0.12 % up to 4 fC and comes back by 8 fC, and at ff_hot it falls. It changes most at ff_hot, which has the largest INL.
 
 ![Output noise density at tt](noise_tt.png)
 
@@ -208,9 +208,9 @@ that code shows what the calibration corrects.
 | parameter | condition | tt | over the corners | bench, view |
 |---|---|---|---|---|
 | low-pass cutoff | code 16 | 1.020 MHz | 0.708 (ss_hot) to 1.453 MHz (ff_cold), 2.05:1 | channel, core |
-| peaking time | 4 fC, code 16 | 438.5 ns | 319.7 (ff_cold) to 617.1 ns (ss_hot), 1.93:1 | channel, core |
+| peaking time | 4 fC, code 16 | 440.5 ns | 319.9 (ff_cold) to 619.1 ns (ss_hot), 1.94:1 | channel, core |
 
-The static run gives 438.5 ns at tt, where the calibrated code is 16 as well, against 440.4 ns for
+The static run gives 440.5 ns at tt, where the calibrated code is 16 as well, against 437.1 ns for
 the 4 fC hit of the calibration run, which follows an 8 fC hit by 4 us and is printed on a
 coarser time step. At ss_hot the search ends at code 29, where the cutoff is 0.989 MHz, and at
 ff_cold at code 3, where it is 1.060 MHz, at the edge of the limit.
@@ -232,15 +232,16 @@ finds its code by the trim search of the psrr bench and runs the static channel 
 
 | parameter | condition | tt | over the corners | limit | bench, view |
 |---|---|---|---|---|---|
-| 4 fC peak with leakage | 5 nA into and out of the input, against no leakage, larger error | 0.39 % | 0.28 (ff_cold) to 0.47 % (ff_hot) | at most 2 % (own row) | counting, core |
-| 4 fC peaks at 333 kcps | twelve hits 3 us apart, each peak from out just before it, worst of the last five against a lone hit | 0.23 % | 0.07 (ff_hot) to 0.31 % (ss_hot) | at most 1 % (own row) | counting, core |
-| 4 fC hit 20 us after 80 fC | against a lone hit | 0.008 % | 0.000 (ff_cold) to 0.059 % (ss_hot) | at most 1 % (own row) | counting, core |
+| 4 fC peak with leakage | 5 nA into and out of the input, against no leakage, larger error | 0.44 % | 0.32 (ff_cold) to 0.47 % (ss_hot) | at most 2 % (own row) | counting, core |
+| 4 fC peaks at 333 kcps | twelve hits 3 us apart, each peak from out just before it, worst of the last five against a lone hit | 0.28 % | 0.05 (ff_hot) to 0.36 % (ss_hot) | at most 1 % (own row) | counting, core |
+| 4 fC hit 20 us after 80 fC | against a lone hit | 0.005 % | 0.001 (ff_cold) to 0.061 % (ss_hot) | at most 1 % (own row) | counting, core |
 | baseline step | code moved by one from the trimmed code | 0.023 mV | 0.014 (ss_cold) to 0.030 mV (ss_hot) | at most 0.2 mV (own row) | counting, core |
 
 The rate row measures each peak from out just before it. Out's baseline sags with the hits' mean
 current (steady baseline shift in `doc/counting_records.md`), so a fixed threshold, which sees each
 peak from out's level before the train, reads more. Measured that way, the worst of the last five
-of the twelve hits is 0.71 % (tt), 0.40 % (ss_hot) and 4.75 % (ff_hot) off the first.
+of the twelve hits is 0.71 % (tt), 0.40 % (ss_hot) and 4.75 % (ff_hot) off the first, in runs on the
+charge amplifier with 150 fF on its folded output.
 
 The records of `make counting-records` (a Poisson train at 1 Mcps, the baseline against rate, ENC
 with leakage, recovery against over-range charge and the leakage servo's time constant) are in
@@ -261,8 +262,8 @@ effect at out, so a hit 20 us later reads within the counting row above.
 | parameter | condition | tt | over the corners | bench, view |
 |---|---|---|---|---|
 | recovery | 80 fC, csa_out back within 1 mV of its level before the hit | 14.5 us | 7.0 (ff_hot) to 22.1 us (ss_hot) | csa, schematic |
-| csa_out step | 80 fC | 486 mV | 437 (ss_hot) to 525 mV (ff_cold) | csa, schematic |
-| csa_out after calibration | 11.5 us after the release of hold, against a channel never held | -25 mV | -71 (ff_cold) to -11 mV (ff_hot) | csa, schematic |
+| csa_out step | 80 fC | 489 mV | 441 (ss_hot) to 528 mV (ff_cold) | csa, schematic |
+| csa_out after calibration | 11.5 us after the release of hold, against a channel never held | -26 mV | -72 (ff_cold) to -11 mV (ff_hot) | csa, schematic |
 
 The charge amplifier in the csa testbench drives the shaper's two-unit high-pass as its load.
 
@@ -270,12 +271,23 @@ The charge amplifier in the csa testbench drives the shaper's two-unit high-pass
 
 | loop | condition | tt | over the corners | limit | bench, view |
 |---|---|---|---|---|---|
-| charge amplifier | 2 pF detector, the shaper's high-pass as load, codes 0 and 31 | 75.1 deg | 71.8 (ss_cold) to 77.0 deg (ff_hot) | at least 60 deg | stability, schematic |
-| charge amplifier, held | during calibration, codes 0 and 31 | 76.4 deg | 72.3 (ss_cold) to 79.2 deg (ff_hot) | at least 60 deg (own row) | csa, schematic |
+| charge amplifier | static channel, 2 pF detector, codes 0 and 31 | 67.7 deg | 64.6 (ss_cold) to 69.4 deg (ss_hot) | at least 60 deg | stability, core |
+| charge amplifier | static channel, codes 0 and 31 and held at code 16 | 67.7 deg | 64.6 (ss_cold) to 69.4 deg (ss_hot) | at least 60 deg (own row) | stability, core |
+| charge amplifier | static channel at the calibrated code | 71.0 deg | 67.8 (ff_cold) to 73.8 deg (ss_hot) | at least 60 deg (own row) | channel, core |
+| charge amplifier, held | during calibration, codes 0 and 31, the shaper's high-pass as load | 81.9 deg | 78.9 (ss_cold) to 83.9 deg (ff_hot) | at least 60 deg (own row) | csa, schematic |
 | leakage servo | loop broken at its output current, 5 nA into and out of the input | 78.7 deg | 75.5 (ss_hot) to 90.4 deg (ff_hot) | at least 60 deg (own row) | stability, schematic |
 | worst OTA unit | unity gain with its own capacitor, tails of codes 0 and 31 | 85.8 deg | 84.6 (ff_cold) to 86.7 deg (ss_hot) | at least 60 deg | stability, schematic |
 | replica return buffer | C_rep on its output | 74.1 deg | 71.7 (ff_hot) to 79.4 deg (ss_cold) | at least 60 deg (own row) | replica_buffer, schematic |
 | OTA bias after supply ramps | 1 us and 100 us ramps, against the operating point | 100 % | 100 % | 97 to 103 % | startup, schematic |
+
+The charge amplifier's loop is taken in the static channel, with the core from its extraction,
+the other blocks from their schematics, the detector and 100 fF on out. It is cut between the
+amplifier's output and the net of the feedback, the clamp and the core, and its gain is taken by
+Middlebrook's voltage and current injections, which are exact whatever the impedances on either
+side. The margin rises with the code, so codes 0 and 31 bound the calibrated code. Held at code 16
+the margin is 69.0 (ss_cold) to 74.9 deg (ff_hot), and at ff_hot that operating point is the end
+of a 40 us transient, since gmin and source stepping find none there. The crossover lies at 9.7 to
+16.3 MHz.
 
 Without leakage the servo's loop gain stays below one (its peak is -47 dB at tt and -19 dB at
 ff_hot), so it has no crossover. The baseline servo on the high-pass node crosses over below a
@@ -290,9 +302,9 @@ boost at its start (design review, B7).
 | DAC current, code 31 over code 0 | 5.21 | 5.18 to 5.23 | at least 4.5 (own row) | dac, schematic |
 | DAC step between adjacent codes | 4.81 to 5.88 % | 4.59 to 5.88 % | 4 to 6 % (own rows) | dac, schematic |
 | divider settling to 0.1 % after a 1 us ramp | 0.59 us | 0.47 to 0.72 us | at most 5 us (own row) | divider, schematic |
-| voltage across C_rep at the start of a trial | 0.096 mV | 0.082 to 0.114 mV | at most 1 mV (own row) | channel, core |
+| voltage across C_rep at the start of a trial | 0.097 mV | 0.082 to 0.115 mV | at most 1 mV (own row) | channel, core |
 | cutoff shift for 5 mV at the replica OTA | 0.26 % | 0.24 to 0.39 % (ss_hot) | at most 0.5 % (own row) | replica, schematic |
-| charge amplifier margin to its ceiling at 8 fC | 311 mV | 271 (ss_cold) to 453 mV (ff_hot) | at least 50 mV (own row) | csa, schematic |
+| charge amplifier margin to its ceiling at 8 fC | 314 mV | 274 (ss_cold) to 458 mV (ff_hot) | at least 50 mV (own row) | csa, schematic |
 
 The block testbenches were run at the crossings of the specification's ranges that these corners
 do not hold with an earlier charge amplifier (Crossings of the specification's ranges). They have
@@ -342,22 +354,24 @@ specification's row), on its low-pass cutoff and the pulse's peaking time (withi
 on the 4 fC peak with ±5 nA of leakage and 20 µs after an 80 fC hit (within 5 % of the lone
 peak).
 
-The figures below are from the sign-off run of commit f97aeb7 (model bench, model and core views).
-Every row is met at every corner, except the model's own cutoff at ff_cold, where its calibration
-ends at code 3 with 1.0608 MHz against 1.06 MHz, as the transistor channel's does with 1.0598 MHz.
+The figures below are from the sign-off run (model bench, model and core views). Every row is met
+at every corner, except the model's own cutoff at ff_cold, where its calibration ends at code 3
+with 1.061 MHz against 1.06 MHz, as the transistor channel's does with 1.0598 MHz.
 
 | corner | model code | model peak | transistor peak | peak error | cutoff error | peaking error | leakage error | recovery error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16 | 38.62 mV | 38.40 mV | 1.02 % | 0.20 % | 1.62 % | 1.50 % | 1.08 % |
-| ss_cold | 18 | 35.19 mV | 35.04 mV | 0.80 % | 0.10 % | 1.63 % | 1.20 % | 0.84 % |
-| ss_hot | 30 | 33.95 mV | 34.08 mV | 0.08 % | 0.14 % | 1.65 % | 0.31 % | 0.04 % |
-| ff_cold | 3 | 44.06 mV | 43.57 mV | 1.72 % | 0.09 % | 2.97 % | 2.19 % | 1.72 % |
-| ff_hot | 17 | 42.74 mV | 42.60 mV | 2.47 % | 0.21 % | 1.27 % | 2.44 % | 2.40 % |
+| tt | 16 | 38.72 mV | 38.45 mV | 0.72 % | 0.17 % | 0.96 % | 1.15 % | 0.78 % |
+| ss_cold | 18 | 35.26 mV | 35.08 mV | 0.51 % | 0.12 % | 0.71 % | 0.88 % | 0.55 % |
+| ss_hot | 30 | 34.07 mV | 34.11 mV | 0.14 % | 0.12 % | 0.16 % | 0.20 % | 0.02 % |
+| ff_cold | 3 | 44.12 mV | 43.64 mV | 1.11 % | 0.11 % | 0.91 % | 1.53 % | 1.11 % |
+| ff_hot | 17 | 43.66 mV | 42.70 mV | 2.24 % | 0.17 % | 1.35 % | 2.05 % | 2.18 % |
 
 The limits are 3 % for the peak, the cutoff and the peaking time, and 5 % for the peaks with
 leakage and after 80 fC. The model's charge amplifier follows the exponential reset, its
 pole-zero copy into the shaper's high-pass node and the slow leakage servo, with every parameter
-but the servo's speed fitted by the model bench. It does not model the start-up boost. The records
+but the servo's speed fitted by the model bench. Its low-pass is a second-order section behind a
+first-order lag of 19 to 33 ns, fitted together, which holds the excess phase of the transistor
+low-pass. It does not model the start-up boost. The records
 on the model (INL in 0.1 fC steps, the cutoff over temperature at a fixed code, and 1000 channels
 with mismatch) are make targets, and their results are in `doc/model.md`.
 
