@@ -58,7 +58,7 @@ xccomp amp vss cap_cmim w=11.55u l=11.55u                       ; 200 fF dominan
 * follower inside the loop
 xnfollow vdd amp csa_out csa_out sg13_lv_nmos w=45u l=1u ng=9   ; 30 uA, isolated p-well on its source for gain, vgs lifts amp above the sink at ff hot
 xnfsink csa_out nbias vss vss sg13_lv_nmos w=72u l=2u ng=36     ; 30 uA follower sink, its pole above the loop's crossover with the core's 0.8 pF on pz and csa_out
-ciso csa_out vdd 100f                                           ; isolated p-well junction, estimate
+ciso csa_out vdd 150f                                           ; isolated p-well junction of the 45 um follower, estimate
 
 * wire estimates
 cwire_in in vss 5f
